@@ -1,0 +1,35 @@
+# Fielo receiver: logic libraries for d_cosim, the main job and the tests
+
+PYTHON ?= python3
+COSIM := build/cosim
+LIBS := $(COSIM)/wake_cosim.so $(COSIM)/count_cosim.so
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all run test pytest signoff clean
+
+all: $(LIBS)
+
+# ngspice names the library after the first .v file, so the wrapper goes first
+$(COSIM)/wake_cosim.so: rtl/cosim/wake_cosim.v rtl/fielo_wake.sv
+	mkdir -p $(COSIM)
+	cd $(COSIM) && ngspice vlnggen $(abspath $^) > wake_cosim.log 2>&1 || (tail -20 wake_cosim.log; exit 1)
+
+$(COSIM)/count_cosim.so: rtl/cosim/count_cosim.v rtl/fielo_count.sv
+	mkdir -p $(COSIM)
+	cd $(COSIM) && ngspice vlnggen $(abspath $^) > count_cosim.log 2>&1 || (tail -20 count_cosim.log; exit 1)
+
+run: all
+	signoff sim signoff/fielo.toml rx_frame --corner tt
+	$(PYTHON) -m fielo.plot build/signoff/fielo.sim.rx_frame/spec/rx_frame/tt/rx_frame.txt doc/rx_frame_tt.png
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,14 @@
+Fielo receiver: preamble and frame 00001111 at -45 dBm from 50 ohm, from the operating point
+*@include benches/include/rx_chain.inc
+Vphase phase 0 PWL(@FSK start=10u bit=2u bits=1010101000001111 f0=30meg f1=40meg@)
+
+.control
+*@include benches/include/rx_trim.ctl
+
+tran 0.1n 42.5u 0 0.25n
+meas tran idd_avg avg i(vdd) from=10u to=42u
+let idd_analog_ua = -idd_avg * 1e6
+echo "idd_analog_ua = $&idd_analog_ua"
+wrdata rx_frame.txt v(xrx.vctrl) v(xrx.vavg) v(clk_s) v(data) v(settle) v(wake)
+.endc
+.end

@@ -1,0 +1,31 @@
+* fielo_cp: current-steering charge pump, 10 uA each way
+.subckt fielo_cp vdd vss up dn ib vctrl
+
+* bias: own PMOS diode, then a unit copy into the NMOS diode
+Xpdi ib   ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit, Vov about 0.2 V for headroom at 1.3 V
+Xpmi ng   ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xndi ng   ng   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit
+Xcpg ib   vdd  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the gate line against switching kicks
+Xcng ng   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* 10 uA source and sink, five units each
+Xpsrc ps  ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xnsnk ns  ng   vss  vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* switch drive, two stages on each path to balance the delays
+Xpu1 upb  up   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnu1 upb  up   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpu2 upd  upb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnu2 upd  upb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpd1 dnb  dn   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnd1 dnb  dn   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpd2 dnd  dnb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnd2 dnd  dnb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* steering switches; the idle current runs from source to sink through dump
+Xsup  vctrl upb  ps  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsupx dump  upd  ps  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsdn  vctrl dnd  ns  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsdnx dump  dnb  ns  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+.ends fielo_cp
