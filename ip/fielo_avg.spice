@@ -5,11 +5,11 @@
 Xpi settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xni settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* averaging resistor, 1 Mohm in four segments
-Xr1 in  ra  vss sky130_fd_pr__res_high_po w=0.35 l=266 $ narrowest poly keeps the length down
-Xr2 ra  rb  vss sky130_fd_pr__res_high_po w=0.35 l=266
-Xr3 rb  rc  vss sky130_fd_pr__res_high_po w=0.35 l=266
-Xr4 rc  out vss sky130_fd_pr__res_high_po w=0.35 l=266
+* averaging resistor, about 1 Mohm in four segments
+Xr1 in  ra  vss sky130_fd_pr__res_high_po w=0.35 l=248 $ narrowest poly keeps the length down
+Xr2 ra  rb  vss sky130_fd_pr__res_high_po w=0.35 l=248
+Xr3 rb  rc  vss sky130_fd_pr__res_high_po w=0.35 l=248
+Xr4 rc  out vss sky130_fd_pr__res_high_po w=0.35 l=248
 
 * 10 pF
 Xc1 out vss sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3

@@ -2,15 +2,23 @@
 .subckt fielo_cp vdd vss up dn ib vctrl
 
 * bias: own PMOS diode, then a unit copy into the NMOS diode
-Xpdi ib   ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit, Vov about 0.2 V for headroom at 1.3 V
-Xpmi ng   ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xndi ng   ng   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit
+Xpdi ib   ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA unit, long for output resistance, Vdsat about 0.15 V
+Xpmi ng   ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xndi ng   ng   vss  vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit
 Xcpg ib   vdd  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the gate line against switching kicks
 Xcng ng   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* 10 uA source and sink, five units each
-Xpsrc ps  ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xnsnk ns  ng   vss  vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 10 uA source and sink, five separate units each because a wider device falls in another model bin
+Xps1 ps  ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xps2 ps  ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xps3 ps  ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xps4 ps  ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xps5 ps  ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xns1 ns  ng   vss  vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xns2 ns  ng   vss  vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xns3 ns  ng   vss  vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xns4 ns  ng   vss  vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xns5 ns  ng   vss  vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * switch drive, two stages on each path to balance the delays
 Xpu1 upb  up   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -23,8 +31,8 @@ Xpd2 dnd  dnb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 Xnd2 dnd  dnb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * steering switches; the idle current runs from source to sink through dump
-Xsup  vctrl upb  ps  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsupx dump  upd  ps  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsup  vctrl upb  ps  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide because |Vth| is near 0.9 V
+Xsupx dump  upd  ps  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsdn  vctrl dnd  ns  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xsdnx dump  dnb  ns  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -1,0 +1,50 @@
+* startup: bias and ILRO from a 10 us supply ramp, 40 MHz tone from the ramp's end
+.option num_threads=1
+.param trim0=0 trim1=0 trim2=0 trim3=0 ramp=10u amp=0
+
+* supply ramp and pins
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+Vt0 t0 0 {vdd*trim0}
+Vt1 t1 0 {vdd*trim1}
+Vt2 t2 0 {vdd*trim2}
+Vt3 t3 0 {vdd*trim3}
+Vtest test_en 0 0
+
+* tone through about the FE's output impedance
+Vtone tone 0 sin(0 {amp} 40e6 {ramp})
+Rsource tone inj 5k
+
+* bias, with the reference currents read in the bench's own diodes
+Xbias vdd 0 fe_ib cp_ib ilro_ib vco_ib vref fielo_bias
+Vfe_meter vdd fe_top 0
+Xfe_diode fe_ib fe_ib fe_top vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcp_diode cp_ib cp_ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vvco_meter vco_bottom 0 0
+Xvco_diode vco_ib vco_ib vco_bottom 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ILRO with the PFD's input load
+Xdut vdd 0 inj t0 t1 t2 t3 test_en ilro_ib out cnt fielo_ilro
+Xload out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+.control
+set trim_node = "out"
+save v(out) v(tone) i(vfe_meter) i(vvco_meter)
+alterparam ramp=1n
+*@include benches/include/trim_search.ctl
+
+* ramp with the held code
+alterparam ramp=10u
+alterparam amp=0.15
+reset
+tran 0.2n 16u
+meas tran fe_final avg i(vfe_meter) from=15u to=16u
+meas tran vco_final avg i(vvco_meter) from=15u to=16u
+let fe_error = abs(i(vfe_meter)/fe_final - 1) - 0.05
+let vco_error = abs(i(vvco_meter)/vco_final - 1) - 0.05
+meas tran fe_settled when fe_error=0 cross=last
+meas tran vco_settled when vco_error=0 cross=last
+let bias_settle_us = (max(fe_settled, vco_settled) - 10u)*1e6
+echo "bias_settle_us = $&bias_settle_us"
+wrdata startup.txt v(out) v(tone)
+.endc
+.end
