@@ -34,10 +34,12 @@ abridge_out [sdo_d] [sdo] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model counter d_cosim simulation="@ROOT@/build/cosim/count_cosim.so"
 
+* a reset in the control section drops a save command, so the list stays here
+.save v(out) v(gate_src) v(sclk) v(sdo)
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(gate_src) v(sclk) v(sdo)
 
 set trim_node = "out"
 *@include benches/include/trim_search.ctl

@@ -25,9 +25,13 @@ Xdut vdd 0 inj t0 t1 t2 t3 test_en ilro_ib out cnt fielo_ilro
 Xpfd vdd 0 out fb up dn fielo_pfd
 Vfb fb 0 0
 
+* a reset in the control section drops a save command, so the list stays here
+.save v(out) v(tone)
+
 .control
 set trim_node = "out"
-save v(out) v(tone)
+set wr_singlescale
+set wr_vecnames
 *@include benches/include/trim_search.ctl
 
 * 30 MHz

@@ -22,9 +22,11 @@ Xvco_diode vco_ib vco_ib 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=
 Xdut vdd 0 inj t0 t1 t2 t3 test_en ilro_ib out cnt fielo_ilro
 Xload out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
+* a reset in the control section drops a save command, so the list stays here
+.save v(out)
+
 .control
 set trim_node = "out"
-save v(out)
 *@include benches/include/trim_search.ctl
 let trim_err_mhz = abs($trim_best_f - 35)
 echo "trim_err_mhz = $&trim_err_mhz"

@@ -2,7 +2,7 @@ Fielo PLL: reference steps 30 to 40 MHz and back, vctrl overshoot and slips
 .option num_threads=1
 
 .param trim0=0 trim1=0 trim2=0 trim3=0
-.param f30=30meg f40=40meg tstep1=3u tstep2=6u tstop=9u
+.param f30=30meg f40=40meg tstep1=4u tstep2=7u
 
 Vdd vdd 0 {vdd}
 
@@ -18,7 +18,7 @@ Xilro vdd 0 0 t0 t1 t2 t3 test_en ib_ilro ilro_out ilro_cnt fielo_ilro
 Xbias vdd 0 ib_fe ib_cp ib_ilro ib_vco vref fielo_bias
 Xfeload ib_fe ib_fe vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* reference: continuous-phase tone stepped 30, 40, 30 MHz, about 0.5 ns edges, 1 kohm source
+* reference: continuous-phase tone at 30, 40, then 30 MHz, about 0.5 ns edges, 1 kohm source
 .func phase(t) { t < tstep1 ? f30*t : ( t < tstep2 ? f30*tstep1 + f40*(t-tstep1) : f30*tstep1 + f40*(tstep2-tstep1) + f30*(t-tstep2) ) }
 Bref ref_src 0 V = {vdd}/2*(1 + tanh(20*sin(2*pi*phase(time))))
 Rref ref_src ref 1k
@@ -29,6 +29,10 @@ Xcp vdd 0 up dn ib_cp vctrl fielo_cp
 Xlf vctrl 0 fielo_lf
 Xvco vdd 0 vctrl t0 t1 t2 t3 ib_vco fb fielo_vco
 
+* Start vctrl near the 30 MHz point, because from the operating point it sits near
+* vdd and the first acquisition would take most of the first segment.
+.ic v(vctrl)=0.75
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -37,15 +41,15 @@ save v(vctrl) v(ref) v(fb) v(ilro_out) i(vdd)
 set trim_node = "ilro_out"
 *@include benches/include/trim_search.ctl
 
-tran 0.1n 9u 0 0.25n
+tran 0.1n 10u 0 0.25n
 
 * plain vctrl
-meas tran vctrl_30_v avg v(vctrl) from=2.5u to=3u
-meas tran vctrl_40_v avg v(vctrl) from=5.5u to=6u
-meas tran vctrl_30b_v avg v(vctrl) from=8.5u to=9u
-meas tran vctrl_max max v(vctrl) from=3u to=6u
-meas tran vctrl_min min v(vctrl) from=6u to=9u
-meas tran idd_avg avg i(vdd) from=2.5u to=3u
+meas tran vctrl_30_v avg v(vctrl) from=3.5u to=4u
+meas tran vctrl_40_v avg v(vctrl) from=6.5u to=7u
+meas tran vctrl_30b_v avg v(vctrl) from=9.5u to=10u
+meas tran vctrl_max max v(vctrl) from=4u to=7u
+meas tran vctrl_min min v(vctrl) from=7u to=10u
+meas tran idd_avg avg i(vdd) from=3.5u to=4u
 let overshoot_raw_up = 100*(vctrl_max - vctrl_40_v)/(vctrl_40_v - vctrl_30_v)
 let overshoot_raw_down = 100*(vctrl_30b_v - vctrl_min)/(vctrl_40_v - vctrl_30b_v)
 let idd_ua = -idd_avg*1e6
@@ -72,8 +76,8 @@ let dv_down = $v40 - $v30b
 
 * 40 MHz segment, 25 ns window
 let win = floor(25n/dt + 0.5)
-let lo = floor(3u/dt + 0.5)
-let hi = floor(6u/dt + 0.5) - win
+let lo = floor(4u/dt + 0.5)
+let hi = floor(7u/dt + 0.5) - win
 let hiw = hi + win
 let low = lo + win
 let avg_up = (vint[$&low,$&hiw] - vint[$&lo,$&hi])/(win*dt)
@@ -84,7 +88,7 @@ let settle_up_ns = (vecmax(late_up*index_up) + 1 + win/2)*dt*1e9
 
 * 30 MHz segment, 33.3 ns window
 let win = floor(33.333n/dt + 0.5)
-let lo = floor(6u/dt + 0.5)
+let lo = floor(7u/dt + 0.5)
 let hi = npts - 1 - win
 let hiw = hi + win
 let low = lo + win
@@ -99,9 +103,9 @@ let settle_down_ns = (vecmax(late_down*index_down) + 1 + win/2)*dt*1e9
 let vref_wave = v(ref)
 let vfb_wave = v(fb)
 let half = vecmax(vref_wave)/2
-let a1 = floor((3u - 0.5/30meg)/dt + 0.5)
-let a2 = floor((6u - 0.5/40meg)/dt + 0.5)
-let a3 = floor((9u - 0.5/30meg)/dt + 0.5)
+let a1 = floor((4u - 0.5/30meg)/dt + 0.5)
+let a2 = floor((7u - 0.5/40meg)/dt + 0.5)
+let a3 = floor((10u - 0.5/30meg)/dt + 0.5)
 let a1n = a1 + 1
 let a2n = a2 + 1
 let a2m = a2 - 1

@@ -1,9 +1,9 @@
 * startup: bias and ILRO from a 10 us supply ramp, 40 MHz tone from the ramp's end
 .option num_threads=1
-.param trim0=0 trim1=0 trim2=0 trim3=0 ramp=10u amp=0
+.param trim0=0 trim1=0 trim2=0 trim3=0 ramp=10u amp=0 start=0
 
 * supply ramp and pins
-Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+Vdd vdd 0 pwl(0 {start} {ramp} {vdd})
 Vt0 t0 0 {vdd*trim0}
 Vt1 t1 0 {vdd*trim1}
 Vt2 t2 0 {vdd*trim2}
@@ -26,14 +26,19 @@ Xvco_diode vco_ib vco_ib vco_bottom 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as
 Xdut vdd 0 inj t0 t1 t2 t3 test_en ilro_ib out cnt fielo_ilro
 Xload out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
+* a reset in the control section drops a save command, so the list stays here
+.save v(out) v(tone) i(vfe_meter) i(vvco_meter)
+
 .control
 set trim_node = "out"
-save v(out) v(tone) i(vfe_meter) i(vvco_meter)
-alterparam ramp=1n
+set wr_singlescale
+set wr_vecnames
+* The search must start from a settled bias, so the supply is already up at t = 0.
+alterparam start=1.8
 *@include benches/include/trim_search.ctl
 
 * ramp with the held code
-alterparam ramp=10u
+alterparam start=0
 alterparam amp=0.15
 reset
 tran 0.2n 16u
@@ -43,7 +48,14 @@ let fe_error = abs(i(vfe_meter)/fe_final - 1) - 0.05
 let vco_error = abs(i(vvco_meter)/vco_final - 1) - 0.05
 meas tran fe_settled when fe_error=0 cross=last
 meas tran vco_settled when vco_error=0 cross=last
-let bias_settle_us = (max(fe_settled, vco_settled) - 10u)*1e6
+let settled = fe_settled
+if vco_settled > fe_settled
+  let settled = vco_settled
+end
+let bias_settle_us = (settled - 10u)*1e6
+if bias_settle_us < 0
+  let bias_settle_us = 0
+end
 echo "bias_settle_us = $&bias_settle_us"
 wrdata startup.txt v(out) v(tone)
 .endc

@@ -24,9 +24,11 @@ Xilro vdd 0 inj t0 t1 t2 t3 test_en ilro_ib ilro_out cnt fielo_ilro
 Xvco vdd 0 vctrl t0 t1 t2 t3 vco_ib vco_out fielo_vco
 Xpfd vdd 0 ilro_out vco_out up dn fielo_pfd
 
+* a reset in the control section drops a save command, so the list stays here
+.save v(ilro_out) v(vco_out) v(vref)
+
 .control
 set trim_node = "ilro_out"
-save v(ilro_out) v(vco_out) v(vref)
 *@include benches/include/trim_search.ctl
 
 * sweep vctrl, then hold it at the level of vref

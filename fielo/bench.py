@@ -78,9 +78,11 @@ def run(name, workdir, header, netlist, temp, vdd, timeout=3600):
     spiceinit = workdir / ".spiceinit"
     if not spiceinit.exists():
         spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True, timeout=timeout)
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
+    log_path = workdir / f"{name}.log"
+    with open(log_path, "w") as log_file:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=log_file,
+                                stderr=subprocess.STDOUT, text=True, timeout=timeout)
+    log = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode}; see {workdir / (name + '.log')}")
 

@@ -30,7 +30,17 @@ Xnd1 dnb  dn   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 Xpd2 dnd  dnb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xnd2 dnd  dnb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* steering switches; the idle current runs from source to sink through dump
+* dump held at vctrl by a 1 pF reservoir for the pulses and a 1 uA follower for the mean.
+* Left alone, dump ran to a rail during one-sided pulses, and the sink then pulled about
+* 25 fC from vctrl at every dn edge, which left the loop almost no gain near lock.
+Xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+Xbt  bt   ng    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 1 uA
+Xb1  bd   vctrl bt   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xb2  dump dump  bt   vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xb3  bd   bd    vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xb4  dump bd    vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* steering switches, idle current from source to sink through dump
 Xsup  vctrl upb  ps  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide because |Vth| is near 0.9 V
 Xsupx dump  upd  ps  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsdn  vctrl dnd  ns  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -27,6 +27,9 @@ Rclk clk_src clk_s 1k
 
 Xrx vdd 0 rf_in t0 t1 t2 t3 test_en clk_s settle data ilro_cnt fielo_rx
 
+* a reset in the control section drops a save command, so the list stays here
+.save v(xrx.ilro_out) v(xrx.vctrl) v(xrx.vavg) v(clk_s) v(data) v(settle) v(wake) i(vdd)
+
 * wake logic in d_cosim
 Vrst rst_src 0 PWL(0 0 50n 0 51n {vdd})
 abridge_in [rst_src clk_s data] [rst_d clk_d data_d] to_logic
