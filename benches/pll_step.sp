@@ -15,6 +15,8 @@ Vtest test_en 0 0
 
 * ILRO for the trim search only, injection silent
 Xilro vdd 0 0 t0 t1 t2 t3 test_en ib_ilro ilro_out ilro_cnt fielo_ilro
+
+* bias, with a PMOS diode in place of the FE's mirror on ib_fe
 Xbias vdd 0 ib_fe ib_cp ib_ilro ib_vco vref fielo_bias
 Xfeload ib_fe ib_fe vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -33,10 +35,12 @@ Xvco vdd 0 vctrl t0 t1 t2 t3 ib_vco fb fielo_vco
 * vdd and the first acquisition would take most of the first segment.
 .ic v(vctrl)=0.75
 
+* a reset in the control section drops a save command, so the list stays here
+.save v(vctrl) v(ref) v(fb) v(ilro_out) i(vdd)
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vctrl) v(ref) v(fb) v(ilro_out) i(vdd)
 
 set trim_node = "ilro_out"
 *@include benches/include/trim_search.ctl

@@ -18,8 +18,8 @@ Xc3 out vss sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3
 Xc4 out vss sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3
 
 * hold switch, in to vref
-Xnh in settle vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small to keep the injection on vctrl under 1 mV
-Xph in settleb vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnh in settle vref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for Ron at ss_cold, injection on vctrl still under 1 mV
+Xph in settleb vref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bypass switch, in to out
 Xnb in settle out vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -55,6 +55,44 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   half of it from the weak pull-up on the injected node. This is most of the held
   drift and is not compensated yet.
 
+## Demodulator
+
+- The pump's reference mirror was not on `ib`, so the pump was dead and vctrl sat at
+  0.07 V. The PMOS diode now sits on `ib`.
+- One wide 10 uA device a side fell into another model bin and gave 8.2 and 12 uA
+  up and down at L = 2 um. Five unit instances at L = 4 um give 9.97 and 10.0 uA.
+- The pump's idle node ran to a rail during one-sided pulses, so each down edge took
+  about 25 fC from vctrl, and the detector-and-pump gain near lock fell to 0.01 to
+  0.04 uA/ns against 0.35 ideal. The loop had slow tails and slipped at tt. A 1 pF
+  reservoir with a 1 uA follower that holds the idle node at vctrl brought the gain
+  back to 0.30 uA/ns.
+- With a slow ref edge the detector's arming device was still on when reset ended,
+  so the flop fired twice and the loop dropped lock about once a microsecond. Input
+  buffers sharpen both inputs.
+- A race on the falling ref edge (arming and set stack on together) gave false up
+  pulses. Arming now takes a later copy of the input, and the reset pulse is
+  stretched by four inverters at L = 0.7 um.
+- A PMOS slicer input pair was off at 1.1 V common mode from 1.62 V, because the
+  PMOS threshold is about 1.0 V. The slicer uses an NMOS pair.
+- A strong slicer tail made the integrating phase too short at 1.1 V, and decisions
+  of 1 to 3 mV came out inverted, depending on the time step. A weak tail (0.42/1)
+  fixed it. Decisions of 3 mV still need a maximum step of 0.1 to 0.25 ns at ff_hot,
+  which is why the whole-receiver benches cap the step at 0.25 ns.
+- A 1/0.15 hold switch in the average settled vctrl only to within 8.6 mV in 8 us
+  at ss_cold. It is now 4/0.15.
+- The step bench's first segment was not settled, because acquisition from the
+  operating point takes 2.7 us. It starts vctrl at 0.75 V and runs 4 us at 30 MHz.
+- In ngspice control scripts a vector named `e` clashes with the constant, there is
+  no `max()` (use `vecmax`), and `meas` results are lost after `linearize`. The
+  bench carries its values in shell variables.
+- At ss_cold the loop gain is about 55 % of the design value (Kvco 33 MHz/V, Icp
+  8.4 uA), so the peak phase error passes one cycle and the loop slips cycles on a
+  10 MHz step. R1 of 40 kohm with C2 of 0.5 pF improved it only to 27.9 % and one
+  slip. This stays open: the fix is a Kvco that holds 50 MHz/V at the slow corners.
+- At ff_cold vctrl jumps to about 1.0 V and back about 0.75 us after the 30 to 40 MHz
+  step has settled, with no change at the input. A false trigger in the detector is
+  suspected, and this stays open.
+
 ## Benches and simulator
 
 - `option temp` given before `reset` is lost, because `reset` restores the deck's
@@ -67,3 +105,6 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
 - ngspice's `source` command loads a file as a new circuit, so control text cannot
   be shared between decks that way. The bench driver splices shared control text
   into each deck instead.
+- A `save` command in the control section is dropped by `reset`, so after the trim
+  search ngspice saved every node; the first whole-receiver run grew to 1.8 GB. Each
+  deck now keeps its list in a `.save` line of the netlist.
