@@ -42,5 +42,5 @@ Xvcz ib_vco vz vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.
 Xrfp vref pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrfz vref vz vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 Xrfn vref vref vrs vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the VCO's control device
-Xrfr vrs vss vss sky130_fd_pr__res_high_po w=0.35 l=220 $ four times the VCO's source resistor
+Xrfr vrs vss vss sky130_fd_pr__res_high_po w=0.35 l=176 $ four times the VCO's source resistor
 .ends fielo_bias

@@ -15,7 +15,7 @@ Xswitch3 tail t3 leg3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 
 * control current
 Xctrl tail vctrl csrc vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrs csrc vss vss sky130_fd_pr__res_high_po w=0.35 l=55 $ about 52 kohm, sets Kvco near 50 MHz/V
+Xrs csrc vss vss sky130_fd_pr__res_high_po w=0.35 l=44 $ about 42 kohm, keeps 42 MHz at 1.1 V on the slow corner
 
 * ring, as in fielo_ilro
 Xp1 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,5 +1,7 @@
 * Whole receiver with its bench sources and wake logic; the deck adds Vphase
 .option num_threads=1
+* KLU runs the whole receiver about 8 % faster than the default solver
+.option klu
 .include ip/rx.spice
 
 * trim code, held after the search
