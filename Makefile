@@ -21,6 +21,7 @@ $(COSIM)/count_cosim.so: rtl/cosim/count_cosim.v rtl/fielo_count.sv
 
 run: all
 	signoff sim signoff/fielo.toml rx_frame --corner tt
+	grep '^edge' build/signoff/fielo.sim.rx_frame/spec/rx_frame/tt/command.log
 	$(PYTHON) -m fielo.plot build/signoff/fielo.sim.rx_frame/spec/rx_frame/tt/rx_frame.txt doc/rx_frame_tt.png
 
 pytest:

@@ -24,13 +24,46 @@ fielo_bias: constant-gm currents (front end, pump), PTAT plus CTAT ring tails, v
 
 ## Results
 
-Every figure below is from the schematic (transistors, with estimated wire loads)
-in `signoff sim`; the ILRO has not been drawn yet, so nothing is from an extracted
-layout, and the Verilog-A model does not exist yet. Each row names the run.
+Every figure below is from the schematic (transistors, with estimated wire loads).
+The ILRO has not been drawn yet, so nothing is from an extracted layout, and the
+Verilog-A model does not exist yet.
 
-RESULTS_TABLE
+All figures come from one CI run of `signoff run signoff/fielo.toml` on commit
+515bd49, with every block as schematic transistors. "Worst" is the worst value over
+the corners (or seeds) that the row covers.
 
-The frame of row 1 at tt, from the `rx_frame` run above (schematic):
+| row | figure | limit | worst | where | all values |
+|---|---|---|---|---|---|
+| 1 | frame bits right (`rx_frame.bits_correct`) | at least 16 of 16 | 16 | tt | 16 |
+| 1 | wake line raised (`rx_frame.wake`) | 1 | 1 | tt | 1 |
+| 2 | short frame bits right (`rx_short.bits_correct`) | at least 12 of 12 | 12 | every corner | 12 |
+| 2 | the same, 5 mismatch seeds retrimmed | at least 12 of 12 | 12 | tt seeds 1 to 5 | 12 |
+| front end | gain at 30 MHz (`fe_ac.gain_30_db`) | at least 34 dB | 40.7 dB | ff_hot | 40.7 to 42.5 dB |
+| front end | gain at 40 MHz (`fe_ac.gain_40_db`) | at least 34 dB | 40.1 dB | ff_hot | 40.1 to 41.3 dB |
+| front end | loop phase margin (`fe_loop.pm_deg`) | at least 60 deg | 73.7 deg | ss_hot | 73.7 to 81.1 deg |
+| 3 | cycles locked at 30 MHz, 150 mV (`ilro_lock.cycles_30`) | at least 100 | 208 | ff_hot | 208 to 209 |
+| 3 | cycles locked at 40 MHz, 150 mV (`ilro_lock.cycles_40`) | at least 100 | 235 | ss_hot | 235 to 238 |
+| 4 | trim error at 27 C, 1.8 V (`ilro_trim.trim_err_mhz`) | at most 1.5 MHz | 1.03 MHz | ss | 0.35 to 1.03 MHz |
+| 4 | the same, 30 mismatch seeds | at most 1.5 MHz | 1.30 MHz | tt seeds | 0.03 to 1.30 MHz |
+| 4 | held drift over supply and temperature (`ilro_trim.held_err_mhz`) | at most 4.5 MHz | 2.49 MHz | ss | 1.43 to 2.49 MHz |
+| 5 | bias settling after the ramp (`startup.bias_settle_us`) | at most 5 us | 0.83 us | ss_cold | 0 to 0.83 us |
+| 5 | lock after the ramp (`startup.lock_us`) | at most 5 us | 0.83 us | ss_cold | 0.05 to 0.83 us |
+| 6 | count against ngspice (`ilro_count.count_err_pct`) | at most 0.5 % | 0.082 % | ff_hot | 0.004 to 0.082 % |
+| PLL | vctrl overshoot on a 30/40 MHz step (`pll_step.overshoot_pct`) | at most 30 % | 22.4 % | ss_cold | 19.1 to 22.4 % |
+| VCO | f at vctrl = 0.5 V (`vco_tune.f_low_mhz`) | at most 28 MHz | 23.5 MHz | ff_hot | 22.0 to 23.5 MHz |
+| VCO | f at vctrl = 1.1 V (`vco_tune.f_high_mhz`) | at least 42 MHz | 43.4 MHz | ss_cold | 43.4 to 59.3 MHz |
+| 7 | supply current while receiving (`rx_frame.idd_ua`) | at most 170 uA | 78.2 uA | tt | 77.7 uA analog plus 0.5 uA logic estimate |
+
+The frame's smallest margin at a decision is 37.6 mV (vctrl - vavg at the fifth 0 of
+the run of zeros), with 64 to 120 mV elsewhere. The logic's 0.5 uA in row 7 is the
+plan's budget, an estimate, until the flow's power report exists. Still open, and
+listed in `signoff/pending`: the ILRO's layout (so rows 1 to 4 and 6 are met on its
+schematic only), the Verilog-A model and its agreement row, the logic bench, the
+reset test and the OpenROAD flow, and three of the four planted faults. The one
+planted fault (the trim tail's MSB and LSB legs swapped) is caught by
+`trim_corners` at 2.03 MHz at ff_cold.
+
+The frame of row 1 at tt, from the `rx_frame` run of the same CI run (schematic):
 
 ![vctrl, its average and the decisions](doc/rx_frame_tt.png)
 
@@ -94,4 +127,9 @@ the one nearer 35 MHz. One count resolves 50 kHz at 20 us, well inside the trim 
 
 ## Cost of a run
 
-CI_TIMES
+The CI run above (`bash .ci/run` in a clean clone on an 8-core machine) took 55 min
+of wall time and 343 CPU minutes, more than the 30 minutes aimed at. The whole-receiver
+runs dominate it. Each ran on one core while eight ran at once, and the longest were
+`rx_short` at ss_hot (36 min), `rx_frame` at tt (29 min) and the other `rx_short`
+runs (25 to 27 min each). A `pll_step` run took about 5 min and an `ilro_trim` run
+about 1 min. On a machine with fewer cores the run takes proportionally longer.
