@@ -128,3 +128,12 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   runs pass 40 minutes. With a 1e12 ohm shunt on every node (`rshunt`, 1 pA/V of
   leakage) dynamic gmin stepping converged in a scratch transient at ss_cold, 27 C
   and 1.8 V, so the option is set for every bench.
+- The plan ran each bench's trim search on the ILRO and bias alone. A separate deck
+  draws its own mismatch, so a retrimmed seed would be trimmed on other devices than
+  the ones it is then run with. The search runs inside each bench's own session
+  instead (on the whole receiver in `rx_frame` and `rx_short`), which adds five
+  1.5 us transients, about 18 % of a whole-receiver run.
+- A bench cannot cut a wire inside a cell, so `fe_loop` opens the front end's
+  feedback resistors with `alter` and rebuilds them from the same kit resistor with
+  Tian's probe in series. The bench depends on the resistor names and sizes in the
+  cell, and it will need another way in once the front end is extracted.
