@@ -127,9 +127,11 @@ the one nearer 35 MHz. One count resolves 50 kHz at 20 us, well inside the trim 
 
 ## Cost of a run
 
-The CI run above (`bash .ci/run` in a clean clone on an 8-core machine) took 55 min
-of wall time and 343 CPU minutes, more than the 30 minutes aimed at. The whole-receiver
-runs dominate it. Each ran on one core while eight ran at once, and the longest were
-`rx_short` at ss_hot (36 min), `rx_frame` at tt (29 min) and the other `rx_short`
-runs (25 to 27 min each). A `pll_step` run took about 5 min and an `ilro_trim` run
-about 1 min. On a machine with fewer cores the run takes proportionally longer.
+The last CI run (`bash .ci/run` in a clean clone of commit e9b6f22, whose circuits
+and benches equal those of 515bd49 and which repeated every figure above, on an
+8-core machine) took 44 min of wall time and 330 CPU minutes, more than the
+30 minutes aimed at. The whole-receiver runs dominate it. Each ran on one core while
+eight ran at once. The longest was `rx_short` at ss_hot (28 min), then `rx_frame` at
+tt (23.5 min) and the other `rx_short` runs (19 to 22 min each). A `pll_step` run took
+about 4 min and an `ilro_trim` run under 1 min. On a machine with fewer cores the
+run takes proportionally longer.
