@@ -50,8 +50,9 @@ Findings
        cycles on a 10 MHz step.
      - serious
      - Icp 10 uA, C1 10 pF, R1 28 kohm, C2 1 pF: wn about 7e6 rad/s, zeta about 1.
-     - ``pll_step`` at every corner in both directions, printing slips, with row
-       ``pll_stability``.
+     - ``pll_step`` at every corner in both directions, with rows
+       ``pll_stability`` and ``pll_slips``. One cycle still slips at ss_cold, so
+       ``pll_slips`` is pending.
    * - R5
      - The whole ``signoff run``: about 80 benches each need a trim search, which a
        tester-style count would make about 1500 CPU minutes.

@@ -51,11 +51,11 @@ def compose(template, header, netlist, temp, vdd, root=ROOT):
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}\n"
 
 
-def figures(log, may_fail=()):
+def figures(log):
     """Figures echoed by the deck, in order; a later value of a name wins."""
     found = {}
     for line in log.splitlines():
-        if ERROR.search(line.strip()) and not any(name in line for name in may_fail):
+        if ERROR.search(line.strip()):
             raise BenchError(f"ngspice: {line.strip()}")
         match = FIGURE.match(line.strip())
         if match:

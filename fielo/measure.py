@@ -113,6 +113,17 @@ def lock_time(edges, reference, start, tolerance=30.0, hold=100, tail=10):
     return max(phase_edges[-count] - start, 0.0)
 
 
+def period_average(t, v, starts, period):
+    """Mean of v over [start, start + period] for each start, on a non-uniform time grid."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    starts = np.asarray(starts, float)
+    if starts.size and (starts.min() < t[0] or starts.max() + period > t[-1]):
+        raise MeasureError("an averaging window lies outside the waveform")
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)])
+    return (np.interp(starts + period, t, integral) - np.interp(starts, t, integral)) / period
+
+
 def sample(t, v, times):
     """Values of v at the given times, by linear interpolation."""
     times = np.asarray(times, float)

@@ -1,0 +1,56 @@
+import numpy as np
+import pytest
+
+from fielo import measure, pll
+
+
+def step_wave(overshoot_up=0.2, overshoot_down=0.1, slip_up=False):
+    """vctrl with damped steps at 4 and 7 us, and square ref and fb at the tone frequency."""
+    t = np.arange(0, 10e-6, 0.1e-9)
+    v30, v40 = 0.7, 0.9
+    vctrl = np.full_like(t, v30)
+    after_up = (t >= pll.STEP_UP) & (t < pll.STEP_DOWN)
+    after_down = t >= pll.STEP_DOWN
+    for mask, start, final, step, overshoot in ((after_up, pll.STEP_UP, v40, v40 - v30, overshoot_up),
+                                                (after_down, pll.STEP_DOWN, v30, v30 - v40, overshoot_down)):
+        x = t[mask] - start
+        vctrl[mask] = final + step * (-np.exp(-x / 0.1e-6) + overshoot * np.exp(-((x - 1e-6) / 0.15e-6) ** 2))
+    frequency = np.where(t < pll.STEP_UP, 30e6, np.where(t < pll.STEP_DOWN, 40e6, 30e6))
+    phase = np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(t))])
+    ref = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * phase + 0.1))
+    lag = phase - (np.clip((t - 5e-6) / 0.5e-6, 0.0, 1.0) if slip_up else 0.0)
+    fb = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * lag))
+    return t, vctrl, ref, fb, v30, v40
+
+
+def test_overshoot_known_answer_in_both_directions():
+    t, vctrl, ref, fb, v30, v40 = step_wave(0.2, 0.1)
+    found = pll.step_figures(t, vctrl, ref, fb, v30, v40, v30)
+    assert found["overshoot_up_pct"] == pytest.approx(20, abs=1.5)
+    assert found["overshoot_down_pct"] == pytest.approx(10, abs=1.5)
+    assert found["overshoot_pct"] == found["overshoot_up_pct"]
+    t, vctrl, ref, fb, v30, v40 = step_wave(0.1, 0.2)
+    found = pll.step_figures(t, vctrl, ref, fb, v30, v40, v30)
+    assert found["overshoot_pct"] == found["overshoot_down_pct"] == pytest.approx(20, abs=1.5)
+    assert found["slips"] == 0
+
+
+def test_a_slipped_cycle_is_counted_on_its_own_step():
+    t, vctrl, ref, fb, v30, v40 = step_wave(slip_up=True)
+    found = pll.step_figures(t, vctrl, ref, fb, v30, v40, v30)
+    assert (found["slips_up"], found["slips_down"], found["slips"]) == (1, 0, 1)
+
+
+def test_swapped_tones_and_short_waveforms_fail():
+    t, vctrl, ref, fb, v30, v40 = step_wave()
+    with pytest.raises(measure.MeasureError):
+        pll.step_figures(t, vctrl, ref, fb, v40, v30, v40)
+    short = t < 9e-6
+    with pytest.raises(measure.MeasureError):
+        pll.step_figures(t[short], vctrl[short], ref[short], fb[short], v30, v40, v30)
+
+
+def test_period_average_of_a_sine_is_its_offset():
+    t = np.linspace(0, 1e-6, 20001)
+    v = 0.8 + 0.3 * np.sin(2 * np.pi * 40e6 * t)
+    assert measure.period_average(t, v, [0.1e-6, 0.5e-6], 25e-9) == pytest.approx([0.8, 0.8], abs=1e-4)

@@ -30,7 +30,9 @@ Verilog-A model does not exist yet.
 
 All figures come from one CI run of `signoff run signoff/fielo.toml` on commit
 515bd49, with every block as schematic transistors. "Worst" is the worst value over
-the corners (or seeds) that the row covers.
+the corners (or seeds) that the row covers. The two PLL rows come from
+`signoff sim signoff/fielo.toml pll_step` at all five corners after its measurement
+moved into `fielo/pll.py`; the overshoot agreed with the CI run within 0.04 %.
 
 | row | figure | limit | worst | where | all values |
 |---|---|---|---|---|---|
@@ -50,6 +52,7 @@ the corners (or seeds) that the row covers.
 | 5 | lock after the ramp (`startup.lock_us`) | at most 5 us | 0.83 us | ss_cold | 0.05 to 0.83 us |
 | 6 | count against ngspice (`ilro_count.count_err_pct`) | at most 0.5 % | 0.082 % | ff_hot | 0.004 to 0.082 % |
 | PLL | vctrl overshoot on a 30/40 MHz step (`pll_step.overshoot_pct`) | at most 30 % | 22.4 % | ss_cold | 19.1 to 22.4 % |
+| PLL | cycles slipped on that step (`pll_step.slips`) | 0 | 1, not met | ss_cold | 0 at the other four corners |
 | VCO | f at vctrl = 0.5 V (`vco_tune.f_low_mhz`) | at most 28 MHz | 23.5 MHz | ff_hot | 22.0 to 23.5 MHz |
 | VCO | f at vctrl = 1.1 V (`vco_tune.f_high_mhz`) | at least 42 MHz | 43.4 MHz | ss_cold | 43.4 to 59.3 MHz |
 | 7 | supply current while receiving (`rx_frame.idd_ua`) | at most 170 uA | 78.2 uA | tt | 77.7 uA analog plus 0.5 uA logic estimate |
@@ -57,7 +60,8 @@ the corners (or seeds) that the row covers.
 The frame's smallest margin at a decision is 37.6 mV (vctrl - vavg at the fifth 0 of
 the run of zeros), with 64 to 120 mV elsewhere. The logic's 0.5 uA in row 7 is the
 plan's budget, an estimate, until the flow's power report exists. Still open, and
-listed in `signoff/pending`: the ILRO's layout (so rows 1 to 4 and 6 are met on its
+listed in `signoff/pending`: the slipped cycle at ss_cold, where the loop gain is
+lowest, the ILRO's layout (so rows 1 to 4 and 6 are met on its
 schematic only), the Verilog-A model and its agreement row, the logic bench, the
 reset test and the OpenROAD flow, and three of the four planted faults. The one
 planted fault (the trim tail's MSB and LSB legs swapped) is caught by

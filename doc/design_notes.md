@@ -92,7 +92,10 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   bench carries its values in shell variables.
 - At ss_cold the loop gain was about 55 % of the design value (Kvco 33 MHz/V, Icp
   8.4 uA), so the peak phase error passed one cycle and the loop slipped on a 10 MHz
-  step. The lower VCO degeneration raised Kvco there to 47 MHz/V.
+  step. The lower VCO degeneration raised Kvco there to 47 MHz/V, which brought the
+  overshoot to 22.4 % but still leaves one slipped cycle on each step at ss_cold
+  (`pll_step` in the CI run of e9b6f22, schematic). The row `pll_slips` stays open
+  for the corner work.
 - At ff_cold vctrl jumped to about 1.0 V and back 0.75 us after the 30 to 40 MHz step
   had settled, with no change at the input. A scratch run that probed the detector
   showed the cause: a short reset (about 0.75 ns) left the dynamic arming nodes at
@@ -137,3 +140,8 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   feedback resistors with `alter` and rebuilds them from the same kit resistor with
   Tian's probe in series. The bench depends on the resistor names and sizes in the
   cell, and it will need another way in once the front end is extracted.
+- The step bench first measured its overshoot, settling and slips in ngspice's control
+  language, outside the tested measurement package, and its slip count went unread
+  because no row judged it. The measurement moved to `fielo/pll.py` with its own
+  tests (it agrees with the old script within 0.04 % of overshoot on the CI run's
+  waveforms), and the row `pll_slips` now judges the count.
