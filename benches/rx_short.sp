@@ -7,8 +7,9 @@ Vphase phase 0 PWL(@FSK start=10u bit=2u bits=101010100011 f0=30meg f1=40meg@)
 
 tran 0.1n 34.5u 0 0.25n
 meas tran idd_avg avg i(vdd) from=10u to=34u
+@SUPPLY from=10u to=34u@
 let idd_analog_ua = -idd_avg * 1e6
 echo "idd_analog_ua = $&idd_analog_ua"
-wrdata rx_short.txt v(xrx.vctrl) v(xrx.vavg) v(clk_s) v(data) v(settle) v(wake)
+wrdata rx_short.txt v(xrx.vctrl) v(xrx.vavg) v(xrx.vref) v(clk_s) v(data) v(settle) v(wake)
 .endc
 .end

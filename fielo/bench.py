@@ -8,12 +8,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import supply
 from .stimulus import expand_fsk
 
 ROOT = Path.cwd()
 INCLUDE = re.compile(r"^\*@include\s+(\S+)\s*$")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"^(Error|ERROR)\b|failed!$|simulation\(s\) aborted|doAnalyses: TRAN:\s+Timestep too small")
+ERROR = re.compile(r"^(Error|ERROR)\b|failed!$|simulation\(s\) aborted|doAnalyses: TRAN:\s+Timestep too small"
+                   r"|Transient op started")
 
 
 class BenchError(RuntimeError):
@@ -44,11 +46,29 @@ def compose(template, header, netlist, temp, vdd, root=ROOT):
     body = expand(template, root)
     title, _, rest = body.partition("\n")
     rest = expand_fsk(rest)
+    rest = expand_supply(rest, netlist, root)
     rest = rest.replace("@TEMP@", str(temp)).replace("@VDD@", str(vdd)).replace("@ROOT@", str(root))
     leftover = re.findall(r"@[A-Z_]+@", rest)
     if leftover:
         raise BenchError(f"unknown placeholders {sorted(set(leftover))}")
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}\n"
+
+
+def expand_supply(text, netlist, root=ROOT):
+    """Fills '@SUPPLY_SAVE@' and '@SUPPLY from=.. to=..@' with each block's device currents."""
+    measures = list(re.finditer(r"@SUPPLY\s+from=(\S+)\s+to=(\S+)@", text))
+    if "@SUPPLY_SAVE@" not in text and not measures:
+        return text
+    if not Path(netlist).is_file():
+        raise BenchError(f"no cell netlist {netlist}")
+    try:
+        found = supply.blocks((root / "ip" / "rx.spice").read_text(), Path(netlist).read_text())
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    text = text.replace("@SUPPLY_SAVE@", supply.save_lines(found))
+    for match in measures:
+        text = text.replace(match.group(0), supply.measure_lines(found, match.group(1), match.group(2)))
+    return text
 
 
 def figures(log):
@@ -77,7 +97,9 @@ def run(name, workdir, header, netlist, temp, vdd, timeout=3600):
 
     spiceinit = workdir / ".spiceinit"
     if not spiceinit.exists():
-        spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+        # XSPICE instances drop trtol to 1 and double a transient unless xtrtol keeps it at 7
+        spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+                             "set xtrtol=7\n")
     log_path = workdir / f"{name}.log"
     with open(log_path, "w") as log_file:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=log_file,

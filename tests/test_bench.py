@@ -32,20 +32,37 @@ def test_figures_keep_the_last_value_and_refuse_errors():
         bench.figures("trim_code = nan_text\n")
 
 
+def test_a_transient_operating_point_fails_the_run():
+    # gmin and source stepping failed, so ngspice fell back to a transient operating point
+    log = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\nx = 1\n"
+    with pytest.raises(bench.BenchError, match="Transient op"):
+        bench.figures(log)
+    assert bench.figures("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nx = 1\n") == {"x": 1.0}
+
+
 def write_rx(path, sent, decided, wake_high=True):
-    """A whole-receiver waveform file with one decision a 2 us bit, clocked 1 us in."""
+    """A whole-receiver waveform file with one decision a 2 us bit, clocked 1 us in.
+
+    vctrl sits 50 mV above or below vavg as each sent bit asks, with a 10 mV peak-to-peak
+    ripple at 30 MHz that crosses zero at every decision.
+    """
     t = np.arange(0, 1e-6 + 2e-6 * (5 + len(sent)) + 0.5e-6, 5e-9)
-    clock = np.where((t % 2e-6) >= 1e-6, 1.8, 0.0)
+    clock = np.where(np.round(t / 5e-9) % 400 >= 200, 1.8, 0.0)
     data = np.zeros_like(t)
+    level = np.full_like(t, -1.0)
     bits = [0] * 5 + list(decided)
     for k, bit in enumerate(bits):
         data[(t >= 1e-6 + 2e-6 * k + 20e-9) & (t < 3e-6 + 2e-6 * k + 20e-9)] = 1.8 * bit
+    for k, bit in enumerate([0] * 5 + list(sent)):
+        level[(t >= 2e-6 * k) & (t < 2e-6 * (k + 1))] = 1.0 if bit else -1.0
     settle = np.where(t < 7e-6, 1.8, 0.0)
     wake = np.where(t > t[-1] - 1e-6, 1.8 if wake_high else 0.0, 0.0)
-    vctrl = 0.8 + 0.1 * (data / 1.8 - 0.5)
+    # the clock edge is interpolated half a 5 ns step early
+    vctrl = 0.8 + 0.05 * level + 0.005 * np.sin(2 * np.pi * 30e6 * (t - 1e-6 + 2.5e-9))
     vavg = np.full_like(t, 0.8)
-    columns = np.column_stack([t, vctrl, vavg, clock, data, settle, wake])
-    header = "time v(xrx.vctrl) v(xrx.vavg) v(clk_s) v(data) v(settle) v(wake)"
+    vref = np.full_like(t, 0.74)
+    columns = np.column_stack([t, vctrl, vavg, vref, clock, data, settle, wake])
+    header = "time v(xrx.vctrl) v(xrx.vavg) v(xrx.vref) v(clk_s) v(data) v(settle) v(wake)"
     np.savetxt(path, columns, header=header, comments="")
 
 
@@ -57,6 +74,13 @@ def test_rx_frame_known_answer(tmp_path):
     assert found["idd_ua"] == pytest.approx(80.5)
     assert found["settle_end_us"] == pytest.approx(7.0, abs=0.01)
     assert sum("idle" in line for line in lines) == 5
+    assert found["margin_min_mv"] == pytest.approx(50.0, abs=0.1)
+    assert found["ripple_max_mv"] == pytest.approx(10.0, abs=0.2)
+    assert found["margin_net_min_mv"] == pytest.approx(45.0, abs=0.3)
+    ripple_before_release = 5 * np.sin(2 * np.pi * 30e6 * (7e-6 - 2.5e-9 - 10e-9 - 1e-6 + 2.5e-9))
+    # linear interpolation of the ripple on a 5 ns grid is good to about 0.5 mV
+    assert found["settle_vctrl_vref_mv"] == pytest.approx(750 + ripple_before_release - 740, abs=1.0)
+    assert found["settle_vavg_vctrl_mv"] == pytest.approx(50.0, abs=0.2)
 
 
 def test_rx_frame_counts_wrong_bits(tmp_path):
@@ -66,6 +90,17 @@ def test_rx_frame_counts_wrong_bits(tmp_path):
     write_rx(tmp_path / "rx.txt", sent, decided, wake_high=False)
     found, _ = rx.measure_frame(tmp_path / "rx.txt", "0011", 1.8, {})
     assert found["bits_correct"] == 10 and found["wake"] == 0
+
+
+def test_rx_frame_margin_is_signed_by_the_sent_bit(tmp_path):
+    # vctrl on the wrong side of vavg for one sent 0 gives a negative margin
+    sent = [int(b) for b in rx.PREAMBLE + "0011"]
+    wrong = list(sent)
+    wrong[9] = 1
+    write_rx(tmp_path / "rx.txt", wrong, sent)
+    found, _ = rx.measure_frame(tmp_path / "rx.txt", "0011", 1.8, {})
+    assert found["margin_min_mv"] == pytest.approx(-50.0, abs=0.1)
+    assert found["margin_net_min_mv"] == pytest.approx(-55.0, abs=0.3)
 
 
 def test_rx_frame_refuses_a_short_run(tmp_path):

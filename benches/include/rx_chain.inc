@@ -30,7 +30,9 @@ Rclk clk_src clk_s 1k
 Xrx vdd 0 rf_in t0 t1 t2 t3 test_en clk_s settle data ilro_cnt fielo_rx
 
 * a reset in the control section drops a save command, so the list stays here
-.save v(xrx.ilro_out) v(xrx.vctrl) v(xrx.vavg) v(clk_s) v(data) v(settle) v(wake) i(vdd)
+.save v(xrx.ilro_out) v(xrx.vctrl) v(xrx.vavg) v(xrx.vref) v(clk_s) v(data) v(settle) v(wake) i(vdd)
+* each block's devices on vdd, for its share of the current
+@SUPPLY_SAVE@
 
 * wake logic in d_cosim
 Vrst rst_src 0 PWL(0 0 50n 0 51n {vdd})
