@@ -1,6 +1,6 @@
-* startup: bias and ILRO from a 10 us supply ramp, 40 MHz tone from the ramp's end
+* startup: bias and ILRO from a supply ramp of @RAMP@, 40 MHz tone from the ramp's end
 .option num_threads=1
-.param trim0=0 trim1=0 trim2=0 trim3=0 ramp=10u amp=0 start=0
+.param trim0=0 trim1=0 trim2=0 trim3=0 ramp=@RAMP@ amp=0 start=0
 
 * supply ramp and pins
 Vdd vdd 0 pwl(0 {start} {ramp} {vdd})
@@ -37,26 +37,16 @@ set wr_vecnames
 alterparam start=1.8
 *@include benches/include/trim_search.ctl
 
-* ramp with the held code
+* ramp with the held code; only the last 2 us of the ramp and 6 us after it are kept
 alterparam start=0
 alterparam amp=0.15
 reset
-tran 0.2n 16u
-meas tran fe_final avg i(vfe_meter) from=15u to=16u
-meas tran vco_final avg i(vvco_meter) from=15u to=16u
-let fe_error = abs(i(vfe_meter)/fe_final - 1) - 0.05
-let vco_error = abs(i(vvco_meter)/vco_final - 1) - 0.05
-meas tran fe_settled when fe_error=0 cross=last
-meas tran vco_settled when vco_error=0 cross=last
-let settled = fe_settled
-if vco_settled > fe_settled
-  let settled = vco_settled
+let stop = @RAMP@ + 6u
+let keep = @RAMP@ - 2u
+if keep < 0
+  let keep = 0
 end
-let bias_settle_us = (settled - 10u)*1e6
-if bias_settle_us < 0
-  let bias_settle_us = 0
-end
-echo "bias_settle_us = $&bias_settle_us"
-wrdata startup.txt v(out) v(tone)
+tran 0.2n $&stop $&keep
+wrdata startup.txt v(out) v(tone) i(vfe_meter) i(vvco_meter)
 .endc
 .end

@@ -42,11 +42,21 @@ def expand(text, root=ROOT, depth=0):
     return "\n".join(lines)
 
 
-def compose(template, header, netlist, temp, vdd, root=ROOT):
+def compose(template, header, netlist, temp, vdd, root=ROOT, defines=None, lines=(), meter_dir=None):
+    """The deck as ngspice runs it; defines fill @NAME@ and lines go in ahead of .control."""
     body = expand(template, root)
+    for key, value in (defines or {}).items():
+        if f"@{key}@" not in body:
+            raise BenchError(f"the deck has no placeholder @{key}@")
+        body = body.replace(f"@{key}@", value)
     title, _, rest = body.partition("\n")
+    if lines:
+        control = re.search(r"^\.control\b", rest, re.MULTILINE | re.IGNORECASE)
+        if control is None:
+            raise BenchError("the deck has no .control section to put lines ahead of")
+        rest = rest[:control.start()] + "\n".join(lines) + "\n" + rest[control.start():]
     rest = expand_fsk(rest)
-    rest = expand_supply(rest, netlist, root)
+    rest, netlist = expand_supply(rest, netlist, root, meter_dir)
     rest = rest.replace("@TEMP@", str(temp)).replace("@VDD@", str(vdd)).replace("@ROOT@", str(root))
     leftover = re.findall(r"@[A-Z_]+@", rest)
     if leftover:
@@ -54,21 +64,30 @@ def compose(template, header, netlist, temp, vdd, root=ROOT):
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}\n"
 
 
-def expand_supply(text, netlist, root=ROOT):
-    """Fills '@SUPPLY_SAVE@' and '@SUPPLY from=.. to=..@' with each block's device currents."""
+def expand_supply(text, netlist, root=ROOT, meter_dir=None):
+    """Fills '@SUPPLY_SAVE@' and '@SUPPLY from=.. to=..@' with each block's metered current.
+
+    Returns the text and the cell netlist to include: where the deck asks for block
+    currents, a copy of the netlist with a 0 V meter in each cell's supply, in meter_dir.
+    """
     measures = list(re.finditer(r"@SUPPLY\s+from=(\S+)\s+to=(\S+)@", text))
     if "@SUPPLY_SAVE@" not in text and not measures:
-        return text
+        return text, netlist
     if not Path(netlist).is_file():
         raise BenchError(f"no cell netlist {netlist}")
+    if meter_dir is None:
+        raise BenchError("block currents need a run folder for the metered netlist")
+    cells = Path(netlist).read_text()
     try:
-        found = supply.blocks((root / "ip" / "rx.spice").read_text(), Path(netlist).read_text())
+        found = supply.blocks((root / "ip" / "rx.spice").read_text(), cells)
     except ValueError as error:
         raise BenchError(str(error)) from None
+    copy = Path(meter_dir) / "cells_metered.spice"
+    copy.write_text(supply.metered(cells))
     text = text.replace("@SUPPLY_SAVE@", supply.save_lines(found))
     for match in measures:
         text = text.replace(match.group(0), supply.measure_lines(found, match.group(1), match.group(2)))
-    return text
+    return text, copy
 
 
 def figures(log):
@@ -86,14 +105,17 @@ def figures(log):
     return found
 
 
-def run(name, workdir, header, netlist, temp, vdd, timeout=3600):
+def run(name, workdir, header, netlist, temp, vdd, timeout=3600, defines=None, lines=(), post_name=None):
     template = ROOT / "benches" / f"{name}.sp"
     if not template.is_file():
         raise BenchError(f"no deck benches/{name}.sp")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{name}.sp"
-    deck.write_text(compose(template.read_text(), header, netlist, temp, vdd))
+    deck.write_text(compose(template.read_text(), header, netlist, temp, vdd, defines=defines, lines=lines,
+                            meter_dir=workdir))
+    for key, value in (defines or {}).items():
+        os.environ[f"FIELO_{key}"] = value
 
     spiceinit = workdir / ".spiceinit"
     if not spiceinit.exists():
@@ -109,10 +131,11 @@ def run(name, workdir, header, netlist, temp, vdd, timeout=3600):
         raise BenchError(f"ngspice exited {result.returncode}; see {workdir / (name + '.log')}")
 
     found = figures(log)
+    post_name = post_name or name
     try:
-        post = importlib.import_module(f"fielo.post.{name}")
+        post = importlib.import_module(f"fielo.post.{post_name}")
     except ModuleNotFoundError as missing:
-        if missing.name != f"fielo.post.{name}":
+        if missing.name != f"fielo.post.{post_name}" or post_name != name:
             raise
         post = None
     if post is not None:
@@ -128,13 +151,25 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--temp", default=os.environ.get("SIGNOFF_TEMP"))
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--define", action="append", default=[], metavar="NAME=VALUE",
+                        help="fill the deck's @NAME@ placeholder, and set FIELO_NAME for its measurement")
+    parser.add_argument("--line", action="append", default=[], metavar="TEXT",
+                        help="a netlist line for this run's copy of the deck, such as an .ic")
+    parser.add_argument("--post", help="the measurement module under fielo.post, if not the bench's own")
     args = parser.parse_args(argv)
     for key in ("dir", "header", "netlist", "temp", "vdd"):
         if getattr(args, key) in (None, ""):
             parser.error(f"--{key} is not given and its SIGNOFF_ variable is not set")
 
+    defines = {}
+    for item in args.define:
+        key, equals, value = item.partition("=")
+        if not equals or not re.fullmatch(r"[A-Z][A-Z0-9_]*", key):
+            parser.error(f"--define takes NAME=VALUE with NAME in capitals, not {item!r}")
+        defines[key] = value
     try:
-        found = run(args.bench, args.dir, args.header, args.netlist, args.temp, args.vdd)
+        found = run(args.bench, args.dir, args.header, args.netlist, args.temp, args.vdd,
+                    defines=defines, lines=args.line, post_name=args.post)
     except (BenchError, subprocess.TimeoutExpired, ValueError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

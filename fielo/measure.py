@@ -155,3 +155,24 @@ def worst(values, target):
         raise MeasureError("no values, or a value that is not finite")
     index = int(np.argmax(np.abs(values - target)))
     return values[index], index
+
+
+def settle_time(t, v, start, tolerance=0.05, final_window=1e-6):
+    """Time from start until v stays within tolerance of its mean over the last final_window.
+
+    Zero where v is already within tolerance at start.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 2 or t[-1] - t[0] < final_window or start > t[-1]:
+        raise MeasureError("the waveform is too short to settle in")
+    final = period_average(t, v, [t[-1] - final_window], final_window)[0]
+    if final == 0:
+        raise MeasureError("the final value is zero, so no relative tolerance applies")
+    outside = np.nonzero(np.abs(v / final - 1) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1:
+        raise MeasureError("the value is still outside its tolerance at the end")
+    return max(t[last + 1] - start, 0.0)

@@ -1,56 +1,55 @@
-"""Each block's share of the supply current, summed over its devices on vdd."""
+"""Each block's share of the supply current, through a 0 V meter in the run's copy of the cells.
 
-import re
+BSIM4's id is not the terminal current of a device that conducts both ways (dynamic
+nodes that return charge to the supply), so summing device currents overcounts. A
+meter between a cell's vdd port and its devices, as ngspice's .probe inserts at the
+top level, reads the block's current exactly and is a wire to the circuit.
+"""
 
 from .measure import MeasureError
 
-MOSFET = re.compile(r"sky130_fd_pr__([np])fet_01v8", re.IGNORECASE)
 SUPPLY = "vdd"
+METER = "vsupply_meter"
+INNER = "supply_meter_node"
 
 
-def subcircuits(text):
-    """Ports and devices on the supply of each subcircuit in a netlist.
-
-    Returns {cell: (ports, [(instance, model, sign)])}. BSIM4's id is positive from
-    source to drain in a PMOS and from drain to source in an NMOS, so sign turns it
-    into current drawn from the supply.
-    """
-    found = {}
-    cell = None
-    for raw in text.splitlines():
+def metered(cells_text):
+    """The cell netlist with a 0 V meter from each subcircuit's vdd port to its devices."""
+    lines = []
+    inside = False
+    for raw in cells_text.splitlines():
         words = raw.split("$")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
+        head = words[0].lower() if words else ""
         if head == ".subckt":
-            cell = words[1].lower()
-            found[cell] = ([word.lower() for word in words[2:] if "=" not in word], [])
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            inside = SUPPLY in ports
+            lines.append(raw)
+            if inside:
+                lines.append(f"{METER} {SUPPLY} {INNER} 0")
             continue
         if head == ".ends":
-            cell = None
+            inside = False
+            lines.append(raw)
             continue
-        if cell is None or not head.startswith("x") or len(words) < 6:
+        if inside and words and not head.startswith(("*", ".")):
+            first = 0 if head == "+" else 1
+            words = words[:first] + [INNER if word.lower() == SUPPLY else word for word in words[first:]]
+            lines.append(" ".join(words))
             continue
-        match = MOSFET.fullmatch(words[5])
-        if not match:
-            continue
-        drain, source = words[1].lower(), words[3].lower()
-        if (drain == SUPPLY) == (source == SUPPLY):
-            continue
-        pmos = match.group(1).lower() == "p"
-        sign = 1 if (source == SUPPLY) == pmos else -1
-        found[cell][1].append((head, words[5].lower(), sign))
-    return found
+        lines.append(raw)
+    return "\n".join(lines) + "\n"
 
 
 def blocks(top_text, cells_text, top="fielo_rx", prefix="xrx"):
-    """Vectors to sum for each block instance of the top: {instance: [(vector, sign)]}."""
-    cells = subcircuits(cells_text)
-    tops = subcircuits(top_text)
-    if top not in tops:
-        raise MeasureError(f"no subcircuit {top} in the top netlist")
+    """The meter of each block instance of the top that takes its supply from vdd."""
+    cells = {}
+    for raw in cells_text.splitlines():
+        words = raw.split()
+        if words and words[0].lower() == ".subckt":
+            cells[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
     result = {}
     cell = None
+    found_top = False
     for raw in top_text.splitlines():
         words = raw.split("$")[0].split()
         if not words:
@@ -58,6 +57,7 @@ def blocks(top_text, cells_text, top="fielo_rx", prefix="xrx"):
         head = words[0].lower()
         if head == ".subckt":
             cell = words[1].lower()
+            found_top = found_top or cell == top
             continue
         if head == ".ends":
             cell = None
@@ -67,41 +67,35 @@ def blocks(top_text, cells_text, top="fielo_rx", prefix="xrx"):
         master = words[-1].lower()
         if master not in cells:
             raise MeasureError(f"{head} instantiates {master}, which the cell netlist lacks")
-        ports, devices = cells[master]
-        pins = [word.lower() for word in words[1:-1]]
+        ports = cells[master]
         if SUPPLY not in ports:
             continue
+        pins = [word.lower() for word in words[1:-1]]
         if len(pins) != len(ports) or pins[ports.index(SUPPLY)] != SUPPLY:
             raise MeasureError(f"{head} does not take its supply from {SUPPLY}")
-        if not devices:
-            raise MeasureError(f"{master} has no device on {SUPPLY} that can be read")
-        result[head] = [(f"@m.{prefix}.{head}.{instance}.m{model}[id]", sign) for instance, model, sign in devices]
+        result[head] = f"v.{prefix}.{head}.{METER}#branch"
+    if not found_top:
+        raise MeasureError(f"no subcircuit {top} in the top netlist")
     if not result:
         raise MeasureError(f"{top} has no block on {SUPPLY}")
     return result
 
 
 def save_lines(found):
-    vectors = [vector for devices in found.values() for vector, _ in devices]
-    return "\n".join(f".save {vector}" for vector in vectors)
+    return "\n".join(f".save {vector}" for vector in found.values())
 
 
 def measure_lines(found, start, stop):
-    """Control lines that print idd_BLOCK_ua for each block and the unassigned rest."""
+    """Control lines that print idd_BLOCK_ua for each block and the unmetered rest."""
     lines = []
-    totals = []
-    index = 0
-    for instance, devices in found.items():
-        terms = []
-        for vector, sign in devices:
-            index += 1
-            lines.append(f"meas tran supply_{index} avg {vector} from={start} to={stop}")
-            terms.append(f"{'+' if sign > 0 else '-'}supply_{index}")
+    names = []
+    for instance, vector in found.items():
         name = f"idd_{instance[1:]}_ua"
-        lines.append(f"let {name} = 1e6*(0{''.join(terms)})")
+        lines.append(f"meas tran {name}_avg avg {vector} from={start} to={stop}")
+        lines.append(f"let {name} = 1e6*{name}_avg")
         lines.append(f'echo "{name} = $&{name}"')
-        totals.append(name)
+        names.append(name)
     lines.append(f"meas tran supply_total avg i(vdd) from={start} to={stop}")
-    lines.append(f"let idd_unassigned_ua = -1e6*supply_total - ({' + '.join(totals)})")
-    lines.append('echo "idd_unassigned_ua = $&idd_unassigned_ua"')
+    lines.append(f"let idd_unmetered_ua = -1e6*supply_total - ({' + '.join(names)})")
+    lines.append('echo "idd_unmetered_ua = $&idd_unmetered_ua"')
     return "\n".join(lines)

@@ -22,6 +22,19 @@ def test_missing_include_and_unknown_placeholder_fail(tmp_path):
         bench.compose("title\necho @CODE@\n", "h", "n", 27, 1.8, root=tmp_path)
 
 
+def test_defines_and_lines_go_into_the_run_copy_only(tmp_path):
+    template = "title\nV1 a 0 PWL(@FSK start=1u bit=1u bits=10@FRAME@ f0=1meg f1=2meg@)\n.control\ntran 1n 1u\n.endc\n"
+    deck = bench.compose(template, "h", "n", 27, 1.8, root=tmp_path, defines={"FRAME": "01"},
+                         lines=[".ic v(xrx.vctrl)=0"])
+    lines = deck.splitlines()
+    assert lines.index(".ic v(xrx.vctrl)=0") == lines.index(".control") - 1
+    assert "@" not in deck and deck.count(" 1e-06 0 ") == 1
+    with pytest.raises(bench.BenchError):
+        bench.compose(template, "h", "n", 27, 1.8, root=tmp_path, defines={"CODE": "01"})
+    with pytest.raises(bench.BenchError):
+        bench.compose("title\nR1 a 0 1k\n", "h", "n", 27, 1.8, root=tmp_path, lines=[".ic v(a)=0"])
+
+
 def test_figures_keep_the_last_value_and_refuse_errors():
     assert bench.figures("a_b = 1.5\nnoise\na_b = 2\n") == {"a_b": 2.0}
     with pytest.raises(bench.BenchError):

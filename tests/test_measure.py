@@ -126,3 +126,17 @@ def test_fsk_placeholder_and_garbled_bits():
     for bad in ("@FSK start=1u bit=2u bits=12 f0=30meg f1=40meg@", "@FSK start=1u bits=1 f0=30meg f1=40meg@"):
         with pytest.raises(ValueError):
             expand_fsk(bad)
+
+
+def test_settle_time_known_answer_and_failures():
+    t = np.linspace(0, 10e-6, 10001)
+    v = 2e-6 * (1 - np.exp(-t / 1e-6))
+    # 5 % of the final value is left at 3 time constants
+    assert measure.settle_time(t, v, 0.0) == pytest.approx(3.0e-6, rel=0.01)
+    assert measure.settle_time(t, v, 2e-6) == pytest.approx(1.0e-6, rel=0.03)
+    assert measure.settle_time(t, v, 5e-6) == 0.0
+    assert measure.settle_time(t, -v, 0.0) == pytest.approx(3.0e-6, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, np.where(t > 9.95e-6, 1.0, 2.0), 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t[:5], v[:5], 0.0)

@@ -1,4 +1,4 @@
-"""Row 1: the preamble and frame 00001111 at typical."""
+"""Row 1: the preamble and a frame, 00001111 (the wake code) in the row's run."""
 
 import os
 
@@ -6,6 +6,9 @@ from fielo import rx
 
 
 def measure(workdir, figures):
-    found, lines = rx.measure_frame(workdir / "rx_frame.txt", "00001111", float(os.environ["SIGNOFF_VDD"]), figures)
+    frame = os.environ.get("FIELO_FRAME")
+    if not frame:
+        raise rx.measure.MeasureError("the run names no frame (--define FRAME=...)")
+    found, lines = rx.measure_frame(workdir / "rx_frame.txt", frame, float(os.environ["SIGNOFF_VDD"]), figures)
     print("\n".join(lines))
     return found
