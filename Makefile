@@ -6,7 +6,7 @@ LIBS := $(COSIM)/wake_cosim.so $(COSIM)/count_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run test pytest signoff clean
+.PHONY: all run test pytest signoff clean crossings nodeset ramp vco-seeds frames
 
 all: $(LIBS)
 
@@ -31,6 +31,11 @@ signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff
+
+# Recorded sweeps, outside CI: each rewrites its own section of doc/crossings.md or doc/frames.md
+crossings nodeset ramp vco-seeds frames: all
+	mkdir -p build/sweeps
+	$(PYTHON) sweeps/record.py $@
 
 clean:
 	rm -rf build
