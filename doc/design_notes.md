@@ -24,9 +24,14 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   the parse. It was renamed.
 - The loop bench's measures referred to plot names such as `ac1`, which change from
   run to run. It now uses `$curplot` and keeps results in control variables.
-- At ss_cold the head sources sit in triode (0.072 V across them against a 0.091 V
-  saturation voltage). Gain holds there (40.9 dB in `fe_ac`), but supply rejection
-  is poor. This is left open for the corner work.
+- At ss_cold the head sources sat in triode, 4.9 mV below saturation in `fe_ac`, and
+  the supply rejection at 35 MHz fell from 47 dB at the other corners to 28 dB,
+  although the gain held at 41.5 dB. The stage's self-bias point is one NMOS Vgs below
+  the PMOS, so at 1.62 V and 0 C the two thresholds left the head under 0.1 V. The
+  amplifying NMOS of both stages is now the kit's 1.8 V low-threshold device, which
+  lowers that point by about 0.15 V. The heads keep at least 66.6 mV of margin at
+  ss_cold and the rejection there is 39.8 dB, with the gain at 40.2 dB or more and the
+  loop margin at 78 degrees or more at every corner (schematic, `fe_ac` and `fe_loop`).
 
 ## ILRO, VCO and bias
 
@@ -111,6 +116,17 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   run in the whole receiver. The first-cut detector stays in the receiver for now,
   and this is the fix to take up with the corner work.
 
+## Slicer
+
+- The offset bench first ramped over +/-30 mV with the whole-receiver step cap of
+  0.25 ns and took 2.4 minutes a run, which is too much for 35 runs in CI. Left to
+  choose its own step, ngspice took 6 minutes, because it crawled through every
+  decision. A 1 ns cap gave 3.00 mV at tt against 3.12 mV at 0.25 ns, inside the
+  ramp's 0.5 mV resolution, and a ramp over +/-16 mV covers the row's +/-15 mV. A run
+  now takes about 26 s.
+- At ff_cold and ff_hot the decisions turn from 0 to 1 more than once near the offset
+  (five and three turns), so the offset there (7.8 mV) is read at the last turn.
+
 ## Benches and simulator
 
 - `option temp` given before `reset` is lost, because `reset` restores the deck's
@@ -140,6 +156,16 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   feedback resistors with `alter` and rebuilds them from the same kit resistor with
   Tian's probe in series. The bench depends on the resistor names and sizes in the
   cell, and it will need another way in once the front end is extracted.
+- BSIM4's `id` is not the terminal current of a device that conducts both ways. Summed
+  over the devices on vdd it gave the first-cut detector 8.2 uA where a meter read
+  3.7 uA, because its dynamic nodes return charge to the supply. The whole-receiver
+  benches now meter each block through a 0 V source between its vdd port and its
+  devices, in the run's copy of the cell netlist (as ngspice's `.probe` does at the top
+  level, which cannot reach inside `fielo_rx`). The meters agree with the supply's own
+  current within 2 pA on the detector alone.
+- Each run of the whole receiver spends about 4 s on its operating point and about
+  26 s of CPU for every simulated microsecond at tt with eight runs in parallel, so
+  its 42 us (34.5 us of frame and the trim search's 7.5 us) set its cost.
 - The step bench first measured its overshoot, settling and slips in ngspice's control
   language, outside the tested measurement package, and its slip count went unread
   because no row judged it. The measurement moved to `fielo/pll.py` with its own
