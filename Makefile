@@ -6,7 +6,7 @@ LIBS := $(COSIM)/wake_cosim.so $(COSIM)/count_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run test pytest signoff clean
+.PHONY: all run test pytest signoff layout clean
 
 all: $(LIBS)
 
@@ -23,6 +23,16 @@ run: all
 	signoff sim signoff/fielo.toml rx_frame --corner tt
 	grep '^edge' build/signoff/fielo.sim.rx_frame/spec/rx_frame/tt/command.log
 	$(PYTHON) -m fielo.plot build/signoff/fielo.sim.rx_frame/spec/rx_frame/tt/rx_frame.txt doc/rx_frame_tt.png
+
+# ILRO layout from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/fielo_ilro.gds
+
+build/layout/fielo_ilro.gds: layout/ilro.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/ilro.tcl > build/layout/ilro.log 2>&1 || (tail -20 build/layout/ilro.log; exit 1)
+	test -s $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests
