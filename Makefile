@@ -37,7 +37,7 @@ build/layout/fielo_ilro.gds: layout/ilro.tcl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff

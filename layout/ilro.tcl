@@ -139,23 +139,24 @@ foreach map_row [lreverse $array_map] {
     incr row_index
 }
 
-# Switches, in a row on the array's top edge, each under its leg's spine
+# Ring loads and switches on the array's top edge. Each load sits under the driver whose
+# gate shares its node; the switches sit next to the spines that carry their legs.
+mos load1 nfet 2 3 vss n1 vss
+mos load2 nfet 2 3 vss n2 vss
+mos load3 nfet 2 3 vss n3 vss
 mos switch0 nfet 1 0.15 tail t0 leg0
 mos switch1 nfet 2 0.15 tail t1 leg1
 mos switch2 nfet 4 0.15 tail t2 leg2
 mos switch3 nfet 8 0.15 tail t3 leg3
-tap taps_l vss
-tap taps_r vss
-row {taps_l -2.2 switch0 4 switch1 10 switch2 16 switch3 22 taps_r 27.8}
+foreach name {taps_1 taps_2 taps_3 taps_4} {tap $name vss}
+row {taps_1 -1.2 load1 2 load3 6.5 load2 11 taps_2 14.2 taps_3 25.8 switch0 28 switch1 31 switch2 34 switch3 37.5 taps_4 40}
 
-# Ring, injection, bias and buffers: NMOS row
-# the 16 um injection device is drawn as four 4 um fingers in parallel
+# Ring drivers, injection, bias and buffers: NMOS row. The stages stand in the order 1, 3, 2,
+# so the node that closes the ring is as short as the other two.
+# the 16 um injection device is drawn as four 4 um fingers in parallel, beside stage 1
 foreach finger {a b c d} {mos inject_$finger nfet 4 0.5 n1 ginj vss}
-mos load1 nfet 2 3 vss n1 vss
 mos n1 nfet 1 0.3 n2 n1 tail
-mos load2 nfet 2 3 vss n2 vss
 mos n2 nfet 1 0.3 n3 n2 tail
-mos load3 nfet 2 3 vss n3 vss
 mos n3 nfet 1 0.3 n1 n3 tail
 mos sink nfet 1 2 pbias ib vss
 mos vbias nfet 4 0.5 vbias vbias vss
@@ -165,7 +166,7 @@ mos nandn1 nfet 0.42 0.15 gate out stack
 mos nandn2 nfet 0.42 0.15 stack test_en vss
 mos cntn nfet 0.42 0.15 cnt gate vss
 foreach name {tapn_1 tapn_2 tapn_3 tapn_4} {tap $name vss}
-row {tapn_1 -7.2 inject_a -5.4 inject_b -3.6 inject_c -1.8 inject_d 0 load1 3 n1 6 load2 9 n2 12 load3 15 n3 18 tapn_2 20.2
+row {tapn_1 -7.8 inject_a -6 inject_b -4.2 inject_c -2.4 inject_d -0.6 n1 2 n3 6.5 n2 11 tapn_2 13.5
      sink 23 vbias 26 tapn_3 28.2 bufn1 30.5 bufn2 33 nandn1 35.5 nandn2 38 cntn 40.5 tapn_4 42.7}
 
 # PMOS row, each ring device over its NMOS partner
@@ -180,7 +181,7 @@ mos nandp1 pfet 0.42 0.15 gate out vdd
 mos nandp2 pfet 0.42 0.15 gate test_en vdd
 mos cntp pfet 0.42 0.15 cnt gate vdd
 foreach name {tapp_1 tapp_2 tapp_3 tapp_4} {tap $name vdd}
-row {tapp_1 -7.2 p1 6 p2 12 p3 18 tapp_2 20.2 pdiode 23 pmirror 26.5 tapp_3 29.2
+row {tapp_1 -2 p1 2 p3 6.5 p2 11 tapp_2 14.2 pdiode 23 pmirror 26.5 tapp_3 29.2
      bufp1 30.5 bufp2 33 nandp1 35.5 nandp2 38 cntp 40.5 tapp_4 42.7} nwell
 
 # Injection network: 300 kohm as ten 30 um strips in series, and the 12 x 12 um MIM
@@ -413,7 +414,7 @@ set spine_nets [lsort $spine_nets]
 
 # The ring's nodes and the injection gate rise beside the ring itself, because a run to the
 # right-hand edge would add some 20 fF to each ring node.
-set spine_x {n1 8.0 n2 8.8 n3 9.6 ginj 10.4}
+set spine_x {n1 2.8 ginj 4.4 n2 6.8 n3 9.2}
 set spine_left 46.0
 set index 0
 foreach net $spine_nets {
