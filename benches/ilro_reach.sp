@@ -21,6 +21,7 @@ Xload out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .save v(out)
 
 .control
+* each tran opens a new plot, so the first result is carried in a shell variable
 * code 0000
 alterparam trim3=0
 reset
@@ -28,7 +29,8 @@ tran 0.2n 1u
 meas tran reach_a1 when v(out)=0.9 td=0.3u rise=1
 meas tran reach_a2 when v(out)=0.9 td=0.3u rise=11
 let f_low = 10/(reach_a2 - reach_a1)/1e6
-echo "f_0000_mhz = $&f_low"
+set f_low = "$&f_low"
+echo "f_0000_mhz = $f_low"
 
 * code 1000
 alterparam trim3=1
@@ -38,7 +40,7 @@ meas tran reach_b1 when v(out)=0.9 td=0.3u rise=1
 meas tran reach_b2 when v(out)=0.9 td=0.3u rise=11
 let f_high = 10/(reach_b2 - reach_b1)/1e6
 echo "f_1000_mhz = $&f_high"
-let reach = f_low/f_high
+let reach = $f_low/f_high
 echo "reach = $&reach"
 .endc
 .end
