@@ -139,50 +139,58 @@ foreach map_row [lreverse $array_map] {
     incr row_index
 }
 
-# Ring loads and switches on the array's top edge. Each load sits under the driver whose
-# gate shares its node; the switches sit next to the spines that carry their legs.
-mos load1 nfet 2 3 vss n1 vss
-mos load2 nfet 2 3 vss n2 vss
-mos load3 nfet 2 3 vss n3 vss
+# Switches on the array's top edge, next to the spines that carry their legs
 mos switch0 nfet 1 0.15 tail t0 leg0
 mos switch1 nfet 2 0.15 tail t1 leg1
 mos switch2 nfet 4 0.15 tail t2 leg2
 mos switch3 nfet 8 0.15 tail t3 leg3
-foreach name {taps_1 taps_2 taps_3 taps_4} {tap $name vss}
-row {taps_1 -1.2 load1 2 load3 6.5 load2 11 taps_2 14.2 taps_3 25.8 switch0 28 switch1 31 switch2 34 switch3 37.5 taps_4 40}
+foreach name {taps_1 taps_2} {tap $name vss}
+row {taps_1 25.8 switch0 28 switch1 31 switch2 34 switch3 37.5 taps_2 40}
 
-# Ring drivers, injection, bias and buffers: NMOS row. The stages stand in the order 1, 3, 2,
-# so the node that closes the ring is as short as the other two.
+# The ring has rows of its own, so that its channels carry few other nets. The stages
+# stand in the order 1, 3, 2, so the node that closes the ring is as short as the other
+# two, and each stage is a column: load, driver, PMOS.
+mos load1 nfet 2 3 vss n1 vss
+mos load2 nfet 2 3 vss n2 vss
+mos load3 nfet 2 3 vss n3 vss
+foreach name {tapl_1 tapl_2} {tap $name vss}
+row {tapl_1 -1.2 load1 2 load3 6.5 load2 11 tapl_2 14.2}
+
 # the 16 um injection device is drawn as four 4 um fingers in parallel, beside stage 1
 foreach finger {a b c d} {mos inject_$finger nfet 4 0.5 n1 ginj vss}
 mos n1 nfet 1 0.3 n2 n1 tail
 mos n2 nfet 1 0.3 n3 n2 tail
 mos n3 nfet 1 0.3 n1 n3 tail
+mos bufn1 nfet 0.42 1 buf1 n3 vss
+foreach name {tapr_1 tapr_2} {tap $name vss}
+row {tapr_1 -7.8 inject_a -6 inject_b -4.2 inject_c -2.4 inject_d -0.6 n1 2 n3 6.5 n2 11 bufn1 13.5
+     tapr_2 15.5}
+
+mos p1 pfet 1 0.3 n2 n1 vdd
+mos p2 pfet 1 0.3 n3 n2 vdd
+mos p3 pfet 0.42 1 n1 n3 vdd
+mos bufp1 pfet 1 0.15 buf1 n3 vdd
+foreach name {tapq_1 tapq_2} {tap $name vdd}
+row {tapq_1 -2 p1 2 p3 6.5 p2 11 bufp1 13.5 tapq_2 15.5} nwell
+
+# Injection bias, buffer and counter gate
 mos sink nfet 1 2 pbias ib vss
 mos vbias nfet 4 0.5 vbias vbias vss
-mos bufn1 nfet 0.42 1 buf1 n3 vss
 mos bufn2 nfet 0.5 0.15 out buf1 vss
 mos nandn1 nfet 0.42 0.15 gate out stack
 mos nandn2 nfet 0.42 0.15 stack test_en vss
 mos cntn nfet 0.42 0.15 cnt gate vss
-foreach name {tapn_1 tapn_2 tapn_3 tapn_4} {tap $name vss}
-row {tapn_1 -7.8 inject_a -6 inject_b -4.2 inject_c -2.4 inject_d -0.6 n1 2 n3 6.5 n2 11 tapn_2 13.5
-     sink 23 vbias 26 tapn_3 28.2 bufn1 30.5 bufn2 33 nandn1 35.5 nandn2 38 cntn 40.5 tapn_4 42.7}
+foreach name {tapn_1 tapn_2 tapn_3} {tap $name vss}
+row {tapn_1 20.2 sink 23 vbias 26 tapn_2 28.2 bufn2 33 nandn1 35.5 nandn2 38 cntn 40.5 tapn_3 42.7}
 
-# PMOS row, each ring device over its NMOS partner
-mos p1 pfet 1 0.3 n2 n1 vdd
-mos p2 pfet 1 0.3 n3 n2 vdd
-mos p3 pfet 0.42 1 n1 n3 vdd
 mos pdiode pfet 1 2 pbias pbias vdd
 mos pmirror pfet 1 2 vbias pbias vdd
-mos bufp1 pfet 1 0.15 buf1 n3 vdd
 mos bufp2 pfet 1 0.15 out buf1 vdd
 mos nandp1 pfet 0.42 0.15 gate out vdd
 mos nandp2 pfet 0.42 0.15 gate test_en vdd
 mos cntp pfet 0.42 0.15 cnt gate vdd
-foreach name {tapp_1 tapp_2 tapp_3 tapp_4} {tap $name vdd}
-row {tapp_1 -2 p1 2 p3 6.5 p2 11 tapp_2 14.2 pdiode 23 pmirror 26.5 tapp_3 29.2
-     bufp1 30.5 bufp2 33 nandp1 35.5 nandp2 38 cntp 40.5 tapp_4 42.7} nwell
+foreach name {tapp_1 tapp_2 tapp_3} {tap $name vdd}
+row {tapp_1 20.2 pdiode 23 pmirror 26.5 tapp_2 29.2 bufp2 33 nandp1 35.5 nandp2 38 cntp 40.5 tapp_3 42.7} nwell
 
 # Injection network: 300 kohm as ten 30 um strips in series, and the 12 x 12 um MIM
 dict set devices rinj [dict create kind resistor nets {a vbias b ginj}]
@@ -302,6 +310,16 @@ foreach row_spec $rows {
     lappend row_drops [list $entries $well [lsort -unique $down_nets]]
 }
 
+# The ring's nodes take the tracks nearest their devices, to keep their stubs short
+proc near_first {nets} {
+    set near {}
+    set far {}
+    foreach net $nets {
+        if {$net in {n1 n2 n3}} {lappend near $net} else {lappend far $net}
+    }
+    return [concat $near $far]
+}
+
 # channel k holds the gates of row k - 1 below and the drains and sources of row k above
 set gate_nets_below {}
 set channel_bottom 0.0
@@ -309,8 +327,8 @@ set placed {}
 set row_number 0
 foreach row_spec $row_drops {
     lassign $row_spec entries well down_nets
-    set lower [lsort -unique $gate_nets_below]
-    set upper $down_nets
+    set lower [near_first [lsort -unique $gate_nets_below]]
+    set upper [lreverse [near_first $down_nets]]
     set tracks {}
     set track_y [expr {$channel_bottom + 0.5}]
     foreach net $lower {
@@ -363,7 +381,7 @@ foreach row_spec $row_drops {
 if {[llength $gate_nets_below] > 0} {
     set tracks {}
     set track_y [expr {$channel_bottom + 0.5}]
-    foreach net [lsort -unique $gate_nets_below] {
+    foreach net [near_first [lsort -unique $gate_nets_below]] {
         dict set tracks lower,$net $track_y
         set track_y [expr {$track_y + $track_pitch}]
     }

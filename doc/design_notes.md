@@ -145,3 +145,52 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   because no row judged it. The measurement moved to `fielo/pll.py` with its own
   tests (it agrees with the old script within 0.04 % of overshoot on the CI run's
   waveforms), and the row `pll_slips` now judges the count.
+
+## ILRO layout
+
+The ILRO is drawn by `layout/ilro.tcl` (`make layout`) from the kit's Magic
+generators. Devices stand in rows. Each drops its source and drain in metal1 to a
+metal2 track in the channel below its row and lifts its gate to a track in the
+channel above, and nets that leave a channel rise on metal3 spines at the right,
+where the ports are labelled. From the bottom up:
+
+| Rows | Contents |
+|---|---|
+| 1 to 7 | Trim array and tail diode, 5 x 7 units of 1/2 in common centroid, with a ring of dummies |
+| 8 | Trim switches, beside the spines of their legs |
+| 9 to 11 | Ring, one column a stage (load, driver, PMOS) in the order 1, 3, 2, with the injection device as four 4/0.5 fingers beside stage 1 and the first buffer stage |
+| 12 and 13 | Injection bias, second buffer stage and counter gate |
+| 14 | Injection resistor (ten 30 um strips in series) and the 12 x 12 um MIM |
+
+The array map, with B the base, D the diode and 0 to 3 the legs, is point-symmetric
+about leg 0, so every group has its centroid at the array's centre:
+
+    B 3 B 2 B 3 B
+    3 B D 1 D B 3
+    B 2 B 0 B 2 B
+    3 B D 1 D B 3
+    B 3 B 2 B 3 B
+
+The bounding box is 9335 um2 (`signoff run signoff/ilro.toml`, lvs figure
+`fielo_ilro.area_um2`). The channels leave it sparse, and it has not been compacted.
+A picture is in `doc/ilro_layout.png`.
+
+- The resistor generator's `nx` draws parallel strips with no links. The metal1
+  links between strip ends are drawn by the script, alternately top and bottom.
+- The MIM generator's metal4 ring beside the plate contacts the bottom plate, not
+  the top one, so the first cut shorted `ginj` to `inj`. The top plate is now taken
+  down in metal4 from the plate itself, to a metal3 pad 1.5 um clear of the
+  capacitor (capm.11 asks for 1.34 um).
+- A 16 um single-finger injection device failed LU.2, because its far end lay more
+  than 15 um from the nearest tap contact. It is drawn as four 4/0.5 fingers.
+- With every spine at the right-hand edge the ring nodes carried 35 to 45 fF of
+  wiring. Local spines beside the ring, rows of the ring's own and its nodes on the
+  tracks nearest their devices brought this to 9.5 to 12 fF a node (Magic,
+  capacitance only).
+- The extracted ring runs about 20 % slower than the schematic. In a scratch deck
+  with an ideal 1 uA reference at tt, code 1000 gives 28.6 MHz against 36.1 MHz on
+  the schematic, and the same extraction with its wiring capacitors removed gives
+  35.9 MHz, so the loss is all wiring. The ring's loads set its frequency, and
+  loads of 2/2 in place of 2/3 brought code 1000 of an earlier extraction from 27.1
+  back to 34.1 MHz in that deck. The loads belong to the schematic, which this
+  block does not change.
