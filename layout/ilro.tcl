@@ -1,10 +1,4 @@
-# fielo_ilro layout: kit device generators in rows, metal2 channels between rows, metal3 spines
-#
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ilro.tcl
-# Every device drops its source and drain in metal1 to a metal2 track in the channel below
-# its row and lifts its gate to a track in the channel above. Nets that leave a channel, and
-# every port, run on a vertical metal3 spine at the right-hand edge.
+# fielo_ilro layout, drawn by `make layout`
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -85,9 +79,9 @@ proc mos {name type w l drain gate source} {
     dict set devices $name [dict create kind mos cell $cell nets [list d $drain g $gate s $source]]
 }
 
-proc tap {name net {height 0.8}} {
+proc tap {name net} {
     global devices
-    dict set devices $name [dict create kind tap nets [list s $net] height $height]
+    dict set devices $name [dict create kind tap nets [list s $net]]
 }
 
 # Rows are placed left to right at given x; each entry is a device name and its centre x
@@ -206,10 +200,10 @@ set resistor_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p3
 set mim_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 12 l 12]
 load fielo_ilro
 
-# drops: channel index, net, layer, x, y where the stub leaves the device
+# drops: channel, track group, x and y where the stub leaves the device, terminal, net, layer
 set drops {}
 
-proc place_tap {name x y net well height} {
+proc place_tap {name x y net well} {
     if {$well eq "nwell"} {
         set diffusion nsd
         set contact nsc
@@ -217,11 +211,9 @@ proc place_tap {name x y net well height} {
         set diffusion psd
         set contact psc
     }
-    rect $diffusion [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$y + $height}]
-    rect locali [expr {$x - 0.15}] [expr {$y + 0.1}] [expr {$x + 0.15}] [expr {$y + $height - 0.1}]
-    for {set contact_y [expr {$y + 0.4}]} {$contact_y < $y + $height - 0.2} {set contact_y [expr {$contact_y + 4.0}]} {
-        square $contact $x $contact_y 0.17
-    }
+    rect $diffusion [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$y + 0.8}]
+    rect locali [expr {$x - 0.15}] [expr {$y + 0.1}] [expr {$x + 0.15}] [expr {$y + 0.7}]
+    square $contact $x [expr {$y + 0.4}] 0.17
     rect metal1 [expr {$x - 0.15}] [expr {$y + 0.1}] [expr {$x + 0.15}] [expr {$y + 0.7}]
     square mcon $x [expr {$y + 0.4}] 0.17
     return [list [list [list $x [expr {$y + 0.1}] s $net]] {}]
@@ -290,12 +282,10 @@ proc place_mim {x y} {
         [list $top_x [expr {$origin_y - 8.1}] top ginj m3]] {} [expr {$origin_y + 6.2}]]
 }
 
-# Place each row: its stubs go down into channel k and its gates up into channel k + 1
+# Each device drops its source and drain in metal1 to a metal2 track in the channel below
+# its row and lifts its gate to a track in the channel above. Nets that leave a channel, and
+# the ports, rise on metal3 spines.
 set channel_nets {}
-set y 0.0
-set row_tops {}
-set well_boxes {}
-set channel_index 0
 set row_drops {}
 foreach row_spec $rows {
     set entries [dict get $row_spec entries]
@@ -323,7 +313,6 @@ proc near_first {nets} {
 # channel k holds the gates of row k - 1 below and the drains and sources of row k above
 set gate_nets_below {}
 set channel_bottom 0.0
-set placed {}
 set row_number 0
 foreach row_spec $row_drops {
     lassign $row_spec entries well down_nets
@@ -351,10 +340,7 @@ foreach row_spec $row_drops {
         set kind [dict get $devices $name kind]
         switch $kind {
             mos {set result [place_mos $name $x $row_bottom]}
-            tap {
-                set result [place_tap $name $x $row_bottom [dict get $devices $name nets s] $well \
-                    [dict get $devices $name height]]
-            }
+            tap {set result [place_tap $name $x $row_bottom [dict get $devices $name nets s] $well]}
             resistor {set result [place_resistor $x $row_bottom]}
             mim {set result [place_mim $x $row_bottom]}
         }
