@@ -187,10 +187,23 @@ A picture is in `doc/ilro_layout.png`.
   wiring. Local spines beside the ring, rows of the ring's own and its nodes on the
   tracks nearest their devices brought this to 9.5 to 12 fF a node (Magic,
   capacitance only).
-- The extracted ring runs about 20 % slower than the schematic. In a scratch deck
-  with an ideal 1 uA reference at tt, code 1000 gives 28.6 MHz against 36.1 MHz on
-  the schematic, and the same extraction with its wiring capacitors removed gives
-  35.9 MHz, so the loss is all wiring. The ring's loads set its frequency, and
-  loads of 2/2 in place of 2/3 brought code 1000 of an earlier extraction from 27.1
-  back to 34.1 MHz in that deck. The loads belong to the schematic, which this
-  block does not change.
+- The extracted ring runs about 20 % slower than the schematic. At tt the search
+  ends at code 1111 with 35.48 MHz, where the schematic stops at code 1000 with
+  35.59 MHz, and code 1000 gives only 28.22 MHz (`ilro_trim`, tt, no mismatch).
+  Scratch decks with an ideal 1 uA reference, on the first extraction, show that
+  the loss is all wiring: code 1000 ran at 27.1 MHz, at 35.9 MHz with the wiring
+  capacitors removed, and at 34.1 MHz with the ring's loads at 2/2 in place of 2/3.
+  The loads belong to the schematic, which this block does not change.
+- The extraction also narrows the lock range. With the held code and a 150 mV tone
+  through 5 kohm, 6 us runs at tt (scratch decks from the `ilro_lock` runs, lock
+  judged as in the bench) gave:
+
+  | Netlist | Code | Free-running | Locks | Does not lock |
+  |---|---|---|---|---|
+  | Schematic | 1000 | 35.59 MHz | 24 to 48 MHz | 22 and 50 MHz |
+  | Extracted | 1111 | 35.47 MHz | 27 to 45 MHz | 26 and 46 MHz |
+
+  That is about a quarter of the range, and the margin below 30 MHz falls from about
+  7 to about 3.5 MHz. Code 1111 also runs the ring on a larger tail current, which
+  probably stiffens it against the same injection. The two causes were not
+  separated.
