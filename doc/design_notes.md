@@ -193,7 +193,10 @@ A picture is in `doc/ilro_layout.png`.
   Scratch decks with an ideal 1 uA reference, on the first extraction, show that
   the loss is all wiring: code 1000 ran at 27.1 MHz, at 35.9 MHz with the wiring
   capacitors removed, and at 34.1 MHz with the ring's loads at 2/2 in place of 2/3.
-  The loads belong to the schematic, which this block does not change.
+  The loads belong to the schematic, which this block does not change. At ss_cold
+  the extracted ring reaches only 32.21 MHz at code 1111, so `trim_corners` misses
+  with 2.79 MHz, where the schematic trims to 34.65 MHz at code 1010 (`ilro_trim`,
+  ss_cold, no mismatch).
 - The extraction also narrows the lock range. With the held code and a 150 mV tone
   through 5 kohm, 6 us runs at tt (scratch decks from the `ilro_lock` runs, lock
   judged as in the bench) gave:
