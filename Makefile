@@ -6,7 +6,7 @@ LIBS := $(COSIM)/wake_cosim.so $(COSIM)/count_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run test pytest signoff clean crossings nodeset ramp vco-seeds frames
+.PHONY: all run test pytest signoff layout clean crossings nodeset ramp vco-seeds frames
 
 all: $(LIBS)
 
@@ -19,21 +19,31 @@ $(COSIM)/count_cosim.so: rtl/cosim/count_cosim.v rtl/fielo_count.sv
 	mkdir -p $(COSIM)
 	cd $(COSIM) && ngspice vlnggen $(abspath $^) > count_cosim.log 2>&1 || (tail -20 count_cosim.log; exit 1)
 
-run: all
+run: all layout
 	signoff sim signoff/fielo.toml rx_frame --corner tt
 	grep '^edge' build/signoff/fielo.sim.rx_frame/spec/rx_frame/tt/command.log
 	$(PYTHON) -m fielo.plot build/signoff/fielo.sim.rx_frame/spec/rx_frame/tt/rx_frame.txt doc/rx_frame_tt.png
 
+# ILRO layout from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/fielo_ilro.gds
+
+build/layout/fielo_ilro.gds: layout/ilro.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/ilro.tcl > build/layout/ilro.log 2>&1 || (tail -20 build/layout/ilro.log; exit 1)
+	test -s $@
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff
 
 # Recorded sweeps, outside CI: each rewrites its own section of doc/crossings.md or doc/frames.md
-crossings nodeset ramp vco-seeds frames: all
+crossings nodeset ramp vco-seeds frames: all layout
 	mkdir -p build/sweeps
 	$(PYTHON) sweeps/record.py $@
 
