@@ -144,9 +144,9 @@ row {taps_1 25.8 switch0 28 switch1 31 switch2 34 switch3 37.5 taps_2 40}
 # The ring has rows of its own, so that its channels carry few other nets. The stages
 # stand in the order 1, 3, 2, so the node that closes the ring is as short as the other
 # two, and each stage is a column: load, driver, PMOS.
-mos load1 nfet 2 3 vss n1 vss
-mos load2 nfet 2 3 vss n2 vss
-mos load3 nfet 2 3 vss n3 vss
+mos load1 nfet 2 2 vss n1 vss
+mos load2 nfet 2 2 vss n2 vss
+mos load3 nfet 2 2 vss n3 vss
 foreach name {tapl_1 tapl_2} {tap $name vss}
 row {tapl_1 -1.2 load1 2 load3 6.5 load2 11 tapl_2 14.2}
 
