@@ -1,7 +1,9 @@
 // Test-mode frequency counter. It counts rising edges of the gated ILRO output cnt
 // while the 20 us gate is high, with the gate brought into the cnt domain by two
-// flops. On the first sclk edge after the gate, synchronised into sclk's domain,
-// has fallen, a 12-bit shift register takes the count, and shifts it out MSB first.
+// flops, and starts again from zero each time that synchronised gate rises, so a
+// tester can count one trim code after another without a reset. On the first sclk
+// edge after the gate, synchronised into sclk's domain, has fallen, a 12-bit shift
+// register takes the count and shifts it out MSB first.
 module fielo_count (
     input  logic cnt,
     input  logic rst_n,
@@ -13,7 +15,7 @@ module fielo_count (
 
     localparam int WIDTH = 12;
 
-    logic [1:0]       gate_cnt;
+    logic [2:0]       gate_cnt;
     logic [WIDTH-1:0] count;
     logic [2:0]       gate_sclk;
     logic [WIDTH-1:0] shift;
@@ -24,8 +26,12 @@ module fielo_count (
             gate_cnt <= '0;
             count    <= '0;
         end else begin
-            gate_cnt <= {gate_cnt[0], gate && test_en};
-            if (gate_cnt[1] && count != {WIDTH{1'b1}}) begin
+            gate_cnt <= {gate_cnt[1:0], gate && test_en};
+
+            // gate_cnt[1] is the synchronised gate, gate_cnt[2] its last value
+            if (gate_cnt[1] && !gate_cnt[2]) begin
+                count <= '0;
+            end else if (gate_cnt[2] && count != {WIDTH{1'b1}}) begin
                 count <= count + 1'b1;
             end
         end
