@@ -1,6 +1,7 @@
-* ilro_trim: ILRO with its bias, trim search and held drift
+* ilro_trim: ILRO with its bias, trim search, held drift and the steps between codes
 .option num_threads=1
 .param trim0=0 trim1=0 trim2=0 trim3=0
+.csparam mismatch_on={MC_MM_SWITCH}
 
 * supplies and pins
 Vdd vdd 0 {vdd}
@@ -26,6 +27,13 @@ Xload out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .save v(out)
 
 .control
+* read before the first reset, from the header's mismatch switch
+if mismatch_on > 0
+  set sweep_codes = ( 3 4 7 8 11 12 )
+else
+  set sweep_codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+end
+
 set trim_node = "out"
 *@include benches/include/trim_search.ctl
 let trim_err_mhz = abs($trim_best_f - 35)
@@ -42,11 +50,11 @@ foreach supply 1.62 1.98
     alterparam vdd=$supply
     reset
     option temp=$celsius
-    tran 0.2n 1.5u
+    tran 0.2n 1u
     let held_mid = $supply/2
-    meas tran held_t1 when v(out)=$&held_mid td=0.3u rise=1
-    meas tran held_t2 when v(out)=$&held_mid td=0.3u rise=21
-    let held_f = 20/(held_t2-held_t1)/1e6
+    meas tran held_t1 when v(out)=$&held_mid td=0.25u rise=1
+    meas tran held_t2 when v(out)=$&held_mid td=0.25u rise=16
+    let held_f = 15/(held_t2-held_t1)/1e6
     echo "held at $supply V $celsius C: $&held_f MHz"
     if abs(held_f - 35) > $held_err
       let held_abs = abs(held_f - 35)
@@ -55,5 +63,29 @@ foreach supply 1.62 1.98
   end
 end
 echo "held_err_mhz = $held_err"
+
+* codes at 27 C and 1.8 V, as the tester sees them
+alterparam vdd=1.8
+foreach code $sweep_codes
+  let sweep_bit = floor($code/8)
+  set sweep_b = "$&sweep_bit"
+  alterparam trim3=$sweep_b
+  let sweep_bit = floor(($code - 8*floor($code/8))/4)
+  set sweep_b = "$&sweep_bit"
+  alterparam trim2=$sweep_b
+  let sweep_bit = floor(($code - 4*floor($code/4))/2)
+  set sweep_b = "$&sweep_bit"
+  alterparam trim1=$sweep_b
+  let sweep_bit = $code - 2*floor($code/2)
+  set sweep_b = "$&sweep_bit"
+  alterparam trim0=$sweep_b
+  reset
+  option temp=27
+  tran 0.2n 1u
+  meas tran sweep_t1 when v(out)=0.9 td=0.25u rise=1
+  meas tran sweep_t2 when v(out)=0.9 td=0.25u rise=16
+  let sweep_f = 15/(sweep_t2-sweep_t1)/1e6
+  echo "freq_code_$code = $&sweep_f"
+end
 .endc
 .end

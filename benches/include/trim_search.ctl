@@ -18,10 +18,10 @@ alterparam trim1=$trim_c1
 alterparam trim0=$trim_c0
 reset
 option temp=27
-tran 0.2n 1.5u
-meas tran trim_t1 when v($trim_node)=0.9 td=0.3u rise=1
-meas tran trim_t2 when v($trim_node)=0.9 td=0.3u rise=21
-let trim_f = 20/(trim_t2-trim_t1)/1e6
+tran 0.2n 1u
+meas tran trim_t1 when v($trim_node)=0.9 td=0.25u rise=1
+meas tran trim_t2 when v($trim_node)=0.9 td=0.25u rise=16
+let trim_f = 15/(trim_t2-trim_t1)/1e6
 set trim_f = "$&trim_f"
 echo "trim_step code $trim_c3$trim_c2$trim_c1$trim_c0 f $trim_f MHz"
 if trim_f <= 35
@@ -39,10 +39,10 @@ alterparam trim1=$trim_c1
 alterparam trim0=$trim_c0
 reset
 option temp=27
-tran 0.2n 1.5u
-meas tran trim_t1 when v($trim_node)=0.9 td=0.3u rise=1
-meas tran trim_t2 when v($trim_node)=0.9 td=0.3u rise=21
-let trim_f = 20/(trim_t2-trim_t1)/1e6
+tran 0.2n 1u
+meas tran trim_t1 when v($trim_node)=0.9 td=0.25u rise=1
+meas tran trim_t2 when v($trim_node)=0.9 td=0.25u rise=16
+let trim_f = 15/(trim_t2-trim_t1)/1e6
 set trim_f = "$&trim_f"
 echo "trim_step code $trim_c3$trim_c2$trim_c1$trim_c0 f $trim_f MHz"
 if trim_f <= 35
@@ -60,10 +60,10 @@ alterparam trim1=$trim_c1
 alterparam trim0=$trim_c0
 reset
 option temp=27
-tran 0.2n 1.5u
-meas tran trim_t1 when v($trim_node)=0.9 td=0.3u rise=1
-meas tran trim_t2 when v($trim_node)=0.9 td=0.3u rise=21
-let trim_f = 20/(trim_t2-trim_t1)/1e6
+tran 0.2n 1u
+meas tran trim_t1 when v($trim_node)=0.9 td=0.25u rise=1
+meas tran trim_t2 when v($trim_node)=0.9 td=0.25u rise=16
+let trim_f = 15/(trim_t2-trim_t1)/1e6
 set trim_f = "$&trim_f"
 echo "trim_step code $trim_c3$trim_c2$trim_c1$trim_c0 f $trim_f MHz"
 if trim_f <= 35
@@ -81,10 +81,10 @@ alterparam trim1=$trim_c1
 alterparam trim0=$trim_c0
 reset
 option temp=27
-tran 0.2n 1.5u
-meas tran trim_t1 when v($trim_node)=0.9 td=0.3u rise=1
-meas tran trim_t2 when v($trim_node)=0.9 td=0.3u rise=21
-let trim_f = 20/(trim_t2-trim_t1)/1e6
+tran 0.2n 1u
+meas tran trim_t1 when v($trim_node)=0.9 td=0.25u rise=1
+meas tran trim_t2 when v($trim_node)=0.9 td=0.25u rise=16
+let trim_f = 15/(trim_t2-trim_t1)/1e6
 set trim_f = "$&trim_f"
 echo "trim_step code $trim_c3$trim_c2$trim_c1$trim_c0 f $trim_f MHz"
 if trim_f <= 35
@@ -121,10 +121,10 @@ if $trim_next < 16
   alterparam trim0=$trim_c0
   reset
   option temp=27
-  tran 0.2n 1.5u
-  meas tran trim_t1 when v($trim_node)=0.9 td=0.3u rise=1
-  meas tran trim_t2 when v($trim_node)=0.9 td=0.3u rise=21
-  let trim_f = 20/(trim_t2-trim_t1)/1e6
+  tran 0.2n 1u
+  meas tran trim_t1 when v($trim_node)=0.9 td=0.25u rise=1
+  meas tran trim_t2 when v($trim_node)=0.9 td=0.25u rise=16
+  let trim_f = 15/(trim_t2-trim_t1)/1e6
   set trim_f = "$&trim_f"
   echo "trim_step code $trim_c3$trim_c2$trim_c1$trim_c0 f $trim_f MHz"
   if abs(trim_f - 35) < abs($trim_best_f - 35)
