@@ -59,6 +59,28 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
 - The ring's frequency falls 8.5 % from 1.62 to 1.98 V with an ideal current, about
   half of it from the weak pull-up on the injected node. This is most of the held
   drift and is not compensated yet.
+- The constant-gm outputs spread with a sigma of 10.8 % (ib_fe) and 10.6 % (ib_cp)
+  over 30 seeds at tt (`bias_spread`, schematic), which moved the front end's current
+  from 23.6 to 37.1 uA. The 2/2 devices of the beta multiplier sat in moderate
+  inversion, so a few mV of offset in its PMOS mirror or in the output NMOS moved the
+  current by several per cent. The core now uses 6/12 NMOS units (K = 4 as 2 and 8
+  units) and 4/10 PMOS units in strong inversion, and the outputs come through a
+  strong-inversion 2/20 NMOS mirror.
+- Core units of 8/8 first lowered the inversion level, which cut the current by
+  about 20 % and made it fall faster into the cold. Units of 6/12 keep W/L = 1 in the
+  diode, as before, and the outputs take five units for 1.9 uA.
+- The ILRO's and the VCO's tail references were separate small PMOS legs, so their
+  ratio spread with a sigma of 5.1 %. Both now come from one summed PTAT plus CTAT
+  current through identical 4/20 PMOS units. Units of two 4/20 devices in series
+  gave 0.24 % instead of 0.56 %, but their gate capacitance (about 10 pF on the
+  mirror node) settled ib_vco 4.5 us after the end of the supply ramp at tt, and the
+  ILRO did not lock within the start-up bench. Core PMOS units of 4/20 were slow in
+  the same way (ib_fe settled 3.4 us after the ramp at ss_cold in a scratch deck)
+  and went to 4/10.
+- At ss_cold the Vgs reference ran out of headroom: vy sat 60 mV under the supply and
+  Xvn2 had 2 mV across it, so its current followed the supply rather than vx/R. The
+  PMOS pair went from 8/1 to 16/1, which lowers Vsg and leaves the loop regulating
+  (vy at 1.29 V in a scratch run).
 
 ## Demodulator
 
