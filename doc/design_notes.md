@@ -81,6 +81,14 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   Xvn2 had 2 mV across it, so its current followed the supply rather than vx/R. The
   PMOS pair went from 8/1 to 16/1, which lowers Vsg and leaves the loop regulating
   (vy at 1.29 V in a scratch run).
+- fielo_count cleared its count only on rst_n, so a second 20 us gate after one
+  reset read 700 and then 1399 at 35 MHz (Icarus). The count now clears when the
+  synchronised gate rises, and `ilro_count` counts two codes after one reset and
+  judges the second.
+- With these changes `bias_spread` over 30 seeds at tt gives a sigma of 1.9 % on
+  ib_fe, 2.0 % on ib_cp and 0.47 % on the ratio of ib_vco to ib_ilro. The front end's
+  current now spreads from 27.1 to 32.1 uA, mostly through its own mirror (an 8/1
+  diode in weak inversion against its 60/1 heads).
 
 ## Demodulator
 
@@ -167,3 +175,7 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   because no row judged it. The measurement moved to `fielo/pll.py` with its own
   tests (it agrees with the old script within 0.04 % of overshoot on the CI run's
   waveforms), and the row `pll_slips` now judges the count.
+- The two-gate counter bench (46.2 us) took about 8 minutes at tt, because the
+  XSPICE bridges drop trtol to 1. `set xtrtol=7` in the deck's control section,
+  before the first transient, restores it ("Override trtol to 7" in the log), and
+  the run at tt took 5.3 minutes.
