@@ -64,6 +64,39 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
 - The ring's frequency falls 8.5 % from 1.62 to 1.98 V with an ideal current, about
   half of it from the weak pull-up on the injected node. This is most of the held
   drift and is not compensated yet.
+- The constant-gm outputs spread with a sigma of 10.8 % (ib_fe) and 10.6 % (ib_cp)
+  over 30 seeds at tt (`bias_spread`, schematic), which moved the front end's current
+  from 23.6 to 37.1 uA. The 2/2 devices of the beta multiplier sat in moderate
+  inversion, so a few mV of offset in its PMOS mirror or in the output NMOS moved the
+  current by several per cent. The core now uses 6/12 NMOS units (K = 4 as 2 and 8
+  units) and 4/10 PMOS units in strong inversion, and the outputs come through a
+  strong-inversion 2/20 NMOS mirror.
+- Core units of 8/8 first lowered the inversion level, which cut the current by
+  about 20 % and made it fall faster into the cold. Units of 6/12 keep W/L = 1 in the
+  diode, as before, and the outputs take five units for 1.9 uA.
+- The ILRO's and the VCO's tail references were separate small PMOS legs, so their
+  ratio spread with a sigma of 5.1 %. Both now come from one summed PTAT plus CTAT
+  current through identical 4/20 PMOS units. Units of two 4/20 devices in series
+  gave 0.24 % instead of 0.56 %, but their gate capacitance (about 10 pF on the
+  mirror node) settled ib_vco 4.5 us after the end of the supply ramp at tt, and the
+  ILRO did not lock within the start-up bench. Core PMOS units of 4/20 were slow in
+  the same way (ib_fe settled 3.4 us after the ramp at ss_cold in a scratch deck)
+  and went to 4/10.
+- At ss_cold the Vgs reference ran out of headroom: vy sat 60 mV under the supply and
+  Xvn2 had 2 mV across it, so its current followed the supply rather than vx/R. The
+  PMOS pair went from 8/1 to 16/1, which lowers Vsg and leaves the loop regulating
+  (vy at 1.29 V in a scratch run).
+- fielo_count cleared its count only on rst_n, so a second 20 us gate after one
+  reset read 700 and then 1399 at 35 MHz (Icarus). The count now clears when the
+  synchronised gate rises, and `ilro_count` counts two codes after one reset and
+  judges the second.
+- With these changes `bias_spread` over 30 seeds at tt gives a sigma of 1.9 % on
+  ib_fe, 2.0 % on ib_cp and 0.47 % on the ratio of ib_vco to ib_ilro. The front end's
+  current now spreads from 27.1 to 32.1 uA, mostly through its own mirror (an 8/1
+  diode in weak inversion against its 60/1 heads).
+- The extra branches (the copy into the output NMOS mirror and the summing stage of
+  the tail reference) raise the bias block's own current at tt from 7.2 to 9.9 uA
+  (operating point in a scratch deck), which is over its 8 uA budget.
 
 ## Demodulator
 
@@ -163,6 +196,10 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   devices, in the run's copy of the cell netlist (as ngspice's `.probe` does at the top
   level, which cannot reach inside `fielo_rx`). The meters agree with the supply's own
   current within 2 pA on the detector alone.
+- The two-gate counter bench (46.2 us) took about 8 minutes at tt, because the
+  XSPICE bridges drop trtol to 1. `set xtrtol=7` in the deck's control section,
+  before the first transient, restores it ("Override trtol to 7" in the log), and
+  the run at tt took 5.3 minutes.
 - Each run of the whole receiver spends about 4 s on its operating point and about
   26 s of CPU for every simulated microsecond at tt with eight runs in parallel, so
   its 42 us (34.5 us of frame and the trim search's 7.5 us) set its cost.
@@ -236,3 +273,9 @@ A picture is in `doc/ilro_layout.png`.
   7 to about 3.5 MHz. Code 1111 also runs the ring on a larger tail current, which
   probably stiffens it against the same injection. The two causes were not
   separated.
+- The ring's loads went from 2/3 to 2/2 in the schematic and the layout together.
+  On the extraction the search then ends at code 0111 with 34.84 MHz at tt, 1010 with
+  35.23 MHz at ss_cold and 0100 with 35.04 MHz at ff_cold, with a held drift of 1.6 MHz,
+  and the ring holds lock for 204 and 209 cycles at 30 MHz at tt and ss_hot
+  (`signoff sim` of `ilro_trim` and `ilro_lock`, extracted ILRO, before the bias
+  block's rework).
