@@ -27,7 +27,7 @@ Rref ref_src ref 1k
 
 * loop
 Xpfd vdd 0 ref fb up dn fielo_pfd
-Xcp vdd 0 up dn ib_cp vctrl fielo_cp
+Xcp vdd 0 up dn 0 ib_cp vctrl fielo_cp
 Xlf vctrl 0 fielo_lf
 Xvco vdd 0 vctrl t0 t1 t2 t3 ib_vco fb fielo_vco
 

@@ -6,7 +6,7 @@
 Xfe     vdd vss rf_in inj ib_fe fielo_fe
 Xilro   vdd vss inj t0 t1 t2 t3 test_en ib_ilro ilro_out ilro_cnt fielo_ilro
 Xpfd    vdd vss ilro_out vco_out up dn fielo_pfd
-Xcp     vdd vss up dn ib_cp vctrl fielo_cp
+Xcp     vdd vss up dn settle ib_cp vctrl fielo_cp
 Xlf     vctrl vss fielo_lf
 Xvco    vdd vss vctrl t0 t1 t2 t3 ib_vco vco_out fielo_vco
 Xavg    vdd vss vctrl vavg settle vref fielo_avg
