@@ -6,7 +6,7 @@ LIBS := $(COSIM)/wake_cosim.so $(COSIM)/count_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run test pytest signoff clean
+.PHONY: all run race test pytest signoff clean
 
 all: $(LIBS)
 
@@ -23,6 +23,11 @@ run: all
 	signoff sim signoff/fielo.toml rx_frame --corner tt
 	grep '^edge' build/signoff/fielo.sim.rx_frame/spec/rx_frame/tt/command.log
 	$(PYTHON) -m fielo.plot build/signoff/fielo.sim.rx_frame/spec/rx_frame/tt/rx_frame.txt doc/rx_frame_tt.png
+
+# outside CI: the detector's race at a 0.05 ns time step, recorded pass or fail
+race:
+	-signoff sim signoff/fielo.toml pll_step --corner ff_cold --samples 0 -j 1 --out build/race/step
+	$(PYTHON) -m fielo.race build/race doc/pll_race.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -54,3 +54,15 @@ def step_figures(t, vctrl, ref, fb, v30, v40, v30b):
         "slips_down": slips_down,
         "slips": max(slips_up, slips_down),
     }
+
+
+def excursion(t, vctrl, start, stop, period):
+    """Largest departure of vctrl from its mean between start and stop, raw and averaged over one period."""
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 10 or t[-1] < stop:
+        raise measure.MeasureError(f"no waveform from {start:.3g} to {stop:.3g} s")
+    final = np.mean(vctrl[keep])
+    raw = np.max(np.abs(vctrl[keep] - final))
+    starts = np.arange(start, stop - period, RESOLUTION)
+    averaged = np.max(np.abs(measure.period_average(t, vctrl, starts, period) - final))
+    return raw, averaged
