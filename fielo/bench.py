@@ -77,7 +77,7 @@ def run(name, workdir, header, netlist, temp, vdd, timeout=3600):
 
     spiceinit = workdir / ".spiceinit"
     if not spiceinit.exists():
-        spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+        spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nset xtrtol=7\n")
     log_path = workdir / f"{name}.log"
     with open(log_path, "w") as log_file:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=log_file,
