@@ -59,6 +59,15 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
 - The ring's frequency falls 8.5 % from 1.62 to 1.98 V with an ideal current, about
   half of it from the weak pull-up on the injected node. This is most of the held
   drift and is not compensated yet.
+- The VCO's fixed tail was 0.65 of the ILRO's by device width, which does not track the
+  ILRO's unit array. It is now the ILRO's 1/2 unit under a diode of six units (4/6 =
+  0.667 at every code). With the old 42 kohm degeneration that gave 44.7 MHz at 1.1 V at
+  ss_cold (code 1010, scratch deck with the code held), short of 47 MHz. The control
+  device went to 6/1 with about 29 kohm, which gives 50.5 MHz there, 25.5 MHz at 0.5 V at
+  ff_hot and about 69 MHz/V at tt. The ring saturates at ss_cold, so 0.9 to 1.1 V adds
+  only 5 MHz there. The vref replica in fielo_bias still copies the old 4/1 device and
+  42 kohm, so vref now starts the loop near 45 MHz (interpolated) instead of 35 MHz at
+  tt until the replica follows (1.5/1 over about 116 kohm).
 
 ## Demodulator
 
@@ -110,6 +119,27 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   overshoot, no slip) but drew 6 to 8 uA against the 3 uA budget, and it was not yet
   run in the whole receiver. The first-cut detector stays in the receiver for now,
   and this is the fix to take up with the corner work.
+- The static-latch detector's first cut cleared its arming latch from the output within
+  about three gate delays, so its set pulse lasted about 0.1 ns. At a 0.25 ns time step
+  the output latch only half set while the arming latch cleared, and the loop lost a
+  ref edge about once a microsecond at 30 MHz at tt (a 0.05 ns step showed no loss). The
+  arming latch now clears from a slow copy of the output (two inverters at L = 0.7 um),
+  which holds set for about 0.7 ns. pll_step then gave 24 to 26 % overshoot and no slip
+  at every corner in scratch runs with the code held.
+- A ref edge that comes within the reset and that slow copy of the fb edge (about
+  1.5 ns at tt) is still lost, so the detector's range ends near 0.9 cycle (pfd_cp).
+- The settle follower's first loads (PMOS 1/8) needed 1.26 V of Vsg at ss_cold, which
+  left the input device on the mirror side at 0.12 V of Vds and gave -2.7 to -3.2 mV of
+  systematic offset. Loads of 20/2 sit in weak inversion and bring it to -1.5 mV.
+- From a start with vctrl at 0.3 V and settle high, vref's replica charged C1 and C2 at
+  about 0.44 uA and vctrl was still 0.2 V short of vref after 8 us (`settle`, tt,
+  scratch run with `.ic`). The settle bench starts from the operating point with settle
+  high, where the hold switch ties vctrl to vref. A receiver whose logic starts with
+  settle low needs a stronger vref.
+- The planned circuit fault, the VCO's MSB and LSB switch gates on each other's pins,
+  moved f(1.1 V) at ss_cold only from 50.5 to 46.9 MHz with code 1010 and not at all
+  with a code whose two end bits are equal, such as 1011. The fault is instead a tail
+  diode of four units (the ILRO's count), which puts f(0.5 V) at ff_hot at 34.9 MHz.
 
 ## Benches and simulator
 
