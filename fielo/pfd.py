@@ -63,7 +63,8 @@ def characteristic(phases, currents, up_counts, dn_counts):
     up_counts = np.asarray(up_counts)[order]
     dn_counts = np.asarray(dn_counts)[order]
     zero = currents[nearest(phases, 0.0)]
-    gain = (currents[nearest(phases, 0.01)] - currents[nearest(phases, -0.01)]) / 0.02
+    gain = (currents[nearest(phases, 0.05)] - currents[nearest(phases, -0.05)]) / 0.1
+    fine = (currents[nearest(phases, 0.01)] - currents[nearest(phases, -0.01)]) / 0.02
     wide = (currents[nearest(phases, 0.1)] - currents[nearest(phases, -0.1)]) / 0.2
     if not wide > 0:
         raise measure.MeasureError(f"the pump current falls as ref leads more ({wide * 1e6:.3g} uA/cycle)")
@@ -90,6 +91,7 @@ def characteristic(phases, currents, up_counts, dn_counts):
     return {
         "gain_ua_per_cycle": gain * 1e6,
         "gain_ua_per_ns": gain * 1e6 / (PERIOD * 1e9),
+        "gain_fine_ua_per_cycle": fine * 1e6,
         "zero_ua": zero * 1e6,
         "dead_zone_ns": dead * PERIOD * 1e9,
         "range_cycles": min(ranges),

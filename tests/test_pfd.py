@@ -16,6 +16,7 @@ def sweep(shape):
 def test_ideal_pump_gives_its_current_per_cycle():
     found = pfd.characteristic(*sweep(lambda phase: 10e-6 * phase))
     assert found["gain_ua_per_cycle"] == pytest.approx(10)
+    assert found["gain_fine_ua_per_cycle"] == pytest.approx(10)
     assert found["gain_ua_per_ns"] == pytest.approx(10 / (pfd.PERIOD * 1e9))
     assert found["dead_zone_ns"] == 0
     assert found["range_cycles"] == pytest.approx(0.95)
@@ -25,6 +26,8 @@ def test_ideal_pump_gives_its_current_per_cycle():
 def test_dead_zone_is_the_widest_error_without_current():
     found = pfd.characteristic(*sweep(lambda phase: 0.0 if abs(phase) <= 0.01 else 10e-6 * phase))
     assert found["dead_zone_ns"] == pytest.approx(0.01 * pfd.PERIOD * 1e9)
+    assert found["gain_fine_ua_per_cycle"] == 0
+    assert found["gain_ua_per_cycle"] == pytest.approx(10)
 
 
 def test_range_takes_the_worse_side_in_both_orders():
