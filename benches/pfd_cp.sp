@@ -24,6 +24,10 @@ Xpfd vdd_pfd 0 ref fb up dn fielo_pfd
 Xcp vdd 0 up dn 0 ib_cp vctrl fielo_cp
 Vhold vctrl 0 {vhold}
 
+* Both output latches start cleared. Their DC state is otherwise the solver's choice, and
+* with dn set at the start every point settles one cycle off, at phase - 1.
+.ic v(xpfd.qu)=0 v(xpfd.qd)=0
+
 .save v(up) v(dn) i(vhold) i(vdd_pfd)
 
 .control
