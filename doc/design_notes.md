@@ -140,6 +140,15 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   moved f(1.1 V) at ss_cold only from 50.5 to 46.9 MHz with code 1010 and not at all
   with a code whose two end bits are equal, such as 1011. The fault is instead a tail
   diode of four units (the ILRO's count), which puts f(0.5 V) at ff_hot at 34.9 MHz.
+- With the stronger VCO and the new detector, pll_step at ss_hot gave 30.7 % overshoot
+  (signoff sim, schematic), just over the 30 % limit; tt and ss_cold gave 26.4 and
+  26.2 %. A linear model of the loop put the loop filter near its best R1 already. C1 of
+  12.5 pF gave 28.0 % at ss_hot (scratch run, code 1010), and 12.5 pF with C2 of 0.8 pF
+  gave 23.3 %, which we keep. The pump's ripple on vctrl is about 25 % larger with the
+  smaller C2.
+- In the first pfd_cp runs every point at ss_hot from +0.2 cycle up settled one cycle
+  off, at phase - 1, because the operating point had left dn set. The bench now starts
+  both output latches cleared with `.ic`.
 
 ## Benches and simulator
 
