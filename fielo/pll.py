@@ -59,7 +59,7 @@ def step_figures(t, vctrl, ref, fb, v30, v40, v30b):
 def excursion(t, vctrl, start, stop, period):
     """Largest departure of vctrl from its mean between start and stop, raw and averaged over one period."""
     keep = (t >= start) & (t <= stop)
-    if np.count_nonzero(keep) < 10 or t[-1] < stop:
+    if np.count_nonzero(keep) < 10 or t[-1] < stop - 0.1e-9:
         raise measure.MeasureError(f"no waveform from {start:.3g} to {stop:.3g} s")
     final = np.mean(vctrl[keep])
     raw = np.max(np.abs(vctrl[keep] - final))

@@ -54,3 +54,18 @@ def test_period_average_of_a_sine_is_its_offset():
     t = np.linspace(0, 1e-6, 20001)
     v = 0.8 + 0.3 * np.sin(2 * np.pi * 40e6 * t)
     assert measure.period_average(t, v, [0.1e-6, 0.5e-6], 25e-9) == pytest.approx([0.8, 0.8], abs=1e-4)
+
+
+def test_excursion_sees_a_spike_and_a_short_waveform_fails():
+    t = np.arange(0, 3.5e-6, 0.05e-9)
+    vctrl = 0.8 + 0.005 * np.sin(2 * np.pi * 40e6 * t)
+    quiet = pll.excursion(t, vctrl, 2.6e-6, 3.5e-6, 25e-9)
+    assert quiet[0] == pytest.approx(0.005, abs=5e-4)
+    assert quiet[1] < 1e-3
+    spike = (t > 3e-6) & (t < 3.025e-6)
+    vctrl[spike] += 0.12
+    raw, averaged = pll.excursion(t, vctrl, 2.6e-6, 3.5e-6, 25e-9)
+    assert raw == pytest.approx(0.12, abs=0.01)
+    assert averaged == pytest.approx(0.12, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        pll.excursion(t[t < 3e-6], vctrl[t < 3e-6], 2.6e-6, 3.5e-6, 25e-9)
