@@ -149,6 +149,12 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
 - In the first pfd_cp runs every point at ss_hot from +0.2 cycle up settled one cycle
   off, at phase - 1, because the operating point had left dn set. The bench now starts
   both output latches cleared with `.ic`.
+- With the slow copy, pll_step at tt still lost one ref edge at 9.0 us, long after the
+  loop had settled at 30 MHz (signoff sim, schematic, after the loop filter change).
+  The arming latch was dropped. Set is now a pulse of about 1 ns, while the input is
+  high and a slow inverted copy of it (three inverters at L = 0.7 um) still is too, into
+  the static output latch. The reset path has four such inverters, so a set pulse has
+  always ended before the reset it causes begins.
 
 ## Benches and simulator
 
