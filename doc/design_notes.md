@@ -155,6 +155,14 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   high and a slow inverted copy of it (three inverters at L = 0.7 um) still is too, into
   the static output latch. The reset path has four such inverters, so a set pulse has
   always ended before the reset it causes begins.
+- The pulse-set detector met pll_step at tt, ss_cold and ss_hot (19.4, 21.1 and 23.6 %
+  overshoot, no slip) but lost one edge in lock at ff_cold (at 9.0 us, one slip and a
+  184.8 % overshoot figure) and at ff_hot (at 8.5 us, one slip), in the signoff sim runs
+  of commit 24b803f. At ff the loop locks with the ref and fb edges within 0.1 ns of
+  each other, inside one 0.25 ns time step. The same ff_cold deck with the code held and
+  the trim search left out ran to 9.06 us without a loss, which points at the
+  integration rather than the circuit, but that is not shown. This is the third
+  detector tried, so pll_slips and pll_stability stay open at the fast corners.
 
 ## Benches and simulator
 
