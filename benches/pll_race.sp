@@ -48,6 +48,8 @@ tran 0.05n 3.5u 0 0.05n
 
 meas tran vctrl_30_v avg v(vctrl) from=1.75u to=2u
 meas tran vctrl_40_v avg v(vctrl) from=3.25u to=3.5u
+echo "vctrl_30_v = $&vctrl_30_v"
+echo "vctrl_40_v = $&vctrl_40_v"
 wrdata pll_race.txt v(vctrl) v(ref) v(fb)
 .endc
 .end

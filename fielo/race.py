@@ -29,7 +29,7 @@ def corner_setting(limits, name):
 
 
 def coarse_figures(run):
-    """Figures of the 0.25 ns run: its own log's, and the excursion over the same part of its step."""
+    """Figures of the 0.25 ns run over the same part of its first step."""
     log = run / "command.log"
     if not log.is_file():
         raise measure.MeasureError(f"no {log}")
@@ -38,11 +38,12 @@ def coarse_figures(run):
         match = re.match(r"^([a-z][a-z0-9_]*) = (\S+)$", line.strip())
         if match:
             found[match.group(1)] = float(match.group(2))
-    t, vctrl = measure.load(run / "pll_step.txt", ["v(vctrl)"])
-    raw, averaged = pll.excursion(t, vctrl, COARSE_STEP + pll_race.SETTLED,
-                                  COARSE_STEP + (pll_race.STOP - pll_race.STEP), 1 / pll.HIGH)
+    t, vctrl, ref, fb = measure.load(run / "pll_step.txt", ["v(vctrl)", "v(ref)", "v(fb)"])
+    stop = COARSE_STEP + (pll_race.STOP - pll_race.STEP)
+    raw, averaged = pll.excursion(t, vctrl, COARSE_STEP + pll_race.SETTLED, stop, 1 / pll.HIGH)
     found["excursion_mv"] = raw * 1e3
     found["averaged_excursion_mv"] = averaged * 1e3
+    found["slips"] = pll.slips(t, ref, fb, COARSE_STEP - 0.5 / pll.LOW, stop - 0.5 / pll.HIGH)
     return found
 
 
@@ -75,8 +76,8 @@ def write(out, fine, fine_error, coarse, coarse_error):
             lines.append(f"| {label} | {step} | {found['excursion_mv']:.1f} | {found['averaged_excursion_mv']:.2f} "
                          f"| {found['slips']:.0f} | {result} |")
     if not fine_error:
-        lines += ["", f"Trim code {fine.get('trim_code', float('nan')):.0f}, vctrl {fine['vctrl_30_v']:.3f} V at 30 MHz "
-                      f"and {fine['vctrl_40_v']:.3f} V at 40 MHz in the fine-step run."]
+        lines += ["", f"Trim code {fine.get('trim_code', float('nan')):.0f}, vctrl {fine['vctrl_30_mv'] / 1e3:.3f} V at 30 MHz "
+                      f"and {fine['vctrl_40_mv'] / 1e3:.3f} V at 40 MHz in the fine-step run."]
     Path(out).write_text("\n".join(lines) + "\n")
 
 
@@ -85,6 +86,7 @@ def main(argv=None):
     parser.add_argument("build", help="folder of the race runs, holding step/ from signoff sim")
     parser.add_argument("out", help="the record to write")
     parser.add_argument("--limits", default="signoff/fielo.limits.toml")
+    parser.add_argument("--reuse", action="store_true", help="measure the last fine-step run again without simulating")
     args = parser.parse_args(argv)
     build = Path(args.build).resolve()
     coarse_run = build / "step" / "spec" / "pll_step" / CORNER
@@ -95,8 +97,13 @@ def main(argv=None):
     except (measure.MeasureError, ValueError) as error:
         coarse_error = str(error)
     try:
-        temp, vdd = corner_setting(args.limits, CORNER)
-        fine = bench.run("pll_race", build / CORNER, coarse_run / "header.spice", coarse_run / "cells.spice", temp, vdd)
+        if args.reuse:
+            fine = bench.figures((build / CORNER / "pll_race.log").read_text(errors="replace"))
+            fine.update(pll_race.measure(build / CORNER, fine))
+        else:
+            temp, vdd = corner_setting(args.limits, CORNER)
+            fine = bench.run("pll_race", build / CORNER, coarse_run / "header.spice", coarse_run / "cells.spice",
+                             temp, vdd)
     except (bench.BenchError, measure.MeasureError, ValueError, OSError) as error:
         fine_error = str(error)
     write(args.out, fine, fine_error, coarse, coarse_error)
