@@ -68,6 +68,11 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   only 5 MHz there. The vref replica in fielo_bias still copies the old 4/1 device and
   42 kohm, so vref now starts the loop near 45 MHz (interpolated) instead of 35 MHz at
   tt until the replica follows (1.5/1 over about 116 kohm).
+- Over 30 mismatch seeds, each retrimmed at 27 C and 1.8 V, f(1.1 V) at ss_cold was
+  48.9 to 56.6 MHz (mean 53.3, sigma 1.8) and f(0.5 V) at ff_hot 23.0 to 29.0 MHz (mean
+  25.7, sigma 1.5), with 2 of 30 seeds above 28 MHz. These come from a scratch deck
+  (bias, ILRO and VCO, 0.5 us transients, no detector load), not from vco_tune, whose
+  runs take 3.5 minutes a seed. The low end has no margin for the VCO's own mismatch.
 
 ## Demodulator
 
