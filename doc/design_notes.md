@@ -102,6 +102,20 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
 - The extra branches (the copy into the output NMOS mirror and the summing stage of
   the tail reference) raise the bias block's own current at tt from 7.2 to 9.9 uA
   (operating point in a scratch deck), which is over its 8 uA budget.
+- The VCO's fixed tail was 0.65 of the ILRO's by device width, which does not track the
+  ILRO's unit array. It is now the ILRO's 1/2 unit under a diode of six units (4/6 =
+  0.667 at every code). With the old 42 kohm degeneration that gave 44.7 MHz at 1.1 V at
+  ss_cold (code 1010, scratch deck with the code held), short of 47 MHz. The control
+  device went to 6/1 with about 29 kohm, which gives 50.5 MHz there, 25.5 MHz at 0.5 V at
+  ff_hot and about 69 MHz/V at tt. The ring saturates at ss_cold, so 0.9 to 1.1 V adds
+  only 5 MHz there. The vref replica in fielo_bias still copies the old 4/1 device and
+  42 kohm, so vref now starts the loop near 45 MHz (interpolated) instead of 35 MHz at
+  tt until the replica follows (1.5/1 over about 116 kohm).
+- Over 30 mismatch seeds, each retrimmed at 27 C and 1.8 V, f(1.1 V) at ss_cold was
+  48.9 to 56.6 MHz (mean 53.3, sigma 1.8) and f(0.5 V) at ff_hot 23.0 to 29.0 MHz (mean
+  25.7, sigma 1.5), with 2 of 30 seeds above 28 MHz. These come from a scratch deck
+  (bias, ILRO and VCO, 0.5 us transients, no detector load), not from vco_tune, whose
+  runs take 3.5 minutes a seed. The low end has no margin for the VCO's own mismatch.
 
 ## Demodulator
 
@@ -153,6 +167,50 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   overshoot, no slip) but drew 6 to 8 uA against the 3 uA budget, and it was not yet
   run in the whole receiver. The first-cut detector stays in the receiver for now,
   and this is the fix to take up with the corner work.
+- The static-latch detector's first cut cleared its arming latch from the output within
+  about three gate delays, so its set pulse lasted about 0.1 ns. At a 0.25 ns time step
+  the output latch only half set while the arming latch cleared, and the loop lost a
+  ref edge about once a microsecond at 30 MHz at tt (a 0.05 ns step showed no loss). The
+  arming latch now clears from a slow copy of the output (two inverters at L = 0.7 um),
+  which holds set for about 0.7 ns. pll_step then gave 24 to 26 % overshoot and no slip
+  at every corner in scratch runs with the code held.
+- A ref edge that comes within the reset and that slow copy of the fb edge (about
+  1.5 ns at tt) is still lost, so the detector's range ends near 0.9 cycle (pfd_cp).
+- The settle follower's first loads (PMOS 1/8) needed 1.26 V of Vsg at ss_cold, which
+  left the input device on the mirror side at 0.12 V of Vds and gave -2.7 to -3.2 mV of
+  systematic offset. Loads of 20/2 sit in weak inversion and bring it to -1.5 mV.
+- From a start with vctrl at 0.3 V and settle high, vref's replica charged C1 and C2 at
+  about 0.44 uA and vctrl was still 0.2 V short of vref after 8 us (`settle`, tt,
+  scratch run with `.ic`). The settle bench starts from the operating point with settle
+  high, where the hold switch ties vctrl to vref. A receiver whose logic starts with
+  settle low needs a stronger vref.
+- The planned circuit fault, the VCO's MSB and LSB switch gates on each other's pins,
+  moved f(1.1 V) at ss_cold only from 50.5 to 46.9 MHz with code 1010 and not at all
+  with a code whose two end bits are equal, such as 1011. The fault is instead a tail
+  diode of four units (the ILRO's count), which puts f(0.5 V) at ff_hot at 34.9 MHz.
+- With the stronger VCO and the new detector, pll_step at ss_hot gave 30.7 % overshoot
+  (signoff sim, schematic), just over the 30 % limit; tt and ss_cold gave 26.4 and
+  26.2 %. A linear model of the loop put the loop filter near its best R1 already. C1 of
+  12.5 pF gave 28.0 % at ss_hot (scratch run, code 1010), and 12.5 pF with C2 of 0.8 pF
+  gave 23.3 %, which we keep. The pump's ripple on vctrl is about 25 % larger with the
+  smaller C2.
+- In the first pfd_cp runs every point at ss_hot from +0.2 cycle up settled one cycle
+  off, at phase - 1, because the operating point had left dn set. The bench now starts
+  both output latches cleared with `.ic`.
+- With the slow copy, pll_step at tt still lost one ref edge at 9.0 us, long after the
+  loop had settled at 30 MHz (signoff sim, schematic, after the loop filter change).
+  The arming latch was dropped. Set is now a pulse of about 1 ns, while the input is
+  high and a slow inverted copy of it (three inverters at L = 0.7 um) still is too, into
+  the static output latch. The reset path has four such inverters, so a set pulse has
+  always ended before the reset it causes begins.
+- The pulse-set detector met pll_step at tt, ss_cold and ss_hot (19.4, 21.1 and 23.6 %
+  overshoot, no slip) but lost one edge in lock at ff_cold (at 9.0 us, one slip and a
+  184.8 % overshoot figure) and at ff_hot (at 8.5 us, one slip), in the signoff sim runs
+  of commit 24b803f. At ff the loop locks with the ref and fb edges within 0.1 ns of
+  each other, inside one 0.25 ns time step. The same ff_cold deck with the code held and
+  the trim search left out ran to 9.06 us without a loss, which points at the
+  integration rather than the circuit, but that is not shown. This is the third
+  detector tried, so pll_slips and pll_stability stay open at the fast corners.
 
 ## Slicer
 
