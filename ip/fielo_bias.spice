@@ -75,7 +75,7 @@ Xtvco_2 ib_vco tp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.
 Xtvco_3 ib_vco tp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VCO control replica for vref
-Xrf vref tp vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=10 ad=1.276 as=1.276 pd=9.38 ps=9.38
-Xrfn vref vref vrs vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the VCO's control device
-Xrfr vrs vss vss sky130_fd_pr__res_high_po w=0.35 l=176 $ four times the VCO's source resistor
+Xrf vref tp vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=10 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ current set for 35 MHz at vref
+Xrfn vref vref vrs vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter of the VCO's 6/1 control device
+Xrfr vrs vss vss sky130_fd_pr__res_high_po w=0.35 l=120 $ four times the VCO's source resistor
 .ends fielo_bias
