@@ -16,7 +16,7 @@ Vvco vco_meter ib_vco 0
 Rsource rf_in 0 50
 Xfe vdd_fe 0 rf_in inj ib_fe fielo_fe
 Xilro vdd 0 inj 0 0 0 vdd 0 ib_ilro out cnt fielo_ilro
-Xcp vdd_cp 0 0 0 ib_cp vctrl fielo_cp
+Xcp vdd_cp 0 0 0 0 ib_cp vctrl fielo_cp
 Vctrl vctrl 0 0.8
 Xvco vdd 0 vctrl 0 0 0 vdd ib_vco vco_out fielo_vco
 Cref vref 0 20f
