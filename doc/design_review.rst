@@ -43,16 +43,15 @@ Findings
      - A settle phase of four clk_s cycles after reset holds vctrl at ``vref`` and
        bypasses the average's resistor. Benches start the preamble 2 us after it.
      - ``rx_frame`` and ``rx_short`` from the operating point, printing vctrl - vavg
-       at each clk_s edge and the idle decisions. The ``.nodeset`` runs at 0 V and at
-       vdd are pending.
+       at each clk_s edge and the idle decisions. ``make nodeset`` records the runs
+       that start from vctrl at 0 V and at vdd.
    * - R4
      - Every bit change, worst at ss: with C1 = 50 pF the loop slipped 1.2 to 1.5
        cycles on a 10 MHz step.
      - serious
      - Icp 10 uA, C1 10 pF, R1 28 kohm, C2 1 pF: wn about 7e6 rad/s, zeta about 1.
      - ``pll_step`` at every corner in both directions, with rows
-       ``pll_stability`` and ``pll_slips``. One cycle still slips at ss_cold, so
-       ``pll_slips`` is pending.
+       ``pll_stability`` and ``pll_slips``.
    * - R5
      - The whole ``signoff run``: about 80 benches each need a trim search, which a
        tester-style count would make about 1500 CPU minutes.
@@ -85,6 +84,127 @@ Findings
        bits.
      - The model's long-idle wake runs, pending with the model.
 
+Review of the first landing and its repairs
+-------------------------------------------
+
+The first whole receiver was read as a designer would (netlists, benches, the logs
+and waveforms of a clean-clone CI run), and the planned repairs were reviewed once
+more by hand calculation with the kit's mismatch constants. D1 to D10 come from the
+first reading and D11 to D14 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The tester's search at tt: the count accumulated across gates after one reset
+       (700, then 1399 at 35 MHz), so the search ended near 30 MHz.
+     - blocker
+     - ``fielo_count`` clears its count when the synchronised gate rises.
+     - ``ilro_count`` counts two codes after one reset and row ``count_agreement``
+       judges the second count.
+   * - D2
+     - ``ilro_trim`` at ss: a 3.05 MHz step at the MSB carry, because legs of
+       different widths carry different current densities.
+     - serious
+     - Diode, base and legs from one 1/2 unit device, each unit its own instance,
+       switches scaled with their legs, drawn in common centroid.
+     - ``ilro_trim`` measures all 16 codes at every corner and the carry pairs on 30
+       seeds; rows ``trim_step_corners`` and ``trim_step_mismatch`` (at most 2 MHz).
+   * - D3
+     - ff_cold after a settled step: the dynamic arming nodes of the first detector
+       were left mid-rail by a short reset and raised a false up pulse; one cycle
+       slipped on each step at ss_cold.
+     - serious
+     - A detector on static latches whose set is a 1 ns pulse of the input, with a
+       self-timed reset, and C1 raised to 12.5 pF for overshoot margin.
+     - ``pll_step`` at every corner (rows ``pll_stability`` and ``pll_slips``),
+       ``pfd_cp`` (rows ``pfd_gain``, ``pfd_dead_zone``, ``pfd_range``,
+       ``pfd_pulses``), and ``make race`` (``doc/pll_race.md``). The dead zone at
+       ss_cold and one missed pulse near a whole cycle at ff_cold are open.
+   * - D4
+     - Settle at tt: the bypass put the average's 10 pF on vctrl and vref could not
+       hold vctrl against the pump.
+     - serious
+     - The pump is held off while settle is high, and a follower presets vavg.
+     - ``settle`` at every corner (rows ``settle_hold``, ``settle_preset``,
+       ``settle_stability``).
+   * - D5
+     - The slicer's kickback lands on 1 pF at vctrl and 10 pF at vavg, outside the
+       offset budget's accounting; vctrl carries pump ripple at each decision.
+     - suspected
+     - Measured with the receiver's own source impedances; no resizing was needed.
+     - ``slicer`` at every corner and over 30 seeds (rows ``slicer_offset`` and
+       ``slicer_offset_mismatch``); the whole-receiver benches print the ripple and
+       the net margin at each decision.
+   * - D6
+     - ss_cold: the front end's head sources 72 mV across against 91 mV of saturation
+       voltage, so supply noise reaches the injection node.
+     - serious
+     - Low-threshold 1.8 V NMOS in both stages lowers the self-bias point.
+     - ``fe_ac`` prints the head margin (row ``fe_head_margin``) and the supply
+       rejection at 35 MHz.
+   * - D7
+     - ``rx_short`` at tt on seeds 1 and 2 drew 87.9 and 85.9 uA against 78.2 uA.
+     - serious
+     - The beta multiplier and its output mirrors were in moderate inversion on
+       small devices; they are now large units in strong inversion.
+     - ``bias_spread`` over 30 seeds (rows ``bias_fe_spread``, ``bias_cp_spread``,
+       ``tail_ratio_spread``); the whole-receiver benches print each block's metered
+       current on every seed.
+   * - D8
+     - At tt, ff_cold and ff_hot the operating point needed source stepping; a
+       fallback to a transient operating point would pass silently.
+     - minor
+     - The bench driver fails any run whose operating point fell back to a
+       transient one.
+     - Every command bench, through ``fielo/bench.py`` and its test.
+   * - D9
+     - Decoding was shown only for the frames of rows 1 and 2.
+     - serious
+     - A recorded run over frames with the longest runs of both polarities.
+     - ``make frames`` (``doc/frames.md``).
+   * - D10
+     - CI took 46 minutes, half of it because XSPICE instances lower trtol to 1.
+     - serious
+     - ``set xtrtol=7`` in every run's ``.spiceinit``.
+     - The CI time in the README.
+   * - D11
+     - The VCO at ss_cold reached 43.4 MHz at 1.1 V with no margin for its own
+       mismatch, and its reference came from separate legs.
+     - serious
+     - The VCO's tail uses the ILRO's unit under a six-unit diode (4/6), fed from
+       the same summed reference through identical units; a stronger control device
+       gives 50 MHz at 1.1 V at ss_cold.
+     - Rows ``vco_high`` (at least 47 MHz) and ``vco_low`` at every corner,
+       ``tail_ratio_spread``, and ``make vco-seeds`` over 30 seeds.
+   * - D12
+     - A switched settle could neither hold vctrl against the pump nor join vavg to
+       it without loading the loop; transmission gates barely conduct at ss_cold.
+     - serious
+     - As D4, with an NMOS-input follower on vavg only while settle is high.
+     - ``settle`` (row ``settle_preset_mismatch`` over 30 seeds); the whole-receiver
+       benches print vctrl - vref at the end of settle and vavg - vctrl at release.
+   * - D13
+     - The repairs as first planned would have taken CI to 41 to 53 minutes.
+     - serious
+     - The race check and long sweeps are make targets; all 16 trim codes only at
+       the corners; frequency transients of 1 us; one ramp a slicer run.
+     - The CI time in the README.
+   * - D14
+     - The planted trim fault patched the ILRO's schematic, which the benches no
+       longer simulate once it is drawn.
+     - serious
+     - The MSB and LSB switch gates swapped in ``layout/ilro.tcl`` is the layout
+       fault, caught by LVS; the circuit fault moved to the VCO's tail diode, caught
+       by ``vco_low``.
+     - ``signoff run`` on both configurations (check ``faults``).
+
 Suspected, not shown
 --------------------
 
@@ -95,7 +215,7 @@ Suspected, not shown
    * - item
      - check
    * - Start-up on a 1 ms supply ramp at ss_cold and ff_hot
-     - A recorded make target, pending. ``startup`` covers the 10 us ramp.
+     - ``make ramp`` (``doc/crossings.md``). ``startup`` covers the 10 us ramp.
    * - False wakes in a long idle
      - The model's long-idle run, pending with the model.
    * - Phase margin of the second front-end stage with a 150 to 250 fF input node
@@ -108,3 +228,14 @@ Suspected, not shown
      - ``ilro_trim`` prints the largest measured step between neighbouring codes.
    * - A whole chain nearer 200 than 150 MOSFETs
      - The CPU time of ``rx_frame`` recorded in the README.
+   * - The lock range after extraction
+     - ``ilro_lock`` at every corner runs on the extracted ILRO. The extracted ring
+       first ran 20 % slow, and the ring loads were resized with the layout.
+   * - The unit array's larger tail-node capacitance
+     - ``ilro_trim`` and ``ilro_lock`` on the extraction.
+   * - The trim range at the fast end
+     - ``ilro_trim`` prints every code's frequency at every corner.
+   * - The static-latch detector's blind zone at ss_cold
+     - ``pfd_cp`` prints the usable range (row ``pfd_range``, at least 0.8 cycle).
+   * - The first 1 after release when held error and trim error add
+     - The whole-receiver benches print the net margin at every decision.
