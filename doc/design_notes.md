@@ -111,6 +111,11 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   only 5 MHz there. The vref replica in fielo_bias still copies the old 4/1 device and
   42 kohm, so vref now starts the loop near 45 MHz (interpolated) instead of 35 MHz at
   tt until the replica follows (1.5/1 over about 116 kohm).
+- The replica now copies the 6/1 control device and 29 kohm at a quarter (1.5/1 over
+  four times the resistor). With the old replica current it put vref at 37.0 MHz at tt;
+  a smaller PMOS source (3.6/10 in place of 4.4/10) puts it at 34.9 MHz at tt,
+  35.8 MHz at ss_cold and 35.9 MHz at ff_hot (`vco_tune`, schematic VCO, extracted
+  ILRO for the search).
 - Over 30 mismatch seeds, each retrimmed at 27 C and 1.8 V, f(1.1 V) at ss_cold was
   48.9 to 56.6 MHz (mean 53.3, sigma 1.8) and f(0.5 V) at ff_hot 23.0 to 29.0 MHz (mean
   25.7, sigma 1.5), with 2 of 30 seeds above 28 MHz. These come from a scratch deck
@@ -211,6 +216,11 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   the trim search left out ran to 9.06 us without a loss, which points at the
   integration rather than the circuit, but that is not shown. This is the third
   detector tried, so pll_slips and pll_stability stay open at the fast corners.
+- With the original C2 of 1 pF and C1 kept at 12.5 pF, the pulse-set detector met
+  pll_step at every corner: 21.0 to 27.2 % overshoot (worst at ss_hot) and no slip
+  (signoff sim, schematic, merged bias). With C1 at 10 pF and C2 at 1 pF it had no slip
+  at ff_cold, ff_hot or ss_hot either, but 30.9 % overshoot at ss_hot. The smaller C2
+  is what lost the edges at the fast corners, so C2 stays at 1 pF.
 
 ## Slicer
 
