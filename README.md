@@ -19,7 +19,8 @@ rf_in ─ fielo_fe ─ inj ─ fielo_ilro ─ ilro_out ─ fielo_pfd ─ fielo_c
                           │ t[3:0]          └──────────── vco_out ─────────────┼─────────────┘
                           └─ cnt (test_en) ─ fielo_count ─ sdo                 ├─ fielo_avg ─ vavg
                                          fielo_slicer(vctrl, vavg, clk_s) ─ data ─ fielo_wake ─ wake
-fielo_bias: constant-gm currents (front end, pump), PTAT plus CTAT ring tails, vref
+fielo_bias: constant-gm currents (front end, pump), one PTAT plus CTAT reference for both ring tails, vref
+settle (from fielo_wake): holds the pump off, holds vctrl at vref and presets vavg through a follower
 ```
 
 ## Results
@@ -71,15 +72,40 @@ The frame of row 1 at tt, from the `rx_frame` run of the same CI run (schematic)
 
 ![vctrl, its average and the decisions](doc/rx_frame_tt.png)
 
+## The ILRO layout
+
+`layout/ilro.tcl` draws `fielo_ilro` in Magic from the kit's device generators (`make layout`
+builds `build/layout/fielo_ilro.gds`, which is never committed). The 35 units of the tail mirror
+(diode 4, base 16, legs 1, 2, 4 and 8) stand in a 5 x 7 common-centroid array with a ring of
+dummies, each trim switch sits beside the spine of its leg, and the ring's three stages are drawn
+alike, with the injection device beside n1, the node it drives.
+
+![ILRO layout](doc/ilro_layout.png)
+
+`signoff run signoff/ilro.toml` judges the drawn cell on its own: DRC in KLayout and in Magic's
+full rules, LVS in netgen, a capacitance-only extraction, and one row on the extracted cell at the
+five corners (the trim's reach, f(0000)/f(1000) at most 0.8). Its bounding box is 9335 um2 (a
+figure only, not bound). In `signoff/fielo.toml` the ILRO has its layout, so every bench that
+instantiates it simulates the extraction, the whole-receiver benches included.
+
+The extracted ring first ran about 20 % slower than the schematic, because each ring node carries
+10 to 12 fF of wiring. The ring's loads went from 2/3 to 2/2 in the schematic and the script
+together, which put the trim search back near code 1000 at every corner.
+
 ## Using it
 
 | command | what it does |
 |---|---|
 | `make run` | builds the logic for d_cosim, runs the row-1 frame at tt (`signoff sim signoff/fielo.toml rx_frame --corner tt`), prints the decided bits, the wake line and the supply current, and writes `doc/rx_frame_tt.png` |
 | `make test` | runs the measurement tests (`pytest`), then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the ILRO in Magic into `build/layout/fielo_ilro.gds` |
+| `make race` | the detector's race check at ff_cold with a 0.05 ns time step, into `doc/pll_race.md` |
+| `make crossings`, `make nodeset`, `make ramp`, `make vco-seeds` | the corner crossings, the runs from vctrl at 0 V and at vdd, the 1 ms supply ramp and the VCO over 30 seeds, each into its section of `doc/crossings.md` |
+| `make frames` | the preamble with frames that hold the longest runs of both polarities at tt, ss_hot and ff_cold, into `doc/frames.md` |
 
 The project needs `signoff`, the sign-off tool installed on the design machines, with
-ngspice (with XSPICE and `d_cosim`), Verilator and the SKY130 PDK under `$PDK_ROOT`.
+ngspice (with XSPICE and `d_cosim`), Verilator, Magic, netgen, KLayout and the SKY130 PDK
+under `$PDK_ROOT`.
 `.ci/run` installs the Python packages (`pytest`, `numpy`, `matplotlib`) and the
 system packages it uses. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. Until every row is met the run ends `SIGNOFF OPEN`, and what is still open
@@ -93,9 +119,11 @@ stands in `signoff/pending`, which CI prints.
 | `rtl/` | the wake detector and the test-mode counter in SystemVerilog, with their d_cosim wrappers |
 | `benches/` | ngspice decks; `benches/include/` holds the trim search and the whole-receiver netlist they share |
 | `fielo/` | the bench driver and the waveform measurements (Python) |
-| `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`fielo.toml` for the receiver, `ilro.toml` for the drawn ILRO), the specification's locked limits and the pending list |
 | `tests/` | tests of the measurements, and planted faults in `tests/faults/` |
-| `doc/` | the review table, the design notes and the plot |
+| `layout/` | the ILRO's Magic script and the picture script |
+| `sweeps/` | the recorded sweeps outside CI: their configurations and `record.py`, which writes `doc/crossings.md` and `doc/frames.md` |
+| `doc/` | the review table, the design notes, the recorded runs and the plots |
 
 ## How the benches work
 
@@ -107,7 +135,7 @@ figures that the deck echoes together with those that `fielo/post/NAME.py` measu
 from the waveforms.
 
 Every bench that needs a trim code searches for it itself, as the tester does: at
-27 C and 1.8 V on the corner's process, a binary search of 1.5 us transients (four
+27 C and 1.8 V on the corner's process, a binary search of 1 us transients (four
 steps and then the neighbouring code) keeps the code nearest 35 MHz. The search runs
 in the bench's own ngspice session through `alterparam` and `reset`, so a mismatch
 seed is retrimmed on its own devices. The bench then returns to the corner's
@@ -115,19 +143,43 @@ temperature and supply with the code held.
 
 The whole-receiver benches start from the operating point. The bench asserts rst_n at
 t = 0, the wake logic holds `settle` high for four clk_s cycles (to 7 us), and the
-preamble starts at 10 us. clk_s rises 1 us into each 2 us bit. The run prints
-vctrl - vavg at every clk_s edge and the decisions made during the idle lead-in.
+preamble starts at 10 us. clk_s rises 1 us into each 2 us bit. The run prints, at
+every clk_s edge, vctrl - vavg, the pump's ripple on vctrl over two 30 MHz periods
+around the edge and the decision. Its figures include the smallest margin at a
+decision, the same less half the ripple there (`margin_net_min_mv`), vctrl - vref at
+the end of settle and vavg - vctrl at release, and each block's supply current. The
+block currents are read through a 0 V meter between each cell's vdd port and its
+devices, which the driver places in the run's copy of the cell netlist (ngspice's
+`.probe` does the same, but only for instances at the top level).
+
+The driver fails a run whose operating point fell back to a transient one, and keeps
+trtol at 7 where XSPICE instances would lower it. `--define NAME=VALUE` fills a
+deck's `@NAME@` (the frame of `rx_frame`, the ramp of `startup`), and `--line` adds
+a netlist line to the run's copy of a deck (the `.ic` of the runs that start from a
+rail).
 
 ## Trim procedure
 
 The tester trims each die once at 27 C and 1.8 V and then holds the code. With
 `test_en` high, the ILRO's `cnt` output runs `fielo_count`, which counts its edges
-over a 20 us gate and shifts the 12-bit count out on `sdo`, MSB first, starting on
-the first `sclk` edge after the gate has fallen (through a two-flop synchroniser).
-The tester reads the count for a code, computes f = count / 20 us, and performs a
-binary search over `t[3:0]` (t3 is the MSB): start at 1000, keep each bit whose code
-leaves f at or below 35 MHz, then compare the result with the next code up and keep
-the one nearer 35 MHz. One count resolves 50 kHz at 20 us, well inside the trim step.
+while the 20 us gate is high (the gate reaches the count domain through two flops) and
+shifts the 12-bit count out on `sdo`, MSB first.
+
+1. Raise `test_en` and assert `rst_n` once at power-up.
+2. Set `t[3:0]` (t3 is the MSB), raise the gate for exactly 20 us and lower it while
+   `sclk` runs.
+3. The count loads on the third `sclk` edge after the gate falls and comes out on
+   `sdo` over the next 12 edges. The frequency is the count divided by 20 us, so one
+   count is 50 kHz, well inside the trim step of about 1.3 MHz.
+4. The count clears itself when the next gate rises, so no reset is needed between
+   codes. The next code can be set and its gate raised as soon as the previous count
+   has loaded, because the shift register holds it while the new gate counts.
+5. Search as the benches do: start at 1000, keep each bit whose code leaves f at or
+   below 35 MHz, compare the result with the next code up, and keep the code nearer
+   35 MHz.
+
+`ilro_count` runs exactly this for two codes after one reset and judges the second
+count against ngspice's frequency.
 
 ## Cost of a run
 

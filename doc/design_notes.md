@@ -222,6 +222,27 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   at ff_cold, ff_hot or ss_hot either, but 30.9 % overshoot at ss_hot. The smaller C2
   is what lost the edges at the fast corners, so C2 stays at 1 pF.
 
+- In the clean-clone CI run of commit b39db36, `rx_short` at ss_hot decided 9 of 12
+  bits (extracted ILRO, schematic elsewhere). The wake logic holds `settle` low while
+  `rst_n` is low, so at the DC operating point the pump runs and the loop leaves vctrl
+  at 1.31 V with the loop filter's 13.5 pF charged there. When settle rises at 51 ns
+  the hold switch ties that charge to vref, a replica node of about 0.44 uA, which
+  rises with it and only falls back to 0.83 V by release at 7 us. At release the
+  follower has preset vavg to 0.864 V, vctrl falls to vref's own 0.69 V, and vavg
+  starts 150 mV high, so the first 1s of the preamble are decided 0 until the average
+  catches up. The same run gave 10 of 12 at ff_hot (vavg 195 mV below vctrl at
+  release), 6 of 12 at ss_cold (178 mV below) and 11 of 12 on seed 1 at tt. The
+  `settle` bench had not shown it, because it starts from an operating point with
+  settle already high.
+- Holding settle high through reset does not help: d_cosim's outputs are 0 at the DC
+  operating point (a scratch run gave settle at 0 V and vctrl at 0 V at ss_hot).
+  vctrl is now driven to vref by a unity-gain follower while settle is high, in place
+  of the hold switch, with a 4/2 tail of about 5 uA, and the vavg follower's tail went
+  from 0.42/2 to 4/2 as well, because from a rail it missed by 157 to 452 mV. From
+  vctrl and vavg at 0 V and at vdd, the settle bench then ends within 2.7 mV of vref
+  and 1.4 mV of vctrl at every corner (`settle_from_low` and `settle_from_high`,
+  which are rows now).
+
 ## Slicer
 
 - The offset bench first ramped over +/-30 mV with the whole-receiver step cap of
