@@ -131,9 +131,12 @@ first reading and D11 to D14 from the second.
      - Settle at tt: the bypass put the average's 10 pF on vctrl and vref could not
        hold vctrl against the pump.
      - serious
-     - The pump is held off while settle is high, and a follower presets vavg.
-     - ``settle`` at every corner (rows ``settle_hold``, ``settle_preset``,
-       ``settle_stability``).
+     - The pump is held off while settle is high, one follower drives vctrl to vref
+       and another presets vavg, with the current to slew the loop filter and the
+       average from either rail within the settle phase.
+     - ``settle``, ``settle_from_low`` and ``settle_from_high`` at every corner
+       (rows ``settle_hold``, ``settle_preset``, ``settle_stability`` and the
+       ``*_from_0v`` and ``*_from_vdd`` rows).
    * - D5
      - The slicer's kickback lands on 1 pF at vctrl and 10 pF at vavg, outside the
        offset budget's accounting; vctrl carries pump ripple at each decision.
