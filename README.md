@@ -25,52 +25,91 @@ settle (from fielo_wake): holds the pump off, holds vctrl at vref and presets va
 
 ## Results
 
-Every figure below is from the schematic (transistors, with estimated wire loads).
-The ILRO has not been drawn yet, so nothing is from an extracted layout, and the
-Verilog-A model does not exist yet.
+The ILRO is drawn and extracted: every bench that contains it (marked "extracted" below)
+simulates Magic's capacitance-only extraction of `layout/ilro.tcl`, and every other block
+is its schematic, with estimated wire loads. The Verilog-A model, the logic bench, the
+reset test and the OpenROAD flow are not built yet (see `signoff/pending`).
 
-All figures come from one CI run of `signoff run signoff/fielo.toml` on commit
-515bd49, with every block as schematic transistors. "Worst" is the worst value over
-the corners (or seeds) that the row covers. The two PLL rows come from
-`signoff sim signoff/fielo.toml pll_step` at all five corners after its measurement
-moved into `fielo/pll.py`; the overshoot agreed with the CI run within 0.04 %.
+The figures come from three kinds of run on 2026-12-21, named in the last column:
 
-| row | figure | limit | worst | where | all values |
+- **CI b39db36**: the clean-clone run of `bash .ci/run` on commit b39db36. Its
+  whole-receiver runs found the settle fault described under "Open items", and were
+  stopped once the fix was in; its other benches ran on circuits that the fix does not
+  touch.
+- **sim**: `signoff sim signoff/fielo.toml BENCH --corner ...` on the final circuits.
+- **ilro.toml**: `signoff run signoff/ilro.toml` on the final layout, which ends SIGNOFF PASS
+  (DRC in KLayout and Magic, LVS in netgen, extraction, the reach row and the layout fault).
+
+| row | figure | limit | worst (where) | netlist | run |
 |---|---|---|---|---|---|
-| 1 | frame bits right (`rx_frame.bits_correct`) | at least 16 of 16 | 16 | tt | 16 |
-| 1 | wake line raised (`rx_frame.wake`) | 1 | 1 | tt | 1 |
-| 2 | short frame bits right (`rx_short.bits_correct`) | at least 12 of 12 | 12 | every corner | 12 |
-| 2 | the same, 5 mismatch seeds retrimmed | at least 12 of 12 | 12 | tt seeds 1 to 5 | 12 |
-| front end | gain at 30 MHz (`fe_ac.gain_30_db`) | at least 34 dB | 40.7 dB | ff_hot | 40.7 to 42.5 dB |
-| front end | gain at 40 MHz (`fe_ac.gain_40_db`) | at least 34 dB | 40.1 dB | ff_hot | 40.1 to 41.3 dB |
-| front end | loop phase margin (`fe_loop.pm_deg`) | at least 60 deg | 73.7 deg | ss_hot | 73.7 to 81.1 deg |
-| 3 | cycles locked at 30 MHz, 150 mV (`ilro_lock.cycles_30`) | at least 100 | 208 | ff_hot | 208 to 209 |
-| 3 | cycles locked at 40 MHz, 150 mV (`ilro_lock.cycles_40`) | at least 100 | 235 | ss_hot | 235 to 238 |
-| 4 | trim error at 27 C, 1.8 V (`ilro_trim.trim_err_mhz`) | at most 1.5 MHz | 1.03 MHz | ss | 0.35 to 1.03 MHz |
-| 4 | the same, 30 mismatch seeds | at most 1.5 MHz | 1.30 MHz | tt seeds | 0.03 to 1.30 MHz |
-| 4 | held drift over supply and temperature (`ilro_trim.held_err_mhz`) | at most 4.5 MHz | 2.49 MHz | ss | 1.43 to 2.49 MHz |
-| 5 | bias settling after the ramp (`startup.bias_settle_us`) | at most 5 us | 0.83 us | ss_cold | 0 to 0.83 us |
-| 5 | lock after the ramp (`startup.lock_us`) | at most 5 us | 0.83 us | ss_cold | 0.05 to 0.83 us |
-| 6 | count against ngspice (`ilro_count.count_err_pct`) | at most 0.5 % | 0.082 % | ff_hot | 0.004 to 0.082 % |
-| PLL | vctrl overshoot on a 30/40 MHz step (`pll_step.overshoot_pct`) | at most 30 % | 22.4 % | ss_cold | 19.1 to 22.4 % |
-| PLL | cycles slipped on that step (`pll_step.slips`) | 0 | 1, not met | ss_cold | 0 at the other four corners |
-| VCO | f at vctrl = 0.5 V (`vco_tune.f_low_mhz`) | at most 28 MHz | 23.5 MHz | ff_hot | 22.0 to 23.5 MHz |
-| VCO | f at vctrl = 1.1 V (`vco_tune.f_high_mhz`) | at least 42 MHz | 43.4 MHz | ss_cold | 43.4 to 59.3 MHz |
-| 7 | supply current while receiving (`rx_frame.idd_ua`) | at most 170 uA | 78.2 uA | tt | 77.7 uA analog plus 0.5 uA logic estimate |
+| 2 | short frame bits right at ss_hot (`rx_short.bits_correct`), after the settle fix | at least 12 of 12 | 12, smallest margin 54.6 mV | ILRO extracted | sim (ss_hot) |
+| 2 | the same at the other corners, on mismatch seeds, and row 1 (`rx_frame`) at tt | at least 12 and 16 bits, wake | not finished when the session ended (see "Open items") | ILRO extracted | sim, started |
+| 2 | before the settle fix | at least 12 of 12 | 9 (ss_hot), 6 (ss_cold), 10 (ff_hot), 11 (seed 1) | ILRO extracted | CI b39db36 |
+| 7 | supply current at ss_hot while receiving (`rx_short.idd_ua`, the row itself is at tt) | | 80.0 uA, including the 0.5 uA logic estimate | ILRO extracted | sim (ss_hot) |
+| front end | gain at 30 MHz (`fe_ac.gain_30_db`) | at least 34 dB | 41.0 dB (ff_hot) | ILRO extracted as load | CI b39db36 |
+| front end | gain at 40 MHz (`fe_ac.gain_40_db`) | at least 34 dB | 40.4 dB (ff_hot) | ILRO extracted as load | CI b39db36 |
+| front end | loop phase margin (`fe_loop.pm_deg`) | at least 60 deg | 77.7 deg (ss_cold) | ILRO extracted as load | CI b39db36 |
+| front end | head sources' margin above saturation (`fe_ac.head_margin_mv`) | at least 0 | 76.0 mV (ss_cold) | schematic | CI b39db36 |
+| front end | supply rejection at 35 MHz (`fe_ac.psr_35_db`, printed, no row) | | 39.9 dB (ss_cold), 44.8 dB or more elsewhere | schematic | CI b39db36 |
+| 3 | cycles locked at 30 MHz, 150 mV (`ilro_lock.cycles_30`) | at least 100 | 203 (ff_cold) | extracted | CI b39db36 |
+| 3 | cycles locked at 40 MHz, 150 mV (`ilro_lock.cycles_40`) | at least 100 | 234 (ss_hot) | extracted | CI b39db36 |
+| 4 | trim error at 27 C, 1.8 V (`ilro_trim.trim_err_mhz`) | at most 1.5 MHz | 0.41 MHz (tt) | extracted | CI b39db36 |
+| 4 | the same, mismatch seeds | at most 1.5 MHz | 0.67 MHz (seed 19) | extracted | CI b39db36, seeds 1 to 22 of 30 (the rest stopped) |
+| 4 | held drift over supply and temperature (`ilro_trim.held_err_mhz`) | at most 4.5 MHz | 1.21 MHz (ss) | extracted | CI b39db36 |
+| ILRO | largest step between neighbouring codes (`ilro_trim.max_step_mhz`) | at most 2 MHz | 1.60 MHz (ff) | extracted | CI b39db36 |
+| ILRO | the same, mismatch seeds | at most 2 MHz | 1.83 MHz (seed 13) | extracted | CI b39db36, seeds 1 to 22 of 30 |
+| 5 | bias settling and ILRO lock after a 10 us ramp (`startup`) | at most 5 us | 1.41 and 1.30 us (ss) | ILRO schematic | sim on the trim branch before the merge (five corners) |
+| 6 | count against ngspice, second of two codes (`ilro_count.count_err_pct`) | at most 0.5 % | 0.10 % | ILRO schematic | sim on the trim branch before the merge (five corners) |
+| ILRO | trim reach f(0000)/f(1000) (`ilro_reach.reach`) | at most 0.8 | 0.711 (ff_hot) | extracted | ilro.toml |
+| VCO | f at vctrl = 0.5 V (`vco_tune.f_low_mhz`) | at most 28 MHz | 25.4 MHz (ff_hot) | VCO schematic | sim (tt, ss_cold, ff_hot) |
+| VCO | f at vctrl = 1.1 V (`vco_tune.f_high_mhz`) | at least 47 MHz | 50.4 MHz (ss_cold) | VCO schematic | sim (tt, ss_cold, ff_hot) |
+| VCO | f at vref (`vco_tune.f_vref_mhz`, printed, no row) | | 34.9 to 35.9 MHz | VCO schematic | sim (tt, ss_cold, ff_hot) |
+| PLL | vctrl overshoot on a 30/40 MHz step (`pll_step.overshoot_pct`) | at most 30 % | 27.2 % (ss_hot) | schematic loop | sim (five corners) |
+| PLL | cycles slipped on those steps (`pll_step.slips`) | 0 | 0 at every corner | schematic loop | sim (five corners) |
+| detector | gain near zero phase error (`pfd_cp.gain_ua_per_cycle`) | 7 to 13 uA/cycle | 7.5 to 12.1 | schematic | sim (five corners) |
+| detector | dead zone (`pfd_cp.dead_zone_ns`) | at most 0.2 ns | 0.29 ns (ss_cold), **not met** | schematic | sim (five corners) |
+| detector | usable range (`pfd_cp.range_cycles`) | at least 0.8 cycle | 0.8 (ss_cold) | schematic | sim (five corners) |
+| detector | wrong or missing pulses from -1 to +1 cycle (`pfd_cp.pulse_errors`) | 0 | 1 at +0.95 cycle (ff_cold), **not met** | schematic | sim (five corners) |
+| settle | vctrl - vref at the end of settle, from the operating point and from either rail | at most 5 mV | 2.7 mV (ff_hot) | schematic | sim (five corners) |
+| settle | vavg - vctrl at the end of settle, the same starts | at most 5 mV | 1.4 mV (ss_cold) | schematic | sim (five corners) |
+| settle | follower loop phase margin (`settle.follower_pm_deg`) | at least 60 deg | 86.7 deg (ff_cold) | schematic | sim (five corners) |
+| slicer | input-referred offset with kickback (`slicer.offset_mv`) | within +/-15 mV | 7.8 mV (ff_cold) | schematic | sim (five corners), with the first loop filter (C1 10 pF) and average |
+| slicer | the same over 30 seeds, mean +/- 3 sigma | within +/-15 mV | -4.2 to 11.9 mV | schematic | sim (tt, 30 seeds), the same earlier circuits |
+| bias | ib_fe and ib_cp sigma/mean over 30 seeds (`bias_spread`) | at most 2.5 % | 1.9 % and 2.0 % | schematic | sim (tt, 30 seeds, before the vref replica change) |
+| bias | ib_vco / ib_ilro sigma/mean over 30 seeds | at most 0.5 % | 0.47 % | schematic | sim (tt, 30 seeds, before the vref replica change) |
 
-The frame's smallest margin at a decision is 37.6 mV (vctrl - vavg at the fifth 0 of
-the run of zeros), with 64 to 120 mV elsewhere. The logic's 0.5 uA in row 7 is the
-plan's budget, an estimate, until the flow's power report exists. Still open, and
-listed in `signoff/pending`: the slipped cycle at ss_cold, where the loop gain is
-lowest, the ILRO's layout (so rows 1 to 4 and 6 are met on its
-schematic only), the Verilog-A model and its agreement row, the logic bench, the
-reset test and the OpenROAD flow, and three of the four planted faults. The one
-planted fault (the trim tail's MSB and LSB legs swapped) is caught by
-`trim_corners` at 2.03 MHz at ff_cold.
+### Open items
 
-The frame of row 1 at tt, from the `rx_frame` run of the same CI run (schematic):
-
-![vctrl, its average and the decisions](doc/rx_frame_tt.png)
+- **The detector's dead zone and one pulse.** The pulse-set detector's dead zone is
+  0.29 ns at ss_cold (limit 0.2 ns), and at ff_cold it misses one up pulse at +0.95
+  cycle, inside its blind zone near a whole cycle. Three detector designs were tried
+  (design notes, "Demodulator"). Both rows stand in `signoff/pending`.
+- **CI time.** The receiver has grown from about 200 to 354 MOSFETs (the unit arrays of
+  the ILRO and VCO, the bias block's matched units, the new detector and the settle
+  followers), and in the CI run of b39db36 each whole-receiver run took 29 to 50 minutes
+  with eight in parallel. A whole `.ci/run` therefore takes about 90 to 100 minutes on
+  8 cores, inside CI's limit but three times the 30 minutes aimed at. It was not
+  measured whole on the final commit.
+- **The settle fault and its fix.** The CI run of b39db36 decided 9 of 12 bits at
+  ss_hot, 6 at ss_cold, 10 at ff_hot and 11 on seed 1 at tt: the operating point left
+  vctrl far from vref and the replica behind vref could not pull the loop filter back
+  within the settle phase. A follower now drives vctrl to vref, and the rows
+  `settle_*_from_0v` and `settle_*_from_vdd` hold the settle phase from either rail.
+  The whole CI was not run again after this fix. Of the whole-receiver runs started on
+  the final circuits (rx_frame at tt, rx_short at the five corners and on seeds 1 and 2),
+  only ss_hot had finished when the session ended: 12 of 12 bits, vctrl 0.9 mV from vref
+  at the end of settle and vavg 2.5 mV from vctrl at release. Rows 1, 2 and 7 are
+  therefore not shown met on the final commit by any run of this session.
+- **Recorded sweeps not made.** `make crossings`, `make nodeset`, `make ramp`,
+  `make vco-seeds` and `make frames` exist, but their runs were stopped to give the
+  cores to CI and were not made on the final circuits, so `doc/crossings.md` and
+  `doc/frames.md` do not exist yet and `nodeset-runs` and `corner-crossings` stay in
+  `signoff/pending`. The VCO over 30 seeds was run only in a scratch deck (design
+  notes): f(1.1 V) at ss_cold 48.9 MHz at worst, but f(0.5 V) at ff_hot above 28 MHz on
+  2 of 30 seeds. `doc/pll_race.md` is the race check of the detector with a C2 of
+  0.8 pF, before C2 went back to 1 pF, and was not run again.
+- **Bias current.** The bias block draws 8.5 to 9.9 uA against its 8 uA budget, after
+  the matched units were added.
 
 ## The ILRO layout
 
@@ -183,11 +222,11 @@ count against ngspice's frequency.
 
 ## Cost of a run
 
-The last CI run (`bash .ci/run` in a clean clone of commit e9b6f22, whose circuits
-and benches equal those of 515bd49 and which repeated every figure above, on an
-8-core machine) took 44 min of wall time and 330 CPU minutes, more than the
-30 minutes aimed at. The whole-receiver runs dominate it. Each ran on one core while
-eight ran at once. The longest was `rx_short` at ss_hot (28 min), then `rx_frame` at
-tt (23.5 min) and the other `rx_short` runs (19 to 22 min each). A `pll_step` run took
-about 4 min and an `ilro_trim` run under 1 min. On a machine with fewer cores the
-run takes proportionally longer.
+The clean-clone CI run of commit b39db36 (`bash .ci/run`, 8 cores, with the recorded
+sweeps running beside it at the lowest priority) spent its first 28 to 50 minutes on the
+eight whole-receiver runs of its first wave, each on one core: `rx_short` at ss_hot took
+29 minutes, at ff_hot 46, on seed 1 at tt 48 and at ss_cold 50. An `ilro_trim` run on the
+extracted ILRO, with all 16 codes, takes 2 to 5 minutes, a `slicer` run 26 s, a
+`settle` run about 10 s, `pfd_cp` and `pll_step` a few minutes. The remaining runs of
+that CI were stopped once the settle fix was in, so no whole run of `.ci/run` has been
+timed on the final commit; from the figures above it takes about 90 to 100 minutes.
