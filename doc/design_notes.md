@@ -242,6 +242,10 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   vctrl and vavg at 0 V and at vdd, the settle bench then ends within 2.7 mV of vref
   and 1.4 mV of vctrl at every corner (`settle_from_low` and `settle_from_high`,
   which are rows now).
+- With both followers, `rx_short` at ss_hot decided 12 of 12 bits, with a smallest
+  margin of 54.6 mV, vctrl 0.9 mV from vref at the end of settle and vavg 2.5 mV from
+  vctrl at release (`signoff sim`, extracted ILRO). The same runs at the other corners,
+  on seeds 1 and 2 and `rx_frame` at tt had not finished when this was written.
 
 ## Slicer
 
