@@ -1,10 +1,6 @@
 * fielo_avg: RC average of vctrl, held and preset while settle is high
 .subckt fielo_avg vdd vss in out settle vref
 
-* settle inverter
-Xpi settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xni settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * averaging resistor, about 1 Mohm in four segments
 Xr1 in  ra  vss sky130_fd_pr__res_high_po w=0.35 l=248 $ narrowest poly keeps the length down
 Xr2 ra  rb  vss sky130_fd_pr__res_high_po w=0.35 l=248
@@ -32,7 +28,7 @@ Xhoff hmirror settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * Unity-gain follower from in to out, on only while settle is high. It brings the
 * 10 pF to vctrl without loading the loop filter, where a switch would not conduct
 * near 0.9 V at ss_cold. The tail takes its gate from vref, a gate voltage of the
-* VCO's control device, and is longer than the pair so that it stays saturated.
+* VCO's control device.
 Xtail cs vref ts vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 5 uA, to slew 10 pF by a volt in a few us
 Xon ts settle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xin1 mirror in cs vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ large for a 3 sigma offset under 5 mV
