@@ -84,7 +84,7 @@ The figures come from three kinds of run on 2026-12-21, named in the last column
   0.29 ns at ss_cold (limit 0.2 ns), and at ff_cold it misses one up pulse at +0.95
   cycle, inside its blind zone near a whole cycle. Three detector designs were tried
   (design notes, "Demodulator"). Both rows stand in `signoff/pending`.
-- **CI time.** The receiver has grown from about 200 to 354 MOSFETs (the unit arrays of
+- **CI time.** The receiver has grown from about 200 to 352 MOSFETs (the unit arrays of
   the ILRO and VCO, the bias block's matched units, the new detector and the settle
   followers), and in the CI run of b39db36 each whole-receiver run took 29 to 50 minutes
   with eight in parallel. A whole `.ci/run` therefore takes about 90 to 100 minutes on
