@@ -28,10 +28,13 @@ Xload out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .control
 * read before the first reset, from the header's mismatch switch
+* held drift is judged at the corners only, so a mismatch seed skips it
 if mismatch_on > 0
   set sweep_codes = ( 3 4 7 8 11 12 )
+  set held_runs = 0
 else
   set sweep_codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+  set held_runs = 1
 end
 
 set trim_node = "out"
@@ -42,27 +45,28 @@ if $trim_lo > 0
   let lsb_mhz = abs($trim_f - $trim_lo)
   echo "lsb_mhz = $&lsb_mhz"
 end
-set held_err = 0
-
-* held code over supply and temperature
-foreach supply 1.62 1.98
-  foreach celsius 0 85
-    alterparam vdd=$supply
-    reset
-    option temp=$celsius
-    tran 0.2n 1u
-    let held_mid = $supply/2
-    meas tran held_t1 when v(out)=$&held_mid td=0.25u rise=1
-    meas tran held_t2 when v(out)=$&held_mid td=0.25u rise=16
-    let held_f = 15/(held_t2-held_t1)/1e6
-    echo "held at $supply V $celsius C: $&held_f MHz"
-    if abs(held_f - 35) > $held_err
-      let held_abs = abs(held_f - 35)
-      set held_err = "$&held_abs"
+if $held_runs > 0
+  set held_err = 0
+  * held code over supply and temperature
+  foreach supply 1.62 1.98
+    foreach celsius 0 85
+      alterparam vdd=$supply
+      reset
+      option temp=$celsius
+      tran 0.2n 1u
+      let held_mid = $supply/2
+      meas tran held_t1 when v(out)=$&held_mid td=0.25u rise=1
+      meas tran held_t2 when v(out)=$&held_mid td=0.25u rise=16
+      let held_f = 15/(held_t2-held_t1)/1e6
+      echo "held at $supply V $celsius C: $&held_f MHz"
+      if abs(held_f - 35) > $held_err
+        let held_abs = abs(held_f - 35)
+        set held_err = "$&held_abs"
+      end
     end
   end
+  echo "held_err_mhz = $held_err"
 end
-echo "held_err_mhz = $held_err"
 
 * codes at 27 C and 1.8 V, as the tester sees them
 alterparam vdd=1.8

@@ -45,7 +45,9 @@ set wr_vecnames
 set trim_node = "ilro_out"
 *@include benches/include/trim_search.ctl
 
-tran 0.1n 10u 0 0.25n
+* At ff the loop locks with the ref and fb edges well inside 0.25 ns of each other, and a
+* 0.25 ns maximum step lost an edge there as they crossed; 0.1 ns resolves the crossing
+tran 0.05n 10u 0 0.1n
 
 * plain vctrl
 meas tran vctrl_30_v avg v(vctrl) from=3.5u to=4u

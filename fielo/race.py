@@ -1,7 +1,7 @@
 """Race check of the detector: the PLL step at ff_cold with a 0.05 ns maximum time step.
 
 Run by `make race`, which first runs pll_step at ff_cold through signoff for the
-corner's models and the 0.25 ns comparison, then this module, which simulates the
+corner's models and the 0.1 ns comparison (the row bench's own step), then this module, which simulates the
 fine-step deck and writes the record.
 """
 
@@ -29,7 +29,7 @@ def corner_setting(limits, name):
 
 
 def coarse_figures(run):
-    """Figures of the 0.25 ns run over the same part of its first step."""
+    """Figures of the 0.1 ns run of the row bench over the same part of its first step."""
     log = run / "command.log"
     if not log.is_file():
         raise measure.MeasureError(f"no {log}")
@@ -68,7 +68,7 @@ def write(out, fine, fine_error, coarse, coarse_error):
         "|---|---|---|---|---|---|",
     ]
     for label, step, found, error in (("pll_race", "0.05 ns", fine, fine_error),
-                                      ("pll_step", "0.25 ns", coarse, coarse_error)):
+                                      ("pll_step", "0.1 ns", coarse, coarse_error)):
         if error:
             lines.append(f"| {label} | {step} | | | | failed to run: {error} |")
         else:

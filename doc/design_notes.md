@@ -377,3 +377,16 @@ A picture is in `doc/ilro_layout.png`.
   and the ring holds lock for 204 and 209 cycles at 30 MHz at tt and ss_hot
   (`signoff sim` of `ilro_trim` and `ilro_lock`, extracted ILRO, before the bias
   block's rework).
+
+- The clean-clone CI run after 9748821 failed `pll_step` at ff_hot: one slip and a 191.9 %
+  overshoot figure, 1.1 us after the 40 to 30 MHz step. The phase error was creeping
+  through zero (fb 0.23 ns ahead of ref, then 6 ns behind with vctrl falling 0.23 V in one
+  cycle): the detector lost an edge as the two crossed. The same deck with a 0.1 ns maximum
+  time step in place of 0.25 ns gave 22.6 % and no slip (scratch run of the CI's deck), and
+  so did `signoff sim` of the bench at all five corners with that step (20.96 to 27.55 %,
+  no slip, extracted ILRO, schematic loop). At the fast corners the two edges of a locked
+  loop sit well inside one 0.25 ns step, which the integration cannot resolve. The bench
+  now runs at 0.1 ns; the whole-receiver decks keep 0.25 ns for their run time.
+- A mismatch seed of `ilro_trim` skipped nothing before, although only the corner runs
+  judge held drift; the four held-code runs (1.62 and 1.98 V, 0 and 85 C) now run at the
+  corners only, which saves four of fifteen transients on each of the 30 seeds.
