@@ -105,7 +105,9 @@ def figures(log):
     return found
 
 
-def run(name, workdir, header, netlist, temp, vdd, timeout=3600, defines=None, lines=(), post_name=None):
+# The time-out sits above the longest bench's own limit in the signoff configuration
+# (75 minutes), so that limit decides; a time-out here still fails the run.
+def run(name, workdir, header, netlist, temp, vdd, timeout=4800, defines=None, lines=(), post_name=None):
     template = ROOT / "benches" / f"{name}.sp"
     if not template.is_file():
         raise BenchError(f"no deck benches/{name}.sp")
