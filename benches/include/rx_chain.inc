@@ -1,7 +1,8 @@
 * Whole receiver with its bench sources and wake logic; the deck adds Vphase
 .option num_threads=1
-* bypass keeps a device's last evaluation while its terminal voltages stay within tolerance;
-* it ran the whole receiver about a quarter faster with the same decisions (see the design notes)
+* ngspice's own sparse solver with bypass (a device keeps its last evaluation while its terminal
+* voltages stay within tolerance) ran the whole receiver faster than KLU, with the same decisions
+* (see the design notes)
 .option bypass=1
 .include ip/rx.spice
 

@@ -390,3 +390,16 @@ A picture is in `doc/ilro_layout.png`.
 - A mismatch seed of `ilro_trim` skipped nothing before, although only the corner runs
   judge held drift; the four held-code runs (1.62 and 1.98 V, 0 and 85 C) now run at the
   corners only, which saves four of fifteen transients on each of the 30 seeds.
+- In that CI run the whole-receiver runs with KLU took 29 to over 60 minutes each, and five
+  of the eleven hit the bench driver's 60-minute time-out, so rows 1 and 2 went unmeasured.
+  Four-microsecond runs of the tt deck side by side (code held, 0.25 ns maximum step) took
+  197 s with KLU, 162 s with ngspice's own sparse solver and 140 s with that solver and
+  `.option bypass=1`; the time step was the same in all three (about 17,000 points), and
+  KLU needed more Newton iterations. The whole-receiver decks now use the sparse solver
+  with bypass. The full `rx_short` at tt without bypass (sparse solver) took 26.9
+  CPU-minutes; with KLU and no bypass it had not finished after 45 CPU-minutes (60
+  minutes of wall time). With bypass it decided the same 12 bits with a smallest margin
+  of 40.2 mV against 42.0 mV, a net margin of 40.37 against 40.39 mV and 85.76 against
+  85.86 uA; single decisions moved by up to 6.8 mV, within the pump's ripple at the
+  decision (the tt deck that `signoff sim` wrote with bypass, run again without it;
+  schematic with the ILRO extracted).
