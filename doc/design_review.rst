@@ -123,7 +123,8 @@ first reading and D11 to D14 from the second.
      - serious
      - A detector on static latches whose set is a 1 ns pulse of the input, with a
        self-timed reset, and C1 raised to 12.5 pF for overshoot margin.
-     - ``pll_step`` at every corner (rows ``pll_stability`` and ``pll_slips``),
+     - ``pll_step`` at every corner at a 0.1 ns maximum step, which resolves the
+       locked edges at the fast corners (rows ``pll_stability`` and ``pll_slips``),
        ``pfd_cp`` (rows ``pfd_gain``, ``pfd_dead_zone``, ``pfd_range``,
        ``pfd_pulses``), and ``make race`` (``doc/pll_race.md``). The dead zone at
        ss_cold and one missed pulse near a whole cycle at ff_cold are open.
@@ -175,8 +176,11 @@ first reading and D11 to D14 from the second.
    * - D10
      - CI took 46 minutes, half of it because XSPICE instances lower trtol to 1.
      - serious
-     - ``set xtrtol=7`` in every run's ``.spiceinit``.
-     - The CI time in the README.
+     - ``set xtrtol=7`` in every run's ``.spiceinit``; the whole-receiver decks
+       use ngspice's sparse solver with device bypass in place of KLU, and the trim
+       seeds skip the held-code runs that only the corners judge.
+     - The CI time in the README and ``doc/run_times.md``: 85 minutes on 8 cores in
+       the clean-clone run of 2b7ccc2, so the 30-minute aim is not met.
    * - D11
      - The VCO at ss_cold reached 43.4 MHz at 1.1 V with no margin for its own
        mismatch, and its reference came from separate legs.

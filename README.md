@@ -30,53 +30,54 @@ simulates Magic's capacitance-only extraction of `layout/ilro.tcl`, and every ot
 is its schematic, with estimated wire loads. The Verilog-A model, the logic bench, the
 reset test and the OpenROAD flow are not built yet (see `signoff/pending`).
 
-The figures come from three kinds of run on 2026-12-21, named in the last column:
+Every figure below comes from **CI 2b7ccc2**: the clean-clone run of `bash .ci/run` on
+commit 2b7ccc2 on 2026-12-21 (8 cores, 85 minutes), which ended `SIGNOFF OPEN` for
+`signoff/fielo.toml` (38 of 47 rows met, the other nine all in `signoff/pending`, and the
+planted circuit fault caught) and `SIGNOFF PASS` for `signoff/ilro.toml` (DRC in KLayout
+and Magic, LVS in netgen, extraction, the reach row and the planted layout fault). The
+commits after it change comments, documents and the recorded sweeps' configuration only.
+"Worst" is the value nearest the limit, with the corner or seed where it fell.
 
-- **CI b39db36**: the clean-clone run of `bash .ci/run` on commit b39db36. Its
-  whole-receiver runs found the settle fault described under "Open items", and were
-  stopped once the fix was in; its other benches ran on circuits that the fix does not
-  touch.
-- **sim**: `signoff sim signoff/fielo.toml BENCH --corner ...` on the final circuits.
-- **ilro.toml**: `signoff run signoff/ilro.toml` on the final layout, which ends SIGNOFF PASS
-  (DRC in KLayout and Magic, LVS in netgen, extraction, the reach row and the layout fault).
+| row | figure | limit | worst (where) | netlist |
+|---|---|---|---|---|
+| 1 | preamble and frame 00001111 at tt (`rx_frame.bits_correct`) | 16 of 16 | 16, smallest margin 29.9 mV | ILRO extracted |
+| 1 | wake line raised (`rx_frame.wake`) | raised | raised | ILRO extracted |
+| 2 | preamble and 0011 at every corner (`rx_short.bits_correct`) | 12 of 12 | 12 at all five; smallest margin 34.9 mV (ff_cold) | ILRO extracted |
+| 2 | the same on 5 mismatch seeds at tt, each retrimmed | 12 of 12 | 12 on all five; smallest margin 39.7 mV (seed 2) | ILRO extracted |
+| 7 | supply current at tt while receiving (`rx_frame.idd_ua`) | at most 170 uA | 85.5 uA, including the 0.5 uA logic estimate | ILRO extracted |
+| front end | gain at 30 MHz (`fe_ac.gain_30_db`) | at least 34 dB | 41.0 dB (ff_hot) | ILRO extracted as load |
+| front end | gain at 40 MHz (`fe_ac.gain_40_db`) | at least 34 dB | 40.4 dB (ff_hot) | ILRO extracted as load |
+| front end | loop phase margin (`fe_loop.pm_deg`) | at least 60 deg | 77.7 deg (ss_cold) | ILRO extracted as load |
+| front end | head sources' margin above saturation (`fe_ac.head_margin_mv`) | at least 0 | 76.0 mV (ss_cold) | schematic |
+| 3 | cycles locked at 30 MHz, 150 mV (`ilro_lock.cycles_30`) | at least 100 | 203 (ff_cold) | extracted |
+| 3 | cycles locked at 40 MHz, 150 mV (`ilro_lock.cycles_40`) | at least 100 | 234 (ss_hot) | extracted |
+| 4 | trim error at 27 C, 1.8 V (`ilro_trim.trim_err_mhz`) | at most 1.5 MHz | 0.41 MHz (tt) | extracted |
+| 4 | the same, 30 mismatch seeds | at most 1.5 MHz | 0.67 MHz | extracted |
+| 4 | held drift over supply and temperature (`ilro_trim.held_err_mhz`) | at most 4.5 MHz | 1.21 MHz | extracted |
+| ILRO | largest step between neighbouring codes (`ilro_trim.max_step_mhz`) | at most 2 MHz | 1.60 MHz (ff_cold) | extracted |
+| ILRO | the same over the carry pairs, 30 seeds | at most 2 MHz | 1.83 MHz (seed 13) | extracted |
+| 5 | bias settling after a 10 us ramp (`startup.bias_settle_us`) | at most 5 us | 1.40 us (ss_cold) | extracted |
+| 5 | ILRO lock after the same ramp (`startup.lock_us`) | at most 5 us | 1.26 us (ss_hot) | extracted |
+| 6 | count against ngspice, second of two codes (`ilro_count.count_err_pct`) | at most 0.5 % | 0.09 % | extracted |
+| ILRO | trim reach f(0000)/f(1000) (`ilro_reach.reach`, `signoff/ilro.toml`) | at most 0.8 | 0.711 (ff_hot) | extracted |
+| VCO | f at vctrl = 0.5 V (`vco_tune.f_low_mhz`) | at most 28 MHz | 25.4 MHz (ff_hot) | schematic |
+| VCO | f at vctrl = 1.1 V (`vco_tune.f_high_mhz`) | at least 47 MHz | 50.4 MHz (ss_cold) | schematic |
+| PLL | vctrl overshoot on a 30/40 MHz step (`pll_step.overshoot_pct`) | at most 30 % | 27.6 % (ss_hot) | schematic loop |
+| PLL | cycles slipped on those steps (`pll_step.slips`) | 0 | 0 at every corner | schematic loop |
+| detector | gain near zero phase error (`pfd_cp.gain_ua_per_cycle`) | 7 to 13 uA/cycle | 7.54 (ss_cold) to 12.1 | schematic |
+| detector | dead zone (`pfd_cp.dead_zone_ns`) | at most 0.2 ns | 0.29 ns (ss_cold), **not met** | schematic |
+| detector | usable range (`pfd_cp.range_cycles`) | at least 0.8 cycle | 0.8 (ss_cold) | schematic |
+| detector | wrong or missing pulses from -1 to +1 cycle (`pfd_cp.pulse_errors`) | 0 | 1 (ff_cold), **not met** | schematic |
+| settle | vctrl - vref at the end of settle, from the operating point and from either rail | at most 5 mV | 2.70 mV | schematic |
+| settle | vavg - vctrl at release, the same starts | at most 5 mV | 1.38 mV; 3.85 mV over 30 seeds | schematic |
+| settle | follower loop phase margin (`settle.follower_pm_deg`) | at least 60 deg | 86.7 deg (ff_cold) | schematic |
+| slicer | input-referred offset with kickback (`slicer.offset_mv`) | within +/-15 mV | 7.7 mV (ff_cold) | schematic |
+| slicer | the same over 30 seeds, mean +/- 3 sigma | within +/-15 mV | -5.6 to 10.8 mV | schematic |
+| bias | ib_fe and ib_cp sigma/mean over 30 seeds (`bias_spread`) | at most 2.5 % | 1.87 % and 2.03 % | schematic |
+| bias | ib_vco / ib_ilro sigma/mean over 30 seeds | at most 0.5 % | 0.47 % | schematic |
 
-| row | figure | limit | worst (where) | netlist | run |
-|---|---|---|---|---|---|
-| 2 | short frame bits right at ss_hot (`rx_short.bits_correct`), after the settle fix | at least 12 of 12 | 12, smallest margin 54.6 mV | ILRO extracted | sim (ss_hot) |
-| 2 | the same at the other corners, on mismatch seeds, and row 1 (`rx_frame`) at tt | at least 12 and 16 bits, wake | not finished when the session ended (see "Open items") | ILRO extracted | sim, started |
-| 2 | before the settle fix | at least 12 of 12 | 9 (ss_hot), 6 (ss_cold), 10 (ff_hot), 11 (seed 1) | ILRO extracted | CI b39db36 |
-| 7 | supply current at ss_hot while receiving (`rx_short.idd_ua`, the row itself is at tt) | | 80.0 uA, including the 0.5 uA logic estimate | ILRO extracted | sim (ss_hot) |
-| front end | gain at 30 MHz (`fe_ac.gain_30_db`) | at least 34 dB | 41.0 dB (ff_hot) | ILRO extracted as load | CI b39db36 |
-| front end | gain at 40 MHz (`fe_ac.gain_40_db`) | at least 34 dB | 40.4 dB (ff_hot) | ILRO extracted as load | CI b39db36 |
-| front end | loop phase margin (`fe_loop.pm_deg`) | at least 60 deg | 77.7 deg (ss_cold) | ILRO extracted as load | CI b39db36 |
-| front end | head sources' margin above saturation (`fe_ac.head_margin_mv`) | at least 0 | 76.0 mV (ss_cold) | schematic | CI b39db36 |
-| front end | supply rejection at 35 MHz (`fe_ac.psr_35_db`, printed, no row) | | 39.9 dB (ss_cold), 44.8 dB or more elsewhere | schematic | CI b39db36 |
-| 3 | cycles locked at 30 MHz, 150 mV (`ilro_lock.cycles_30`) | at least 100 | 203 (ff_cold) | extracted | CI b39db36 |
-| 3 | cycles locked at 40 MHz, 150 mV (`ilro_lock.cycles_40`) | at least 100 | 234 (ss_hot) | extracted | CI b39db36 |
-| 4 | trim error at 27 C, 1.8 V (`ilro_trim.trim_err_mhz`) | at most 1.5 MHz | 0.41 MHz (tt) | extracted | CI b39db36 |
-| 4 | the same, mismatch seeds | at most 1.5 MHz | 0.67 MHz (seed 19) | extracted | CI b39db36, seeds 1 to 22 of 30 (the rest stopped) |
-| 4 | held drift over supply and temperature (`ilro_trim.held_err_mhz`) | at most 4.5 MHz | 1.21 MHz (ss) | extracted | CI b39db36 |
-| ILRO | largest step between neighbouring codes (`ilro_trim.max_step_mhz`) | at most 2 MHz | 1.60 MHz (ff) | extracted | CI b39db36 |
-| ILRO | the same, mismatch seeds | at most 2 MHz | 1.83 MHz (seed 13) | extracted | CI b39db36, seeds 1 to 22 of 30 |
-| 5 | bias settling and ILRO lock after a 10 us ramp (`startup`) | at most 5 us | 1.41 and 1.30 us (ss) | ILRO schematic | sim on the trim branch before the merge (five corners) |
-| 6 | count against ngspice, second of two codes (`ilro_count.count_err_pct`) | at most 0.5 % | 0.10 % | ILRO schematic | sim on the trim branch before the merge (five corners) |
-| ILRO | trim reach f(0000)/f(1000) (`ilro_reach.reach`) | at most 0.8 | 0.711 (ff_hot) | extracted | ilro.toml |
-| VCO | f at vctrl = 0.5 V (`vco_tune.f_low_mhz`) | at most 28 MHz | 25.4 MHz (ff_hot) | VCO schematic | sim (tt, ss_cold, ff_hot) |
-| VCO | f at vctrl = 1.1 V (`vco_tune.f_high_mhz`) | at least 47 MHz | 50.4 MHz (ss_cold) | VCO schematic | sim (tt, ss_cold, ff_hot) |
-| VCO | f at vref (`vco_tune.f_vref_mhz`, printed, no row) | | 34.9 to 35.9 MHz | VCO schematic | sim (tt, ss_cold, ff_hot) |
-| PLL | vctrl overshoot on a 30/40 MHz step (`pll_step.overshoot_pct`) | at most 30 % | 27.2 % (ss_hot) | schematic loop | sim (five corners) |
-| PLL | cycles slipped on those steps (`pll_step.slips`) | 0 | 0 at every corner | schematic loop | sim (five corners) |
-| detector | gain near zero phase error (`pfd_cp.gain_ua_per_cycle`) | 7 to 13 uA/cycle | 7.5 to 12.1 | schematic | sim (five corners) |
-| detector | dead zone (`pfd_cp.dead_zone_ns`) | at most 0.2 ns | 0.29 ns (ss_cold), **not met** | schematic | sim (five corners) |
-| detector | usable range (`pfd_cp.range_cycles`) | at least 0.8 cycle | 0.8 (ss_cold) | schematic | sim (five corners) |
-| detector | wrong or missing pulses from -1 to +1 cycle (`pfd_cp.pulse_errors`) | 0 | 1 at +0.95 cycle (ff_cold), **not met** | schematic | sim (five corners) |
-| settle | vctrl - vref at the end of settle, from the operating point and from either rail | at most 5 mV | 2.7 mV (ff_hot) | schematic | sim (five corners) |
-| settle | vavg - vctrl at the end of settle, the same starts | at most 5 mV | 1.4 mV (ss_cold) | schematic | sim (five corners) |
-| settle | follower loop phase margin (`settle.follower_pm_deg`) | at least 60 deg | 86.7 deg (ff_cold) | schematic | sim (five corners) |
-| slicer | input-referred offset with kickback (`slicer.offset_mv`) | within +/-15 mV | 7.8 mV (ff_cold) | schematic | sim (five corners), with the first loop filter (C1 10 pF) and average |
-| slicer | the same over 30 seeds, mean +/- 3 sigma | within +/-15 mV | -4.2 to 11.9 mV | schematic | sim (tt, 30 seeds), the same earlier circuits |
-| bias | ib_fe and ib_cp sigma/mean over 30 seeds (`bias_spread`) | at most 2.5 % | 1.9 % and 2.0 % | schematic | sim (tt, 30 seeds, before the vref replica change) |
-| bias | ib_vco / ib_ilro sigma/mean over 30 seeds | at most 0.5 % | 0.47 % | schematic | sim (tt, 30 seeds, before the vref replica change) |
+The whole-receiver runs also print each block's metered supply current: over the five
+seeds at tt `rx_short` drew 85.1 to 91.1 uA (85.8 uA on the nominal devices).
 
 ### Open items
 
@@ -84,30 +85,16 @@ The figures come from three kinds of run on 2026-12-21, named in the last column
   0.29 ns at ss_cold (limit 0.2 ns), and at ff_cold it misses one up pulse at +0.95
   cycle, inside its blind zone near a whole cycle. Three detector designs were tried
   (design notes, "Demodulator"). Both rows stand in `signoff/pending`.
-- **CI time.** The receiver has grown from about 200 to 352 MOSFETs (the unit arrays of
-  the ILRO and VCO, the bias block's matched units, the new detector and the settle
-  followers), and in the CI run of b39db36 each whole-receiver run took 29 to 50 minutes
-  with eight in parallel. A whole `.ci/run` therefore takes about 90 to 100 minutes on
-  8 cores, inside CI's limit but three times the 30 minutes aimed at. It was not
-  measured whole on the final commit.
-- **The settle fault and its fix.** The CI run of b39db36 decided 9 of 12 bits at
-  ss_hot, 6 at ss_cold, 10 at ff_hot and 11 on seed 1 at tt: the operating point left
-  vctrl far from vref and the replica behind vref could not pull the loop filter back
-  within the settle phase. A follower now drives vctrl to vref, and the rows
-  `settle_*_from_0v` and `settle_*_from_vdd` hold the settle phase from either rail.
-  The whole CI was not run again after this fix. Of the whole-receiver runs started on
-  the final circuits (rx_frame at tt, rx_short at the five corners and on seeds 1 and 2),
-  only ss_hot had finished when the session ended: 12 of 12 bits, vctrl 0.9 mV from vref
-  at the end of settle and vavg 2.5 mV from vctrl at release. Rows 1, 2 and 7 are
-  therefore not shown met on the final commit by any run of this session.
-- **Recorded sweeps not made.** `make crossings`, `make nodeset`, `make ramp`,
-  `make vco-seeds` and `make frames` exist, but their runs were stopped to give the
-  cores to CI and were not made on the final circuits, so `doc/crossings.md` and
-  `doc/frames.md` do not exist yet and `nodeset-runs` and `corner-crossings` stay in
-  `signoff/pending`. The VCO over 30 seeds was run only in a scratch deck (design
-  notes): f(1.1 V) at ss_cold 48.9 MHz at worst, but f(0.5 V) at ff_hot above 28 MHz on
-  2 of 30 seeds. `doc/pll_race.md` is the race check of the detector with a C2 of
-  0.8 pF, before C2 went back to 1 pF, and was not run again.
+- **CI time.** The issue asks for 30 minutes on 8 cores. CI 2b7ccc2 took 85 minutes,
+  77 of them in the receiver's benches, whose 196 runs add up to 607 core-minutes
+  (`doc/run_times.md`): the eleven whole-receiver runs 274, `ilro_trim` on the corners
+  and 30 seeds 90, `pll_step` at the 0.1 ns step it needs 76. Each whole-receiver run
+  takes 22 to 29 minutes on one core for about 40 us of a receiver of 352 MOSFETs
+  at a 0.25 ns maximum step. Thirty minutes would need
+  about 240 core-minutes; what was cut here (KLU dropped for the sparse solver with
+  bypass, and the held-code runs on the trim seeds) brought the run from a time-out
+  at 115 minutes to 85.
+- **Recorded sweeps.** See "Recorded sweeps" below for what was made and what was not.
 - **Bias current.** The bias block draws 8.5 to 9.9 uA against its 8 uA budget, after
   the matched units were added.
 
@@ -222,11 +209,12 @@ count against ngspice's frequency.
 
 ## Cost of a run
 
-The clean-clone CI run of commit b39db36 (`bash .ci/run`, 8 cores, with the recorded
-sweeps running beside it at the lowest priority) spent its first 28 to 50 minutes on the
-eight whole-receiver runs of its first wave, each on one core: `rx_short` at ss_hot took
-29 minutes, at ff_hot 46, on seed 1 at tt 48 and at ss_cold 50. An `ilro_trim` run on the
-extracted ILRO, with all 16 codes, takes 2 to 5 minutes, a `slicer` run 26 s, a
-`settle` run about 10 s, `pfd_cp` and `pll_step` a few minutes. The remaining runs of
-that CI were stopped once the settle fix was in, so no whole run of `.ci/run` has been
-timed on the final commit; from the figures above it takes about 90 to 100 minutes.
+`doc/run_times.md` (generated by `sweeps/run_times.py` from the run folders) gives the
+wall time of every bench in CI 2b7ccc2: 85 minutes for the whole `.ci/run` on 8 cores,
+77 of them in `signoff run signoff/fielo.toml`, whose runs add up to 607 core-minutes.
+Every run is one ngspice thread, so the core-minutes are the CPU time, a little inflated
+where recorded sweeps ran beside it at the lowest priority. The longest are the
+whole-receiver runs (`rx_short` 22.5 to 27.7 minutes, `rx_frame` 29.0), `pll_step`
+(14 to 16), `ilro_count` (8), `ilro_lock` and `vco_tune` (7 to 8); an `ilro_trim` run
+takes 6 minutes at a corner and 2 to 3 on a seed, a `slicer` run 30 s. `signoff run
+signoff/ilro.toml` (DRC, LVS, extraction and the reach row) takes about a minute.
