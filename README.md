@@ -94,9 +94,45 @@ seeds at tt `rx_short` drew 85.1 to 91.1 uA (85.8 uA on the nominal devices).
   about 240 core-minutes; what was cut here (KLU dropped for the sparse solver with
   bypass, and the held-code runs on the trim seeds) brought the run from a time-out
   at 115 minutes to 85.
-- **Recorded sweeps.** See "Recorded sweeps" below for what was made and what was not.
+- **Recorded sweeps.** Frames, starts from either rail and the corner crossings are made;
+  the crossings found the ILRO out of lock at 30 MHz at one of them. The slow ramp, the
+  VCO over 30 seeds and a new race record are not made (see "Recorded sweeps").
 - **Bias current.** The bias block draws 8.5 to 9.9 uA against its 8 uA budget, after
   the matched units were added.
+
+## Recorded sweeps
+
+Long sweeps are make targets outside CI. `sweeps/record.py` runs each through `signoff
+sim` and writes what it printed, failures included, into its own section of
+`doc/crossings.md` or `doc/frames.md` (generated, with the command and its run time).
+All were run on the circuits of CI 2b7ccc2, ILRO extracted, every other block schematic.
+
+- **Frames** (`make frames`, `doc/frames.md`): the preamble with 00001111 (the wake
+  code), 11110000 and 01100110 at tt, ss_hot and ff_cold. Every frame was decided 16 of
+  16, and wake rose for the wake code only. The smallest margin was 23.0 mV, with the
+  wake code at ff_cold (21.7 mV net of half the pump ripple).
+- **Start from a rail** (`make nodeset`, in `doc/crossings.md`): `rx_short` with vctrl
+  forced to 0 V and to vdd for the operating point, at tt, ss_cold and ff_hot. All six
+  decided 12 of 12; smallest margin 43.2 mV (tt), 54.7 mV (ss_cold) and 44.5 mV
+  (ff_hot); vctrl ended settle within 3.3 mV of vref and vavg within 5.0 mV of vctrl
+  (ff_hot, from vdd).
+- **Corner crossings** (`make crossings`, in `doc/crossings.md`): each block's benches at
+  ss with 1.62 V and 0 C on nominal resistors and capacitors, ff with 1.62 V and 85 C
+  on low ones, ss with 1.62 V and 0 C on low ones, and ff with 1.98 V, 85 C and high ones. Every
+  row was met there (for example front-end gain 39.0 dB, head margin 34.3 mV, PLL
+  overshoot 25.4 % with no slip, VCO 26.2 MHz at 0.5 V and 52.3 MHz at 1.1 V, trim step
+  1.67 MHz, slicer offset 6.7 mV), except one: at ff, 1.98 V, 85 C with high resistors
+  and capacitors the ILRO does not hold lock to the 150 mV 30 MHz tone (1 cycle, against
+  209 at the other crossings). It is in `signoff/pending` and the design notes.
+- **Slow supply ramp** (`make ramp`): the start-up on a 1 ms ramp at ss_cold and ff_hot
+  ran past its 60-minute time-out at both corners in its only full run, recorded in an
+  earlier session (its section in `doc/crossings.md`); a second run was stopped to give the cores to the other sweeps.
+  Not made; it stands in `signoff/pending`.
+- **VCO over 30 seeds** (`make vco-seeds`): 62 `vco_tune` runs of about 7 minutes each.
+  Started and stopped for the same reason; not made, and in `signoff/pending`.
+- **Detector race** (`make race`, `doc/pll_race.md`): the record is from before the loop
+  filter's C2 went back to 1 pF and before `pll_step` moved to a 0.1 ns step, and was
+  not run again.
 
 ## The ILRO layout
 

@@ -29,3 +29,118 @@ Not a sign-off. Schematic of fielo_bias; runs in build/sweeps/ramp/spec
 
 signoff sim exited 1
 ```
+
+## Corner crossings
+
+Each block's own benches once at the crossings of the specification's ranges.
+
+Made by `make crossings`, which ran `signoff sim sweeps/crossings.toml fe_ac fe_loop slicer ilro_trim ilro_lock startup vco_tune ilro_count pll_step --corner slow_cold_nominal_rc,fast_hot_low_supply,slow_low_rc,fast_high_rc --samples 0 -j 4 --out build/sweeps/crossings` in 58 minutes on 2026-12-21.
+
+Rows as signoff printed them:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Front end: gain at 30 MHz from the 50 ohm source's open-circuit voltage to the ILRO injection input, loaded by the ILRO | at least 34 | 40.298 | dB | fast_high_rc | 40.298 | 42.478 | met on the schematic |
+| Front end: gain at 40 MHz, as at 30 MHz | at least 34 | 39.027 | dB | fast_high_rc | 39.027 | 42.043 | met on the schematic |
+| Front end: phase margin of each stage's feedback loop, the worse of the two | at least 60 | 77.802 | deg | slow_cold_nominal_rc | 77.802 | 82.54 | met on the schematic |
+| Row 3: with the held trim and a 150 mV peak 30 MHz tone at the injection input, consecutive cycles at the end of the run whose phase stays within 30 degrees of its final value; ILRO extracted | at least 100 | 1 | cycles | fast_high_rc | 1 | 209 | missed on the schematic |
+| Row 3: as at 30 MHz, with a 40 MHz tone | at least 100 | 234 | cycles | fast_hot_low_supply | 234 | 236 | met on the schematic |
+| Row 4: \|f - 35 MHz\| of the free-running ILRO after the trim search at 27 C and 1.8 V, on the corner's process; ILRO extracted | at least 0, at most 1.5 | 0.0341 | MHz | fast_hot_low_supply | 0.0341 | 0.4934 | met on the schematic |
+| Row 4: worst \|f - 35 MHz\| with the held code at 1.62 and 1.98 V and at 0 and 85 C, on the corner's process | at least 0, at most 4.5 | 0.78612 | MHz | slow_low_rc | 0.78612 | 1.6343 | met on the schematic |
+| Row 5: after a 10 us supply ramp, time from the ramp's end until the bias current stays within 5% of its final value | at most 5 | 1.2811 | us | slow_cold_nominal_rc | 0 | 1.2811 | met on the schematic |
+| Row 5: after the same ramp, time from the ramp's end until the ILRO holds lock to a 150 mV peak 40 MHz tone, lock judged as for row 3 | at most 5 | 0.80141 | us | slow_cold_nominal_rc | 0.031185 | 0.80141 | met on the schematic |
+| Row 6: test mode, \|count / 20 us - ngspice's frequency\| / ngspice's frequency, counter in d_cosim with Verilator, ILRO extracted | at least 0, at most 0.5 | 0.027924 | % | slow_cold_nominal_rc | 0.027924 | 0.072688 | met on the schematic |
+| PLL demodulator: overshoot of the control voltage after a step of its input frequency between 30 and 40 MHz, the larger of the two directions | at least 0, at most 30 | 25.424 | % | fast_hot_low_supply | 21.627 | 25.424 | met on the schematic |
+| Front end: \|Vds\| - \|Vdsat\| of the head current sources at the operating point, the worse of the two stages | at least 0 | 34.28 | mV | slow_low_rc | 34.28 | 780.43 | met on the schematic |
+| Slicer: input-referred offset, vctrl - vavg where the decisions turn from 0 to 1 on a ramp, with the loop filter on vctrl and the average's resistor and capacitor on vavg | at least -15, at most 15 | 6.677 | mV | fast_high_rc | 1.9955 | 6.677 | met on the schematic |
+| VCO frequency at vctrl = 0.5 V with the held trim code | at most 28 | 26.24 | MHz | fast_hot_low_supply | 23.688 | 26.24 | met on the schematic |
+| VCO frequency at vctrl = 1.1 V with the held trim code, 42 MHz for the 40 MHz tone plus room for the VCO's own mismatch | at least 47 | 52.305 | MHz | slow_cold_nominal_rc | 52.305 | 66.395 | met on the schematic |
+| Largest frequency step between neighbouring trim codes of the free-running ILRO at 27 C and 1.8 V, all 16 codes, on the corner's process | at most 2 | 1.6722 | MHz | slow_low_rc | 1.1799 | 1.6722 | met on the schematic |
+| PLL demodulator: cycles slipped after a step of its input frequency between 30 and 40 MHz, the larger of the two directions | at most 0 | 0 | cycles | slow_cold_nominal_rc | 0 | 0 | met on the schematic |
+
+Figures and verdicts as printed:
+
+```
+fe_ac slow_cold_nominal_rc: gain_30_db=42.39..42.39, gain_40_db=41.536..41.536, gain_35_db=42.017, zin_40_kohm=36.667..36.667, idd_ua=27.833, head_margin_mv=57.56, psr_35_db=36.191
+fe_ac fast_hot_low_supply: gain_30_db=40.833..40.833, gain_40_db=40.226..40.226, gain_35_db=40.566, zin_40_kohm=37.619..37.619, idd_ua=39.231, head_margin_mv=373.53, psr_35_db=43.773
+fe_ac slow_low_rc: gain_30_db=42.478..42.478, gain_40_db=42.043..42.043, gain_35_db=42.315, zin_40_kohm=37.408..37.408, idd_ua=33.12, head_margin_mv=34.28, psr_35_db=31.153
+fe_ac fast_high_rc: gain_30_db=40.298..40.298, gain_40_db=39.027..39.027, gain_35_db=39.691, zin_40_kohm=37.355..37.355, idd_ua=29.413, head_margin_mv=780.43, psr_35_db=48.199
+fe_loop slow_cold_nominal_rc: ugf1=8.3578e+05, ph1=-102.2, ugf2=2.3606e+07, ph2=-86.492, pm1_deg=77.802, pm2_deg=93.508, ugf1_mhz=0.83578, ugf2_mhz=23.606, pm_deg=77.802
+fe_loop fast_hot_low_supply: ugf1=8.2625e+05, ph1=-97.687, ugf2=1.8504e+07, ph2=-77.826, pm1_deg=82.313, pm2_deg=102.17, ugf1_mhz=0.82625, ugf2_mhz=18.504, pm_deg=82.313
+fe_loop slow_low_rc: ugf1=1.1093e+06, ph1=-101.94, ugf2=2.873e+07, ph2=-86.927, pm1_deg=78.063, pm2_deg=93.073, ugf1_mhz=1.1093, ugf2_mhz=28.73, pm_deg=78.063
+fe_loop fast_high_rc: ugf1=4.8532e+05, ph1=-97.46, ugf2=1.2415e+07, ph2=-74.416, pm1_deg=82.54, pm2_deg=105.58, ugf1_mhz=0.48532, ugf2_mhz=12.415, pm_deg=82.54
+ilro_lock slow_cold_nominal_rc: trim_t1=2.6355e-07, trim_t2=6.8618e-07, trim_code=7, trim_freq_mhz=35.492, cycles_30=209, cycles_40=236
+ilro_lock fast_hot_low_supply: trim_t1=2.7338e-07, trim_t2=7.0157e-07, trim_code=4, trim_freq_mhz=35.032, cycles_30=209, cycles_40=234
+ilro_lock slow_low_rc: trim_t1=2.5473e-07, trim_t2=6.7965e-07, trim_code=3, trim_freq_mhz=35.3, cycles_30=209, cycles_40=236
+ilro_lock fast_high_rc: trim_t1=2.5615e-07, trim_t2=6.8045e-07, trim_code=12, trim_freq_mhz=35.352, cycles_30=1, cycles_40=234
+ilro_trim slow_cold_nominal_rc: trim_t1=2.7063e-07, trim_t2=6.9325e-07, trim_code=7, trim_freq_mhz=35.493, trim_err_mhz=0.4934, lsb_mhz=1.3888, held_t1=2.7137e-07, held_t2=7.0703e-07, held_err_mhz=1.6169, sweep_t1=2.5805e-07, sweep_t2=5.8113e-07, freq_code_0=25.909, freq_code_1=27.239, freq_code_2=28.601, freq_code_3=29.984, freq_code_4=31.366, freq_code_5=32.738, freq_code_6=34.105, freq_code_7=35.493, freq_code_8=36.933, freq_code_9=38.243, freq_code_10=39.64, freq_code_11=40.987, freq_code_12=42.36, freq_code_13=43.696, freq_code_14=45.077, freq_code_15=46.428, max_step_mhz=1.4398, min_step_mhz=1.3101
+ilro_trim fast_hot_low_supply: trim_t1=2.7315e-07, trim_t2=7.013e-07, trim_code=4, trim_freq_mhz=35.034, trim_err_mhz=0.0341, lsb_mhz=1.5212, held_t1=2.5278e-07, held_t2=6.8497e-07, held_err_mhz=1.2037, sweep_t1=2.5326e-07, sweep_t2=5.4325e-07, freq_code_0=28.994, freq_code_1=30.468, freq_code_2=31.979, freq_code_3=33.513, freq_code_4=35.034, freq_code_5=36.552, freq_code_6=38.071, freq_code_7=39.613, freq_code_8=41.209, freq_code_9=42.656, freq_code_10=44.209, freq_code_11=45.696, freq_code_12=47.214, freq_code_13=48.69, freq_code_14=50.227, freq_code_15=51.725, max_step_mhz=1.5959, min_step_mhz=1.4471
+ilro_trim slow_low_rc: trim_t1=2.7218e-07, trim_t2=6.9713e-07, trim_code=3, trim_freq_mhz=35.298, trim_err_mhz=0.2984, lsb_mhz=1.6256, held_t1=2.6321e-07, held_t2=7.0162e-07, held_err_mhz=0.78612, sweep_t1=2.5566e-07, sweep_t2=5.311e-07, freq_code_0=30.491, freq_code_1=32.067, freq_code_2=33.673, freq_code_3=35.298, freq_code_4=36.918, freq_code_5=38.528, freq_code_6=40.128, freq_code_7=41.763, freq_code_8=43.435, freq_code_9=44.972, freq_code_10=46.608, freq_code_11=48.178, freq_code_12=49.744, freq_code_13=51.297, freq_code_14=52.898, freq_code_15=54.458, max_step_mhz=1.6722, min_step_mhz=1.5365
+ilro_trim fast_high_rc: trim_t1=2.6434e-07, trim_t2=6.8856e-07, trim_code=12, trim_freq_mhz=35.359, trim_err_mhz=0.3586, lsb_mhz=1.1337, held_t1=2.607e-07, held_t2=6.8876e-07, held_err_mhz=1.6343, sweep_t1=2.6324e-07, sweep_t2=6.5024e-07, freq_code_0=21.702, freq_code_1=22.808, freq_code_2=23.946, freq_code_3=25.096, freq_code_4=26.227, freq_code_5=27.366, freq_code_6=28.507, freq_code_7=29.669, freq_code_8=30.849, freq_code_9=31.929, freq_code_10=33.105, freq_code_11=34.225, freq_code_12=35.359, freq_code_13=36.468, freq_code_14=37.631, freq_code_15=38.76, max_step_mhz=1.1799, min_step_mhz=1.0796
+startup slow_cold_nominal_rc: trim_t1=2.7079e-07, trim_t2=6.934e-07, trim_code=7, trim_freq_mhz=35.494, bias_settle_us=1.2811, lock_us=0.80141
+startup fast_hot_low_supply: trim_t1=2.6478e-07, trim_t2=6.9292e-07, trim_code=4, trim_freq_mhz=35.036, bias_settle_us=0.1671, lock_us=0.27901
+startup slow_low_rc: trim_t1=2.7233e-07, trim_t2=6.9727e-07, trim_code=3, trim_freq_mhz=35.299, bias_settle_us=1.1061, lock_us=0.62647
+startup fast_high_rc: trim_t1=2.5804e-07, trim_t2=6.8227e-07, trim_code=12, trim_freq_mhz=35.358, bias_settle_us=0, lock_us=0.031185
+ilro_count slow_cold_nominal_rc: trim_t1=2.6798e-07, trim_t2=6.9082e-07, trim_code=7, trim_freq_mhz=35.474, count_code_1=7, count_code_2=8, count_1=729, count_freq_1_mhz=36.45, spice_freq_1_mhz=36.452, count_err_1_pct=0.005087, count_2=752, count_freq_2_mhz=37.6, spice_freq_2_mhz=37.611, count_err_2_pct=0.027924, count_err_pct=0.027924
+ilro_count fast_hot_low_supply: trim_t1=2.6692e-07, trim_t2=6.9516e-07, trim_code=4, trim_freq_mhz=35.028, count_code_1=4, count_code_2=5, count_1=713, count_freq_1_mhz=35.65, spice_freq_1_mhz=35.641, count_err_1_pct=0.025226, count_2=743, count_freq_2_mhz=37.15, spice_freq_2_mhz=37.169, count_err_2_pct=0.051791, count_err_pct=0.051791
+ilro_count slow_low_rc: trim_t1=2.707e-07, trim_t2=6.9596e-07, trim_code=3, trim_freq_mhz=35.273, count_code_1=3, count_code_2=4, count_1=712, count_freq_1_mhz=35.6, spice_freq_1_mhz=35.608, count_err_1_pct=0.023177, count_2=739, count_freq_2_mhz=36.95, spice_freq_2_mhz=36.977, count_err_2_pct=0.072688, count_err_pct=0.072688
+ilro_count fast_high_rc: trim_t1=2.5598e-07, trim_t2=6.8009e-07, trim_code=12, trim_freq_mhz=35.368, count_code_1=12, count_code_2=13, count_1=700, count_freq_1_mhz=35, spice_freq_1_mhz=35.006, count_err_1_pct=0.016226, count_2=721, count_freq_2_mhz=36.05, spice_freq_2_mhz=36.072, count_err_2_pct=0.061377, count_err_pct=0.061377
+pll_step slow_cold_nominal_rc: trim_t1=2.7031e-07, trim_t2=6.9244e-07, trim_code=7, trim_freq_mhz=35.534, vctrl_30_v=0.65428, vctrl_40_v=0.78655, vctrl_30b_v=0.65433, overshoot_raw_up_pct=43.945, overshoot_raw_down_pct=51.578, idd_loop_ua=46.054, overshoot_up_pct=19.557, overshoot_down_pct=23.143, overshoot_pct=23.143, settle_ns=577.17, slips_up=0, slips_down=0, slips=0
+pll_step fast_hot_low_supply: trim_t1=2.7107e-07, trim_t2=6.9858e-07, trim_code=4, trim_freq_mhz=35.087, vctrl_30_v=0.56578, vctrl_40_v=0.68327, vctrl_30b_v=0.56572, overshoot_raw_up_pct=59.593, overshoot_raw_down_pct=71.642, idd_loop_ua=54.173, overshoot_up_pct=19.992, overshoot_down_pct=25.424, overshoot_pct=25.424, settle_ns=251.17, slips_up=0, slips_down=0, slips=0
+pll_step slow_low_rc: trim_t1=2.7276e-07, trim_t2=6.9699e-07, trim_code=3, trim_freq_mhz=35.358, vctrl_30_v=0.65452, vctrl_40_v=0.77383, vctrl_30b_v=0.65451, overshoot_raw_up_pct=52.766, overshoot_raw_down_pct=65.772, idd_loop_ua=50.984, overshoot_up_pct=17.756, overshoot_down_pct=23.798, overshoot_pct=23.798, settle_ns=479.67, slips_up=0, slips_down=0, slips=0
+pll_step fast_high_rc: trim_t1=2.6332e-07, trim_t2=6.8717e-07, trim_code=12, trim_freq_mhz=35.39, vctrl_30_v=0.59798, vctrl_40_v=0.75096, vctrl_30b_v=0.5979, overshoot_raw_up_pct=38.924, overshoot_raw_down_pct=44.581, idd_loop_ua=57.158, overshoot_up_pct=20.153, overshoot_down_pct=21.627, overshoot_pct=21.627, settle_ns=288.67, slips_up=0, slips_down=0, slips=0
+slicer slow_cold_nominal_rc: offset_mv=1.9955, flips=1
+slicer fast_hot_low_supply: offset_mv=4.846, flips=5
+slicer slow_low_rc: offset_mv=3.0309, flips=1
+slicer fast_high_rc: offset_mv=6.677, flips=3
+vco_tune slow_cold_nominal_rc: trim_t1=2.6487e-07, trim_t2=6.8748e-07, trim_code=7, trim_freq_mhz=35.493, vco_t1=3.0218e-07, vco_t2=8.3215e-07, f_low_mhz=24.209, f_high_mhz=52.305, kvco_mhz_per_v=66.393, f_vref_mhz=37.738
+vco_tune fast_hot_low_supply: trim_t1=2.6964e-07, trim_t2=6.9781e-07, trim_code=4, trim_freq_mhz=35.032, vco_t1=3.0039e-07, vco_t2=8.3081e-07, f_low_mhz=26.24, f_high_mhz=66.395, kvco_mhz_per_v=83.21, f_vref_mhz=37.706
+vco_tune slow_low_rc: trim_t1=2.539e-07, trim_t2=6.7883e-07, trim_code=3, trim_freq_mhz=35.3, vco_t1=3.1713e-07, vco_t2=8.272e-07, f_low_mhz=23.688, f_high_mhz=54.228, kvco_mhz_per_v=73.051, f_vref_mhz=39.21
+vco_tune fast_high_rc: trim_t1=2.5355e-07, trim_t2=6.7784e-07, trim_code=12, trim_freq_mhz=35.353, vco_t1=3.077e-07, vco_t2=9.2094e-07, f_low_mhz=25.495, f_high_mhz=65.243, kvco_mhz_per_v=73.137, f_vref_mhz=32.614
+row fe_gain_30, met on the schematic: 40.2978 dB (at least 34) at fast_high_rc; 8 values from 40.298 to 42.478
+row fe_gain_40, met on the schematic: 39.02676 dB (at least 34) at fast_high_rc; 8 values from 39.027 to 42.043
+row fe_stability, met on the schematic: 77.8022 deg (at least 60) at slow_cold_nominal_rc; 4 values from 77.802 to 82.54
+row ilro_lock_30, missed on the schematic: 1 cycles (at least 100) at fast_high_rc; 4 values from 1 to 209, 1 outside
+row ilro_lock_40, met on the schematic: 234 cycles (at least 100) at fast_hot_low_supply; 4 values from 234 to 236
+row trim_corners, met on the schematic: 0.0341 MHz (at least 0, at most 1.5) at fast_hot_low_supply; 4 values from 0.0341 to 0.4934
+row held_drift, met on the schematic: 0.786115 MHz (at least 0, at most 4.5) at slow_low_rc; 4 values from 0.78612 to 1.6343
+row startup_bias, met on the schematic: 1.2811 us (at most 5) at slow_cold_nominal_rc; 4 values from 0 to 1.2811
+row startup_lock, met on the schematic: 0.801415 us (at most 5) at slow_cold_nominal_rc; 4 values from 0.031185 to 0.80141
+row count_agreement, met on the schematic: 0.0279241 % (at least 0, at most 0.5) at slow_cold_nominal_rc; 4 values from 0.027924 to 0.072688
+row pll_stability, met on the schematic: 25.4245 % (at least 0, at most 30) at fast_hot_low_supply; 4 values from 21.627 to 25.424
+row fe_head_margin, met on the schematic: 34.2804 mV (at least 0) at slow_low_rc; 4 values from 34.28 to 780.43
+row slicer_offset, met on the schematic: 6.677 mV (at least -15, at most 15) at fast_high_rc; 4 values from 1.9955 to 6.677
+row vco_low, met on the schematic: 26.2403 MHz (at most 28) at fast_hot_low_supply; 4 values from 23.688 to 26.24
+row vco_high, met on the schematic: 52.3048 MHz (at least 47) at slow_cold_nominal_rc; 4 values from 52.305 to 66.395
+row trim_step_corners, met on the schematic: 1.6722 MHz (at most 2) at slow_low_rc; 4 values from 1.1799 to 1.6722
+row pll_slips, met on the schematic: 0 cycles (at most 0) at slow_cold_nominal_rc; 4 values from 0 to 0
+Not a sign-off. Schematic of fielo_fe, fielo_bias, fielo_slicer, fielo_lf, fielo_avg and 3 more; runs in build/sweeps/crossings/spec
+
+signoff sim exited 1
+```
+## Start from a rail
+
+rx_short with vctrl forced to 0 V and to vdd for the operating point (an .ic in the run's copy of the deck), then released at t = 0.
+
+Made by `make nodeset`, which ran `signoff sim sweeps/crossings.toml rx_start_0v rx_start_vdd --corner tt,ss_cold,ff_hot --samples 0 -j 6 --out build/sweeps/nodeset` in 39 minutes on 2026-12-21.
+
+Rows as signoff printed them:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| rx_short with vctrl forced to 0 V for the operating point: bits decided right out of 12 | at least 12 | 12 | bits | tt | 12 | 12 | met on the schematic |
+| rx_short with vctrl forced to vdd for the operating point: bits decided right out of 12 | at least 12 | 12 | bits | tt | 12 | 12 | met on the schematic |
+
+Figures and verdicts as printed:
+
+```
+rx_start_0v tt: trim_t1=2.7096e-07, trim_t2=6.8824e-07, trim_code=7, trim_freq_mhz=34.369, idd_fe_ua=30.293, idd_ilro_ua=14.557, idd_pfd_ua=6.9353, idd_cp_ua=15.236, idd_vco_ua=8.6951, idd_avg_ua=0.00077545, idd_slicer_ua=0.038753, idd_bias_ua=9.7642, idd_unmetered_ua=7.209e-06, idd_analog_ua=85.521, bits_correct=12, bits_sent=12, wake=0, settle_end_us=7.0033, margin_min_mv=43.173, ripple_max_mv=19.772, margin_net_min_mv=42.844, settle_vctrl_vref_mv=0.21415, settle_vavg_vctrl_mv=2.6558, idd_logic_estimate_ua=0.5, idd_ua=86.021
+rx_start_0v ss_cold: trim_t1=2.7223e-07, trim_t2=6.8946e-07, trim_code=10, trim_freq_mhz=34.769, idd_fe_ua=24.268, idd_ilro_ua=12.061, idd_pfd_ua=5.8572, idd_cp_ua=12.281, idd_vco_ua=7.2476, idd_avg_ua=0.00076206, idd_slicer_ua=0.033924, idd_bias_ua=8.6824, idd_unmetered_ua=-8.204e-07, idd_analog_ua=70.432, bits_correct=12, bits_sent=12, wake=0, settle_end_us=7.0033, margin_min_mv=57.271, ripple_max_mv=25.443, margin_net_min_mv=50.534, settle_vctrl_vref_mv=-2.4395, settle_vavg_vctrl_mv=0.11715, idd_logic_estimate_ua=0.5, idd_ua=70.932
+rx_start_0v ff_hot: trim_t1=2.7265e-07, trim_t2=6.8437e-07, trim_code=4, trim_freq_mhz=34.97, idd_fe_ua=40.889, idd_ilro_ua=17.516, idd_pfd_ua=9.0422, idd_cp_ua=20.389, idd_vco_ua=12.713, idd_avg_ua=0.00056397, idd_slicer_ua=0.079886, idd_bias_ua=11.224, idd_unmetered_ua=3.1101e-05, idd_analog_ua=111.85, bits_correct=12, bits_sent=12, wake=0, settle_end_us=7.0032, margin_min_mv=45.231, ripple_max_mv=16.134, margin_net_min_mv=36.864, settle_vctrl_vref_mv=2.7309, settle_vavg_vctrl_mv=4.6316, idd_logic_estimate_ua=0.5, idd_ua=112.35
+rx_start_vdd tt: trim_t1=2.5047e-07, trim_t2=6.6834e-07, trim_code=7, trim_freq_mhz=34.463, idd_fe_ua=30.126, idd_ilro_ua=14.546, idd_pfd_ua=6.9516, idd_cp_ua=15.146, idd_vco_ua=8.7043, idd_avg_ua=0.00059952, idd_slicer_ua=0.038769, idd_bias_ua=9.7444, idd_unmetered_ua=2.7461e-06, idd_analog_ua=85.258, bits_correct=12, bits_sent=12, wake=0, settle_end_us=7.0033, margin_min_mv=44.216, ripple_max_mv=19.715, margin_net_min_mv=43.851, settle_vctrl_vref_mv=0.13081, settle_vavg_vctrl_mv=2.7586, idd_logic_estimate_ua=0.5, idd_ua=85.758
+rx_start_vdd ss_cold: trim_t1=2.7576e-07, trim_t2=6.9255e-07, trim_code=10, trim_freq_mhz=34.78, idd_fe_ua=24.037, idd_ilro_ua=12.036, idd_pfd_ua=5.8505, idd_cp_ua=12.166, idd_vco_ua=7.243, idd_avg_ua=0.00089198, idd_slicer_ua=0.033873, idd_bias_ua=8.6469, idd_unmetered_ua=-1.2605e-05, idd_analog_ua=70.015, bits_correct=12, bits_sent=12, wake=0, settle_end_us=7.0034, margin_min_mv=54.749, ripple_max_mv=26.97, margin_net_min_mv=49.861, settle_vctrl_vref_mv=-1.5091, settle_vavg_vctrl_mv=0.79843, idd_logic_estimate_ua=0.5, idd_ua=70.515
+rx_start_vdd ff_hot: trim_t1=2.7281e-07, trim_t2=6.8397e-07, trim_code=4, trim_freq_mhz=34.929, idd_fe_ua=40.651, idd_ilro_ua=17.504, idd_pfd_ua=9.041, idd_cp_ua=20.28, idd_vco_ua=12.715, idd_avg_ua=0.00053545, idd_slicer_ua=0.080338, idd_bias_ua=11.195, idd_unmetered_ua=3.0657e-06, idd_analog_ua=111.47, bits_correct=12, bits_sent=12, wake=0, settle_end_us=7.0033, margin_min_mv=44.516, ripple_max_mv=16.143, margin_net_min_mv=40.776, settle_vctrl_vref_mv=3.2188, settle_vavg_vctrl_mv=4.9856, idd_logic_estimate_ua=0.5, idd_ua=111.97
+row start_0v_decode, met on the schematic: 12 bits (at least 12) at tt; 3 values from 12 to 12
+row start_vdd_decode, met on the schematic: 12 bits (at least 12) at tt; 3 values from 12 to 12
+Not a sign-off. Schematic of fielo_fe, fielo_pfd, fielo_cp, fielo_lf, fielo_vco and 3 more; runs in build/sweeps/nodeset/spec
+```

@@ -403,3 +403,18 @@ A picture is in `doc/ilro_layout.png`.
   85.86 uA; single decisions moved by up to 6.8 mV, within the pump's ripple at the
   decision (the tt deck that `signoff sim` wrote with bypass, run again without it;
   schematic with the ILRO extracted).
+- The recorded sweeps first ran beside the clean-clone CI run at the lowest priority. CI
+  kept all eight cores for most of its 85 minutes, and the sweeps' runs hit their
+  wall-clock time-outs (the bench driver's 80 minutes, signoff's 30) with a few
+  CPU-minutes done: every `make nodeset` run and a third of `make crossings` failed that
+  way. They were run again once CI had finished, and `sweeps/crossings.toml` now doubles
+  signoff's time-outs (`patience = 6`), because the sweeps share the cores with one
+  another. A time-out measures the machine's load as much as the run.
+- `make crossings` found one block that stops working at a crossing: at ff, 1.98 V and
+  85 C with high resistors and capacitors the ILRO, trimmed to code 1100 at 35.35 MHz,
+  does not hold lock to the 150 mV 30 MHz tone (`ilro_lock.cycles_30` = 1, against 203
+  or more at the five corners). Its average frequency over the run is 30.05 MHz, so it is
+  pulled to the tone but slips about once every 20 us: the tone sits just outside its
+  lock range. The 40 MHz tone locks there (234 cycles). How far the held ring runs from
+  30 MHz at that crossing, against its lock range there, was not measured. Not mended in
+  this issue; it is listed in `signoff/pending` with its reason.
