@@ -35,7 +35,8 @@ Findings
        ``fielo_bias``, set on the ring's frequency. The front end keeps a
        constant-gm current.
      - ``ilro_trim`` (``held_drift`` at every corner), ``ilro_lock`` at ss_hot and
-       ff_hot; the corner crossings are a later recorded run.
+       ff_hot; ``make crossings`` (``doc/crossings.md``), where the ILRO misses its
+       30 MHz lock at ff, 1.98 V, 85 C with high passives (in ``signoff/pending``).
    * - R3
      - Rows 1 and 2 from the operating point: vctrl and its average start at a rail
        or float, and the early preamble bits are decided wrong.
@@ -126,7 +127,8 @@ first reading and D11 to D14 from the second.
      - ``pll_step`` at every corner at a 0.1 ns maximum step, which resolves the
        locked edges at the fast corners (rows ``pll_stability`` and ``pll_slips``),
        ``pfd_cp`` (rows ``pfd_gain``, ``pfd_dead_zone``, ``pfd_range``,
-       ``pfd_pulses``), and ``make race`` (``doc/pll_race.md``). The dead zone at
+       ``pfd_pulses``), and ``make race`` (``doc/pll_race.md``, a record that predates
+       the last loop filter and step changes and stands in ``signoff/pending``). The dead zone at
        ss_cold and one missed pulse near a whole cycle at ff_cold are open.
    * - D4
      - Settle at tt: the bypass put the average's 10 pF on vctrl and vref could not
@@ -189,7 +191,8 @@ first reading and D11 to D14 from the second.
        the same summed reference through identical units; a stronger control device
        gives 50 MHz at 1.1 V at ss_cold.
      - Rows ``vco_high`` (at least 47 MHz) and ``vco_low`` at every corner,
-       ``tail_ratio_spread``, and ``make vco-seeds`` over 30 seeds.
+       ``tail_ratio_spread``; ``make vco-seeds`` over 30 seeds is not made yet and
+       stands in ``signoff/pending``.
    * - D12
      - A switched settle could neither hold vctrl against the pump nor join vavg to
        it without loading the loop; transmission gates barely conduct at ss_cold.
@@ -222,7 +225,8 @@ Suspected, not shown
    * - item
      - check
    * - Start-up on a 1 ms supply ramp at ss_cold and ff_hot
-     - ``make ramp`` (``doc/crossings.md``). ``startup`` covers the 10 us ramp.
+     - ``make ramp`` (``doc/crossings.md``), which ran past its time-out and stands in
+       ``signoff/pending``. ``startup`` covers the 10 us ramp.
    * - False wakes in a long idle
      - The model's long-idle run, pending with the model.
    * - Phase margin of the second front-end stage with a 150 to 250 fF input node
