@@ -105,8 +105,8 @@ def figures(log):
     return found
 
 
-# The time-out sits above the longest bench's own limit in the signoff configuration
-# (75 minutes), so that limit decides; a time-out here still fails the run.
+# A run that passes 80 minutes fails here, whatever signoff's own limit for it; the
+# longest CI run takes about 30 (doc/run_times.md).
 def run(name, workdir, header, netlist, temp, vdd, timeout=4800, defines=None, lines=(), post_name=None):
     template = ROOT / "benches" / f"{name}.sp"
     if not template.is_file():
