@@ -35,7 +35,8 @@ commit 2b7ccc2 on 2026-12-21 (8 cores, 85 minutes), which ended `SIGNOFF OPEN` f
 `signoff/fielo.toml` (38 of 47 rows met, the other nine all in `signoff/pending`, and the
 planted circuit fault caught) and `SIGNOFF PASS` for `signoff/ilro.toml` (DRC in KLayout
 and Magic, LVS in netgen, extraction, the reach row and the planted layout fault). The
-commits after it change comments, documents and the recorded sweeps' configuration only.
+commits after it change comments, documents, the recorded sweeps' configuration and the
+pending list's own rows (keys without a colon, which signoff does not judge).
 "Worst" is the value nearest the limit, with the corner or seed where it fell.
 
 | row | figure | limit | worst (where) | netlist |
