@@ -415,6 +415,8 @@ A picture is in `doc/ilro_layout.png`.
   does not hold lock to the 150 mV 30 MHz tone (`ilro_lock.cycles_30` = 1, against 203
   or more at the five corners). Its average frequency over the run is 30.05 MHz, so it is
   pulled to the tone but slips about once every 20 us: the tone sits just outside its
-  lock range. The 40 MHz tone locks there (234 cycles). How far the held ring runs from
-  30 MHz at that crossing, against its lock range there, was not measured. Not mended in
-  this issue; it is listed in `signoff/pending` with its reason.
+  lock range. The 40 MHz tone locks there (234 cycles). The held ring runs at 35.04 MHz
+  at that crossing's own 1.98 V and 85 C (`ilro_trim` in the same sweep), so its lock
+  range below the free-running frequency is under 5.0 MHz there, with the trim code
+  (1100) that turns on the most tail legs of any corner. Not mended in this issue; it is
+  listed in `signoff/pending` with its reason.
