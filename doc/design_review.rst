@@ -127,8 +127,7 @@ first reading and D11 to D14 from the second.
      - ``pll_step`` at every corner at a 0.1 ns maximum step, which resolves the
        locked edges at the fast corners (rows ``pll_stability`` and ``pll_slips``),
        ``pfd_cp`` (rows ``pfd_gain``, ``pfd_dead_zone``, ``pfd_range``,
-       ``pfd_pulses``), and ``make race`` (``doc/pll_race.md``, a record that predates
-       the last loop filter and step changes and stands in ``signoff/pending``). The dead zone at
+       ``pfd_pulses``), and ``make race`` (``doc/pll_race.md``). The dead zone at
        ss_cold and one missed pulse near a whole cycle at ff_cold are open.
    * - D4
      - Settle at tt: the bypass put the average's 10 pF on vctrl and vref could not

@@ -96,8 +96,8 @@ seeds at tt `rx_short` drew 85.1 to 91.1 uA (85.8 uA on the nominal devices).
   bypass, and the held-code runs on the trim seeds) brought the run from a time-out
   at 115 minutes to 85.
 - **Recorded sweeps.** Frames, starts from either rail and the corner crossings are made;
-  the crossings found the ILRO out of lock at 30 MHz at one of them. The slow ramp, the
-  VCO over 30 seeds and a new race record are not made (see "Recorded sweeps").
+  the crossings found the ILRO out of lock at 30 MHz at one of them. The slow ramp and the
+  VCO over 30 seeds are not made (see "Recorded sweeps").
 - **Bias current.** The bias block draws 8.5 to 9.9 uA against its 8 uA budget, after
   the matched units were added.
 
@@ -131,9 +131,10 @@ All were run on the circuits of CI 2b7ccc2, ILRO extracted, every other block sc
   Not made; it stands in `signoff/pending`.
 - **VCO over 30 seeds** (`make vco-seeds`): 62 `vco_tune` runs of about 7 minutes each.
   Started and stopped for the same reason; not made, and in `signoff/pending`.
-- **Detector race** (`make race`, `doc/pll_race.md`): the record is from before the loop
-  filter's C2 went back to 1 pF and before `pll_step` moved to a 0.1 ns step, and was
-  not run again.
+- **Detector race** (`make race`, `doc/pll_race.md`): the step at ff_cold on the final
+  loop, with a 0.05 ns maximum step and with `pll_step`'s own 0.1 ns: vctrl stays within
+  21.3 mV of its mean and 3.4 mV averaged over a 40 MHz period after the step, with no
+  slip (limits 50 mV, 10 mV and none).
 
 ## The ILRO layout
 

@@ -10,7 +10,7 @@ A spurious 12 ns up pulse, as the first-cut detector gave, moves vctrl by about 
 
 | run | maximum step | excursion (mV) | averaged excursion (mV) | slips | result |
 |---|---|---|---|---|---|
-| pll_race | 0.05 ns | 26.9 | 3.76 | 0 | pass |
-| pll_step | 0.25 ns | 24.3 | 3.67 | 0 | pass |
+| pll_race | 0.05 ns | 21.3 | 3.38 | 0 | pass |
+| pll_step | 0.1 ns | 21.0 | 3.63 | 0 | pass |
 
-Trim code 4, vctrl 0.649 V at 30 MHz and 0.765 V at 40 MHz in the fine-step run.
+Trim code 4, vctrl 0.651 V at 30 MHz and 0.766 V at 40 MHz in the fine-step run.
