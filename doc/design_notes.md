@@ -378,11 +378,12 @@ A picture is in `doc/ilro_layout.png`.
   (`signoff sim` of `ilro_trim` and `ilro_lock`, extracted ILRO, before the bias
   block's rework).
 
-- The clean-clone CI run after 9748821 failed `pll_step` at ff_hot: one slip and a 191.9 %
+- The project's CI run of 9748821 failed `pll_step` at ff_hot: one slip and a 191.9 %
   overshoot figure, 1.1 us after the 40 to 30 MHz step. The phase error was creeping
   through zero (fb 0.23 ns ahead of ref, then 6 ns behind with vctrl falling 0.23 V in one
   cycle): the detector lost an edge as the two crossed. The same deck with a 0.1 ns maximum
-  time step in place of 0.25 ns gave 22.6 % and no slip (scratch run of the CI's deck), and
+  time step in place of 0.25 ns gave 22.6 % and no slip (scratch run of the `signoff sim`
+  deck at ff_hot), and
   so did `signoff sim` of the bench at all five corners with that step (20.96 to 27.55 %,
   no slip, extracted ILRO, schematic loop). At the fast corners the two edges of a locked
   loop sit well inside one 0.25 ns step, which the integration cannot resolve. The bench
@@ -390,8 +391,9 @@ A picture is in `doc/ilro_layout.png`.
 - A mismatch seed of `ilro_trim` skipped nothing before, although only the corner runs
   judge held drift; the four held-code runs (1.62 and 1.98 V, 0 and 85 C) now run at the
   corners only, which saves four of fifteen transients on each of the 30 seeds.
-- In that CI run the whole-receiver runs with KLU took 29 to over 60 minutes each, and five
-  of the eleven hit the bench driver's 60-minute time-out, so rows 1 and 2 went unmeasured.
+- In that CI run six of the eleven whole-receiver runs, with KLU, hit the bench driver's
+  60-minute time-out (rx_frame at tt, rx_short at ff_cold and on four seeds), so rows 1
+  and 2 went unmeasured.
   Four-microsecond runs of the tt deck side by side (code held, 0.25 ns maximum step) took
   197 s with KLU, 162 s with ngspice's own sparse solver and 140 s with that solver and
   `.option bypass=1`; the time step was the same in all three (about 17,000 points), and
