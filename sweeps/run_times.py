@@ -26,17 +26,23 @@ def collect(root):
     spec = Path(root) / "spec"
     if not spec.is_dir():
         raise SystemExit(f"no run folders under {spec}")
-    benches = {}
+    benches, unread = {}, []
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        spans = [span for run in sorted(bench.iterdir()) if run.is_dir() and (span := run_span(run))]
+        spans = []
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            span = run_span(run)
+            if span is None:
+                unread.append(f"{bench.name}/{run.name}")
+            else:
+                spans.append(span)
         if spans:
             benches[bench.name] = spans
     if not benches:
         raise SystemExit(f"no finished runs under {spec}")
-    return benches
+    return benches, unread
 
 
-def table(benches, title):
+def table(benches, unread, title):
     starts = [start for spans in benches.values() for start, _ in spans]
     ends = [end for spans in benches.values() for _, end in spans]
     total_core = sum(end - start for spans in benches.values() for start, end in spans)
@@ -54,6 +60,8 @@ def table(benches, title):
     for name, spans in sorted(benches.items(), key=lambda item: -sum(e - s for s, e in item[1])):
         times = [end - start for start, end in spans]
         lines.append(f"| {name} | {len(times)} | {min(times) / 60:.1f} | {max(times) / 60:.1f} | {sum(times) / 60:.0f} |")
+    if unread:
+        lines += ["", f"Run folders without a command file or output, left out: {', '.join(unread)}."]
     return "\n".join(lines) + "\n"
 
 
@@ -62,7 +70,8 @@ def main(argv=None):
     parser.add_argument("root", help="a signoff build folder, such as build/signoff/fielo")
     parser.add_argument("title", help="which run this was")
     args = parser.parse_args(argv)
-    sys.stdout.write(table(collect(args.root), args.title))
+    benches, unread = collect(args.root)
+    sys.stdout.write(table(benches, unread, args.title))
     return 0
 
 
