@@ -106,7 +106,7 @@ def figures(log):
 
 
 # A run that passes 80 minutes fails here, whatever signoff's own limit for it; the
-# longest CI run takes about 30 (doc/run_times.md).
+# longest CI run takes about 30 (doc/run_times.md). Recorded sweeps give longer runs their own.
 def run(name, workdir, header, netlist, temp, vdd, timeout=4800, defines=None, lines=(), post_name=None):
     template = ROOT / "benches" / f"{name}.sp"
     if not template.is_file():
@@ -158,6 +158,8 @@ def main(argv=None):
     parser.add_argument("--line", action="append", default=[], metavar="TEXT",
                         help="a netlist line for this run's copy of the deck, such as an .ic")
     parser.add_argument("--post", help="the measurement module under fielo.post, if not the bench's own")
+    parser.add_argument("--minutes", type=float, default=80,
+                        help="time-out of the ngspice run, in minutes of wall time")
     args = parser.parse_args(argv)
     for key in ("dir", "header", "netlist", "temp", "vdd"):
         if getattr(args, key) in (None, ""):
@@ -171,7 +173,7 @@ def main(argv=None):
         defines[key] = value
     try:
         found = run(args.bench, args.dir, args.header, args.netlist, args.temp, args.vdd,
-                    defines=defines, lines=args.line, post_name=args.post)
+                    timeout=args.minutes * 60, defines=defines, lines=args.line, post_name=args.post)
     except (BenchError, subprocess.TimeoutExpired, ValueError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
