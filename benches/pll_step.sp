@@ -2,7 +2,9 @@ Fielo PLL: reference steps 30 to 40 MHz and back, vctrl overshoot and slips
 .option num_threads=1
 
 .param trim0=0 trim1=0 trim2=0 trim3=0
-.param f30=30meg f40=40meg tstep1=4u tstep2=7u
+* 2.5 us segments: in the CI run of 2b7ccc2 (10 us, 3 us segments) vctrl's averages were within
+* 1 mV of their final values 1.5 us after each step at every corner
+.param f30=30meg f40=40meg tstep1=2.5u tstep2=5u
 
 Vdd vdd 0 {vdd}
 
@@ -47,15 +49,15 @@ set trim_node = "ilro_out"
 
 * At ff the loop locks with the ref and fb edges well inside 0.25 ns of each other, and a
 * 0.25 ns maximum step lost an edge there as they crossed; 0.1 ns resolves the crossing
-tran 0.05n 10u 0 0.1n
+tran 0.05n 7.5u 0 0.1n
 
 * plain vctrl
-meas tran vctrl_30_v avg v(vctrl) from=3.5u to=4u
-meas tran vctrl_40_v avg v(vctrl) from=6.5u to=7u
-meas tran vctrl_30b_v avg v(vctrl) from=9.5u to=10u
-meas tran vctrl_max max v(vctrl) from=4u to=7u
-meas tran vctrl_min min v(vctrl) from=7u to=10u
-meas tran idd_avg avg i(vdd) from=3.5u to=4u
+meas tran vctrl_30_v avg v(vctrl) from=2u to=2.5u
+meas tran vctrl_40_v avg v(vctrl) from=4.5u to=5u
+meas tran vctrl_30b_v avg v(vctrl) from=7u to=7.5u
+meas tran vctrl_max max v(vctrl) from=2.5u to=5u
+meas tran vctrl_min min v(vctrl) from=5u to=7.5u
+meas tran idd_avg avg i(vdd) from=2u to=2.5u
 let overshoot_raw_up = 100*(vctrl_max - vctrl_40_v)/(vctrl_40_v - vctrl_30_v)
 let overshoot_raw_down = 100*(vctrl_30b_v - vctrl_min)/(vctrl_40_v - vctrl_30b_v)
 let idd_ua = -idd_avg*1e6

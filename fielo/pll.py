@@ -4,9 +4,9 @@ import numpy as np
 
 from . import measure
 
-STEP_UP = 4e-6
-STEP_DOWN = 7e-6
-STOP = 10e-6
+STEP_UP = 2.5e-6
+STEP_DOWN = 5e-6
+STOP = 7.5e-6
 LOW = 30e6
 HIGH = 40e6
 RESOLUTION = 0.5e-9

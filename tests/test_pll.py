@@ -5,8 +5,8 @@ from fielo import measure, pll
 
 
 def step_wave(overshoot_up=0.2, overshoot_down=0.1, slip_up=False):
-    """vctrl with damped steps at 4 and 7 us, and square ref and fb at the tone frequency."""
-    t = np.arange(0, 10e-6, 0.1e-9)
+    """vctrl with damped steps at the bench's step times, and square ref and fb at the tone frequency."""
+    t = np.arange(0, pll.STOP, 0.1e-9)
     v30, v40 = 0.7, 0.9
     vctrl = np.full_like(t, v30)
     after_up = (t >= pll.STEP_UP) & (t < pll.STEP_DOWN)
@@ -18,7 +18,8 @@ def step_wave(overshoot_up=0.2, overshoot_down=0.1, slip_up=False):
     frequency = np.where(t < pll.STEP_UP, 30e6, np.where(t < pll.STEP_DOWN, 40e6, 30e6))
     phase = np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(t))])
     ref = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * phase + 0.1))
-    lag = phase - (np.clip((t - 5e-6) / 0.5e-6, 0.0, 1.0) if slip_up else 0.0)
+    slip = pll.STEP_UP + 1e-6
+    lag = phase - (np.clip((t - slip) / 0.5e-6, 0.0, 1.0) if slip_up else 0.0)
     fb = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * lag))
     return t, vctrl, ref, fb, v30, v40
 
@@ -45,7 +46,7 @@ def test_swapped_tones_and_short_waveforms_fail():
     t, vctrl, ref, fb, v30, v40 = step_wave()
     with pytest.raises(measure.MeasureError):
         pll.step_figures(t, vctrl, ref, fb, v40, v30, v40)
-    short = t < 9e-6
+    short = t < pll.STOP - 1e-6
     with pytest.raises(measure.MeasureError):
         pll.step_figures(t[short], vctrl[short], ref[short], fb[short], v30, v40, v30)
 
