@@ -307,6 +307,36 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   tests (it agrees with the old script within 0.04 % of overshoot on the CI run's
   waveforms), and the row `pll_slips` now judges the count.
 
+- The trim search ran five transients where four carry its information. Code + 1 has
+  its lowest zero bit where the found code has it and zeros below, which is the very
+  code the search ran and rejected at that bit's step, so the neighbouring code's run
+  repeated a measurement (the CI run's logs show code 1000 at 35.9156 MHz twice at
+  tt). The search now takes that frequency from the step that rejected it, and runs
+  code 0000 only when every step rejected. `ilro_trim` at tt gave the same figures
+  (`signoff sim`, extracted ILRO). This saves one 1 us transient of the bench's whole
+  circuit in every run that trims, the whole receiver included.
+- The step bench ran 3 us segments (10 us in all) at 0.1 ns. In the CI run of 2b7ccc2
+  vctrl's 0.5 us averages were within 1 mV of their final values 1.5 us after each step
+  at every corner (the run's `pll_step.txt`, read with numpy), so the segments are now
+  2.5 us (7.5 us in all): `signoff sim` at the five corners gave 20.86 to 27.56 %
+  overshoot and no slip, against 20.96 to 27.55 % before, in 10.7 minutes a run with
+  five runs side by side.
+- CI cannot reach the 30 minutes it aims at with this circuit. A 3 us profile of the tt
+  `rx_short` deck (code held, `rusage all`) took 86 s: 13,348 time points where the
+  0.25 ns maximum step allows 12,000, so the step bounds the count; 4.6 Newton
+  iterations a point; 1,955 equations; 61 s of the 86 in loading the matrix, about 1 ms
+  an iteration for the receiver's 392 device instances. A whole-receiver run is then
+  about 18 CPU-minutes alone and 22 to 29 beside seven others, and rows 1 and 2 need
+  eleven of them (five corners, five seeds, one frame), which eight cores finish in two
+  rounds at the earliest: about 45 minutes before any other bench. Tried on the same
+  3 us: `abstol=1e-10` and `vntol=1e-5` (same iterations within 2 %, same time), gear
+  integration (55 % slower, more points), a 0.5 ns maximum step (28 % faster, but an
+  earlier measurement moved decisions by up to 13 mV and the step bench lost an edge at
+  0.25 ns), no wake logic in d_cosim (13 % faster, but it is part of the row). In the
+  step bench, powering the ILRO down after its trim search saved 5 % and device bypass
+  25 %, but bypass moved vctrl by 1.4 mV there, so neither was taken. The 30-minute aim
+  stays unmet; the two deck changes above are the savings taken.
+
 ## ILRO layout
 
 The ILRO is drawn by `layout/ilro.tcl` (`make layout`) from the kit's Magic
