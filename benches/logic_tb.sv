@@ -111,7 +111,8 @@ module logic_tb;
 
     always @(posedge clk_s) begin : settle_monitor
         #1;
-        check(settle === (rst_n && edges < SETTLE_EDGES), "settle differs from the reference after a rising edge of clk_s");
+        check(settle === (rst_n && edges < SETTLE_EDGES),
+              "settle differs from the reference after a rising edge of clk_s");
     end
 
     // outputs move only on their own clock edge or on reset

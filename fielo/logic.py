@@ -61,8 +61,8 @@ def run(bench, workdir, root=ROOT, timeout=300):
 
     compile_log = workdir / f"{bench.top}.compile.log"
     with open(compile_log, "w") as log_file:
-        result = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", bench.top, "-o", str(image)] + sources,
-                                stdout=log_file, stderr=subprocess.STDOUT, timeout=timeout)
+        command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", bench.top, "-o", str(image)] + sources
+        result = subprocess.run(command, stdout=log_file, stderr=subprocess.STDOUT, timeout=timeout)
     if result.returncode != 0:
         raise LogicError(f"iverilog exited {result.returncode}; see {compile_log}")
 
