@@ -258,6 +258,19 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
 - At ff_cold and ff_hot the decisions turn from 0 to 1 more than once near the offset
   (five and three turns), so the offset there (7.8 mV) is read at the last turn.
 
+## Logic
+
+- The wake detector shifted in the slicer's decision from the clk_s edge that ends
+  settle. The slicer decides on the fourth rising edge after reset (7 us), while the
+  pump is still held off and vctrl still sits at vref, and settle falls on that same
+  edge, so by the falling edge at 8 us settle was low and the decision entered the
+  history. The self-checking logic bench found it as four failures: a pattern that
+  began with that decision raised wake. The detector now drops the decision of the
+  edge that ends settle, and the history starts with the next one (9 us). Settle
+  still falls at 7 us, and a frame whose preamble starts at 10 us matches on the same
+  edge as before. The bench makes 5009 checks with no failure on the mended RTL
+  (`signoff sim` of `logic_tb`).
+
 ## Benches and simulator
 
 - `option temp` given before `reset` is lost, because `reset` restores the deck's
