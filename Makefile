@@ -6,7 +6,7 @@ LIBS := $(COSIM)/wake_cosim.so $(COSIM)/count_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run race test pytest signoff layout clean crossings nodeset ramp vco-seeds frames
+.PHONY: all run race test pytest signoff layout flow clean crossings nodeset ramp vco-seeds frames
 
 all: $(LIBS)
 
@@ -33,6 +33,10 @@ build/layout/fielo_ilro.gds: layout/ilro.tcl
 	mkdir -p build/layout
 	$(MAGIC) layout/ilro.tcl > build/layout/ilro.log 2>&1 || (tail -20 build/layout/ilro.log; exit 1)
 	test -s $@
+
+# The logic through the stock OpenROAD flow, on one thread
+flow:
+	$(PYTHON) -m fielo.flow --dir build/flow
 
 # outside CI: the detector's race at a 0.05 ns time step, recorded pass or fail
 race: all layout
