@@ -5,14 +5,15 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "flow" / "fielo_logic" / "config.mk"
-REPORT = ROOT / "flow" / "fielo_logic" / "report.tcl"
+FLOW = ROOT / "flow" / "fielo_logic"
+CONFIG = FLOW / "config.mk"
 VDD = 1.8
 CORNERS = ("slow", "fast")
 REPORT_LINE = re.compile(r"^fielo\s+(\w+)\s+(\w+)\s+(\S+)\s*$", re.MULTILINE)
@@ -38,7 +39,7 @@ def route_violations(metrics_text):
 
 
 def report_figures(log_text):
-    """Slack at each corner and typical power from the log of report.tcl."""
+    """Slack at each corner and typical power from the logs of timing.tcl and power.tcl."""
     found = {}
     for name, corner, text in REPORT_LINE.findall(log_text):
         try:
@@ -91,19 +92,28 @@ def make(workdir, target, log_path, timeout, extra=()):
 def run(workdir, minutes):
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+
+    # ORFS rebuilds only what its own rules see change, and they miss config.mk and the SDC
+    for folder in ("objects", "results", "logs", "reports"):
+        shutil.rmtree(workdir / folder, ignore_errors=True)
+
     start = time.monotonic()
 
     make(workdir, "route", workdir / "flow.log", minutes * 60)
     flow_minutes = (time.monotonic() - start) / 60
 
-    report_log = workdir / "report.log"
-    make(workdir, "run", report_log, 600, extra=(f"RUN_SCRIPT={REPORT}", "RUN_LOG_NAME_STEM=fielo_report"))
+    reports = []
+    for script in ("timing", "power"):
+        log_path = workdir / f"{script}.log"
+        extra = (f"RUN_SCRIPT={FLOW / script}.tcl", f"RUN_LOG_NAME_STEM=fielo_{script}")
+        make(workdir, "run", log_path, 600, extra=extra)
+        reports.append(log_path.read_text(errors="replace"))
 
     metrics = workdir / "logs" / "sky130hd" / "fielo_logic" / "base" / "5_2_route.json"
     if not metrics.is_file():
         raise FlowError(f"no routing metrics at {metrics}")
     figures = {"route_violations": route_violations(metrics.read_text())}
-    figures.update(report_figures(report_log.read_text(errors="replace")))
+    figures.update(report_figures("\n".join(reports)))
     figures["flow_minutes"] = flow_minutes
     return figures
 

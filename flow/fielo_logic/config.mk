@@ -16,7 +16,9 @@ export SDC_FILE = $(FIELO_FLOW)/constraint.sdc
 
 # Repair at both ends of the process, not only at the typical library
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+# At 1.6 V the cold library is the slower one (about 0.6 ns less setup slack on the
+# counter than at 100 C), and at 1.95 V the cold one is also the faster
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Power is reported at the typical library, outside the flow
