@@ -75,7 +75,7 @@ def make(workdir, target, log_path, timeout, extra=()):
     if not flow_home:
         raise FlowError("FLOW_HOME is not set")
 
-    # The machine's cores belong to the simulations, so every tool gets one thread
+    # Every tool runs on one thread to leave the cores to the simulations
     environment = dict(os.environ, NUM_CORES="1", OMP_NUM_THREADS="1")
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={workdir}", "NUM_CORES=1",
                *extra, target]
