@@ -84,7 +84,7 @@ def test_rx_frame_known_answer(tmp_path):
     write_rx(tmp_path / "rx.txt", sent, sent)
     found, lines = rx.measure_frame(tmp_path / "rx.txt", "0011", 1.8, {"idd_analog_ua": 80.0})
     assert found["bits_correct"] == 12 and found["wake"] == 1
-    assert found["idd_ua"] == pytest.approx(80.5)
+    assert found["idd_ua"] == pytest.approx(80.0 + rx.LOGIC_ESTIMATE_UA)
     assert found["settle_end_us"] == pytest.approx(7.0, abs=0.01)
     assert sum("idle" in line for line in lines) == 5
     assert found["margin_min_mv"] == pytest.approx(50.0, abs=0.1)
