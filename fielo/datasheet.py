@@ -170,7 +170,7 @@ def gds_bbox(path):
     if not path.is_file():
         raise DatasheetError(f"no {path}")
     data = path.read_bytes()
-    position, element, width, unit = 0, None, 0, None
+    position, element, width, unit, ended = 0, None, 0, None, False
     points = []
     while position + 4 <= len(data):
         length, record, _ = struct.unpack(">HBB", data[position:position + 4])
@@ -192,7 +192,10 @@ def gds_bbox(path):
             for x, y in zip(values[0::2], values[1::2]):
                 points += [(x - grow, y - grow), (x + grow, y + grow)]
         elif record == 0x04:
+            ended = True
             break
+    if not ended:
+        raise DatasheetError(f"{path.name}: ends before the end of its library")
     if unit is None or not points:
         raise DatasheetError(f"{path.name}: no units or no shapes")
     xs = [x for x, _ in points]
@@ -415,15 +418,15 @@ def trim_sweeps(spec_folder, corners):
     sweeps, missing = {}, []
     for corner in corners:
         log = Path(spec_folder) / "ilro_trim" / corner / "command.log"
-        try:
-            figures = read_figures(log)
-        except DatasheetError as error:
-            missing.append(str(error))
+        if not log.is_file():
+            missing.append(f"the log of ilro_trim at {corner}")
             continue
+        figures = read_figures(log)
         codes = {code: figures.get(f"freq_code_{code}") for code in range(16)}
         absent = [code for code, value in codes.items() if value is None]
         if absent:
-            missing.append(f"{log}: no freq_code_{absent[0]}" + (f" and {len(absent) - 1} more" if len(absent) > 1 else ""))
+            more = f" and {len(absent) - 1} more" if len(absent) > 1 else ""
+            missing.append(f"freq_code_{absent[0]}{more} of ilro_trim at {corner}")
             continue
         sweeps[corner] = (codes, figures.get("trim_code"), figures.get("trim_freq_mhz"))
     return sweeps, missing
@@ -442,7 +445,7 @@ def vco_points(folder):
     folder = Path(folder)
     deck, log = folder / "vco_tune.sp", folder / "vco_tune.log"
     if not deck.is_file() or not log.is_file():
-        raise DatasheetError(f"no vco_tune.sp or vco_tune.log in {folder}")
+        raise DatasheetError(f"the deck or the log of vco_tune at {folder.name}")
     controls = [float(match.group(1)) for match in map(VCO_CONTROL.match, deck.read_text().splitlines())
                 if match and not match.group(1).startswith("$")]
     points = {}
@@ -451,7 +454,7 @@ def vco_points(folder):
         if match:
             points[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
     if not points or len(points) < len(controls) + 1:
-        raise DatasheetError(f"{log}: {len(points)} points printed, {len(controls) + 1} expected")
+        raise DatasheetError(f"vco_tune at {folder.name} printed {len(points)} points, {len(controls) + 1} expected")
     sweep = [(controls[index], points[index + 1][0]) for index in range(len(controls))]
     last = points[len(controls) + 1]
     return sweep, (last[1], last[0])
@@ -614,7 +617,7 @@ class Datasheet:
         self.curves(spec_folder, pictures)
         self.open_items()
         if self.missing:
-            self.say("## Missing from this run", "",
+            self.say("## Missing inputs", "",
                      "The generator expected the following and did not find them:", "")
             self.say(*[f"- {item}" for item in self.missing])
             self.say("")
@@ -871,7 +874,7 @@ class Datasheet:
                      "common-centroid array with dummies. The picture is made by the layout's own script from the "
                      "same drawing, not by this run.", "")
         else:
-            self.say(self.lack(f"the layout picture {layout}"), "")
+            self.say(self.lack(f"the layout picture {layout.name} beside the datasheet"), "")
 
         absent = [
             ("Front-end gain against frequency", spec_folder / "fe_ac" / "tt" / "fe_ac.txt",

@@ -1,0 +1,3 @@
+* slicer: offset on a ramp
+Xslicer vdd 0 inp inn clk q fielo_slicer
+.end

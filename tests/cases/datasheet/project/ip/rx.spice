@@ -1,0 +1,3 @@
+* receiver top
+.subckt fielo_rx vdd vss rf_in data spare
+.ends fielo_rx

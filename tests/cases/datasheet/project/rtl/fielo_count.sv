@@ -1,0 +1,3 @@
+module fielo_count (input logic cnt, output logic sdo);
+    localparam int WIDTH = 12;
+endmodule

@@ -1,0 +1,253 @@
+import json
+import shutil
+import struct
+from pathlib import Path
+
+import pytest
+
+from fielo import datasheet
+from fielo.datasheet import DatasheetError
+
+CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
+PROJECT = CASE / "project"
+RUN = CASE / "run"
+
+
+@pytest.fixture
+def config():
+    return datasheet.load_config(PROJECT / "signoff" / "fielo.toml", PROJECT)
+
+
+def spec_named(config, name):
+    return next(spec for spec in config.specs if spec["name"] == name)
+
+
+# reading the run
+
+def test_figures_skip_other_lines_and_keep_numbers():
+    figures = datasheet.read_figures(RUN / "spec" / "rx_frame" / "tt" / "command.log")
+    assert figures["idd_fe_ua"] == 30.0 and figures["idd_ua"] == pytest.approx(84.041)
+    assert "edge" not in " ".join(figures) and "idd_vco_ua" not in figures
+
+
+def test_garbled_or_absent_figures_fail(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("idd_fe_ua = 29.9\nidd_ilro_ua = 1.4.5\n")
+    with pytest.raises(DatasheetError, match="idd_ilro_ua"):
+        datasheet.read_figures(log)
+    with pytest.raises(DatasheetError, match="no "):
+        datasheet.read_figures(tmp_path / "absent.log")
+
+
+def test_values_keep_every_print_and_reject_garbage(tmp_path):
+    values = datasheet.read_values(RUN / "spec" / "values.csv")
+    assert [where for where, _ in values["gain"]] == ["tt", "tt", "ss_cold"]
+    bad = tmp_path / "values.csv"
+    bad.write_text("row,where,value,unit,netlist\ngain,tt,forty,dB,schematic\n")
+    with pytest.raises(DatasheetError, match="forty"):
+        datasheet.read_values(bad)
+    bad.write_text("row,value\ngain,40\n")
+    with pytest.raises(DatasheetError, match="columns"):
+        datasheet.read_values(bad)
+
+
+def test_report_takes_noted_stretch_rows(tmp_path):
+    verdict, items, faults = datasheet.read_report(RUN / "report.json")
+    assert verdict == "OPEN" and len(faults) == 1
+    assert items["model_stretch"]["status"] == "not measured"
+    broken = tmp_path / "report.json"
+    broken.write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
+    with pytest.raises(DatasheetError):
+        datasheet.read_report(broken)
+
+
+def test_pending_rows_match_with_wildcards():
+    pending = datasheet.read_pending(PROJECT / "signoff" / "pending")
+    assert datasheet.pending_reason(pending, "fielo", "model_stretch") == "the model is not written yet"
+    assert datasheet.pending_reason(pending, "fielo", "gain") == "the gain is low at ss_cold"
+    assert datasheet.pending_reason(pending, "fielo", "decode") is None
+    assert datasheet.pending_reason(pending, "ilro", "gain") is None
+
+
+# which netlist a row comes from
+
+def test_netlist_follows_the_drawn_cells(config):
+    assert datasheet.netlist(config, "fe_ac") == "extraction"
+    assert datasheet.netlist(config, "slicer") == "schematic"
+    assert datasheet.netlist(config, "ilro_trim") == "extraction"
+    assert datasheet.netlist(config, "rx_frame") == "extraction"
+    assert datasheet.netlist(config, "model") == "model"
+    assert datasheet.netlist(config, "logic_tb") == "logic"
+    assert datasheet.netlist(config, "absent") == "no bench"
+
+
+def test_deck_cells_ignore_parameters_and_other_models(config):
+    assert datasheet.bench_cells(config, "fe_ac") == ["fielo_fe", "fielo_ilro"]
+    assert datasheet.bench_cells(config, "slicer") == ["fielo_slicer"]
+
+
+# the table
+
+def test_typical_is_the_typical_corner_whatever_the_order(config):
+    spec = spec_named(config, "offset")
+    for values in ([("tt", 3.0), ("ss_cold", 5.0), ("ss_cold", -2.0)],
+                   [("ss_cold", -2.0), ("ss_cold", 5.0), ("tt", 3.0)]):
+        row = datasheet.summarise(config, spec, values, {"status": "pass"}, [])
+        assert (row.low, row.typical, row.high) == ("-2", "3", "5")
+        assert row.status == "met" and row.netlist == "schematic"
+
+
+def test_repeated_prints_at_typical_collapse(config):
+    values = datasheet.read_values(RUN / "spec" / "values.csv")
+    row = datasheet.summarise(config, spec_named(config, "gain"), values["gain"], {"status": "fail"}, [])
+    assert row.typical == "40" and row.low == "33" and row.high == "40"
+    row = datasheet.summarise(config, spec_named(config, "gain"), [("tt", 40.0), ("tt", 41.0)], {"status": "pass"}, [])
+    assert row.typical == "40 / 41"
+
+
+def test_seed_rows_give_the_mean_and_name_missing_seeds(config):
+    values = datasheet.read_values(RUN / "spec" / "values.csv")
+    row = datasheet.summarise(config, spec_named(config, "trim_seeds"), values["trim_seeds"], {"status": "pass"}, [])
+    assert row.typical == "0.4 (mean)" and row.conditions == "3 seeds at tt"
+    assert row.gaps == "no value at tt sample 3"
+
+
+def test_statistic_rows_have_no_typical(config):
+    values = datasheet.read_values(RUN / "spec" / "values.csv")
+    spec = spec_named(config, "offset_spread")
+    row = datasheet.summarise(config, spec, values["offset_spread"], {"status": "pass"}, [])
+    assert (row.low, row.typical, row.high) == ("-4", "-", "9")
+    assert row.conditions == "3 seeds at tt, mean +/- 3 sigma" and row.gaps == ""
+
+
+def test_missing_corner_is_named(config):
+    row = datasheet.summarise(config, spec_named(config, "offset"), [("tt", 3.0)], {"status": "pass"}, [])
+    assert row.gaps == "no value at ss_cold"
+
+
+def test_statuses(config):
+    pending = datasheet.read_pending(PROJECT / "signoff" / "pending")
+    gain = spec_named(config, "gain")
+    assert datasheet.summarise(config, gain, [("tt", 40.0)], {"status": "fail"}, pending).status == "not met"
+    assert datasheet.summarise(config, gain, [("tt", 40.0)], {"status": "pass"}, pending).status \
+        == "met in this run, still open"
+    assert datasheet.summarise(config, gain, [("tt", 40.0)], None, []).status == "missing from this run"
+    model = spec_named(config, "model_agreement")
+    row = datasheet.summarise(config, model, [], {"status": "fail", "text": "there is no [[bench]] named model yet"},
+                              [])
+    assert row.status == "not built" and row.low == "-" and row.netlist == "model"
+    row = datasheet.summarise(config, gain, [], {"status": "fail", "text": "the command crashed"}, [])
+    assert row.status == "not measured" and row.reason == "the command crashed"
+    stretch = spec_named(config, "model_stretch")
+    row = datasheet.summarise(config, stretch, [], {"status": "not measured", "text": "no [[bench]] named model"}, [])
+    assert row.status == "not built (stretch, gates nothing)"
+
+
+def test_limits_and_numbers():
+    assert datasheet.limit_text({"min": 34}) == "at least 34"
+    assert datasheet.limit_text({"max": 0.2}) == "at most 0.2"
+    assert datasheet.limit_text({"min": -15, "max": 15}) == "-15 to 15"
+    assert datasheet.number(0.0046789) == "0.004679"
+    assert datasheet.number(727.35) == "727.4"
+    assert datasheet.number(0) == "0"
+
+
+def test_whole_receiver_rows_come_first(config):
+    rows, extra = datasheet.characteristics(config, {}, {}, [])
+    assert rows[0].name == "decode" and rows[-1].netlist == "model"
+    _, extra = datasheet.characteristics(config, {}, {"unknown_row": {"status": "pass"}}, [])
+    assert extra == ["unknown_row"]
+
+
+# run folders
+
+def test_trim_sweeps_name_an_incomplete_corner():
+    sweeps, missing = datasheet.trim_sweeps(RUN / "spec", ["tt", "ss_cold", "ff_hot"])
+    assert list(sweeps) == ["tt"] and sweeps["tt"][1] == 7
+    assert sweeps["tt"][0][15] == pytest.approx(25 + 1.3 * 15)
+    assert any("freq_code_9" in item for item in missing)
+    assert any("ff_hot" in item for item in missing)
+
+
+def test_coinciding_sweeps_are_grouped():
+    codes = {code: 25.0 + code for code in range(16)}
+    other = {code: 23.0 + code for code in range(16)}
+    sweeps = {"ss_cold": (codes, 7, 0), "ss_hot": (dict(codes), 7, 0), "tt": (other, 8, 0)}
+    assert datasheet.coinciding(sweeps) == [["ss_cold", "ss_hot"]]
+
+
+def test_vco_points_pair_the_deck_with_the_log(tmp_path):
+    sweep, (vref, frequency) = datasheet.vco_points(RUN / "spec" / "vco_tune" / "tt")
+    assert sweep == [(0.5, 23.0), (1.1, 62.5)]
+    assert (vref, frequency) == (0.71, 34.9)
+    shutil.copy(RUN / "spec" / "vco_tune" / "tt" / "vco_tune.sp", tmp_path)
+    (tmp_path / "vco_tune.log").write_text("point 1: 23.0 MHz, vref 0.71 V\n")
+    with pytest.raises(DatasheetError, match="printed 1 points"):
+        datasheet.vco_points(tmp_path)
+
+
+def gds_record(kind, data_type, body=b""):
+    return struct.pack(">HBB", 4 + len(body), kind, data_type) + body
+
+
+def gds_units():
+    # 1e-3 user units per database unit and 1e-9 m per database unit, as eight-byte reals
+    return bytes.fromhex("3e4189374bc6a7f0") + bytes.fromhex("3944b82fa09b5a54")
+
+
+def gds(shapes, reference=False):
+    data = gds_record(0x00, 0x02, b"\x02\x58") + gds_record(0x03, 0x05, gds_units()) + gds_record(0x05, 0x02)
+    for points in shapes:
+        xy = b"".join(struct.pack(">ii", x, y) for x, y in points)
+        data += gds_record(0x08, 0x00) + gds_record(0x0D, 0x02, b"\x00\x44") + gds_record(0x10, 0x03, xy) \
+            + gds_record(0x11, 0x00)
+    if reference:
+        data += gds_record(0x0A, 0x00) + gds_record(0x12, 0x06, b"cell") + gds_record(0x11, 0x00)
+    return data + gds_record(0x07, 0x00) + gds_record(0x04, 0x00)
+
+
+def test_gds_bbox_spans_every_shape(tmp_path):
+    path = tmp_path / "flat.gds"
+    path.write_bytes(gds([[(0, 0), (2000, 0), (2000, 1000), (0, 1000), (0, 0)],
+                          [(-500, 3000), (100, 3000), (100, 4000), (-500, 4000), (-500, 3000)]]))
+    left, bottom, right, top = datasheet.gds_bbox(path)
+    assert (left, bottom, right, top) == pytest.approx((-0.5, 0.0, 2.0, 4.0))
+
+
+def test_gds_with_references_or_cut_short_fails(tmp_path):
+    path = tmp_path / "flat.gds"
+    path.write_bytes(gds([[(0, 0), (1000, 1000)]], reference=True))
+    with pytest.raises(DatasheetError, match="references"):
+        datasheet.gds_bbox(path)
+    whole = gds([[(0, 0), (1000, 1000)]])
+    for cut in (whole[:-12], whole[:-2]):
+        path.write_bytes(cut)
+        with pytest.raises(DatasheetError, match="ends before|broken"):
+            datasheet.gds_bbox(path)
+
+
+# the whole document
+
+def test_document_names_the_run_and_every_gap(tmp_path):
+    sheet = datasheet.Datasheet(RUN, "CI test", tmp_path, root=PROJECT)
+    text = sheet.write("python3 -m fielo.datasheet run --run \"CI test\"")
+    assert text.startswith("<!-- Generated by `python3 -m fielo.datasheet run")
+    assert "from CI test" in text.splitlines()[0]
+
+    # unmet, unbuilt and absent rows are plain
+    assert "| **not met** |" in text and "**not built** |" in text and "**missing from this run** |" in text
+    assert "the gain is low at ss_cold" in text
+
+    # a block without a current is missing, not zero
+    vco = next(line for line in text.splitlines() if line.startswith("| VCO |"))
+    assert "Missing" in vco and "0.00" not in vco
+
+    # pins the generator cannot describe, the absent layout and curves
+    assert "fielo_rx pin spare" in text and "fielo_logic port mystery" in text
+    assert any("the ILRO's layout" in item for item in sheet.missing)
+    assert any("ilro_layout.png" in item for item in sheet.missing)
+    assert any("fielo_rx pin spare" in item for item in sheet.missing)
+    assert "not in this run" in text and "## Open items" in text and "`model`" in text
+    for name in ("trim.png", "vco.png", "frame.png"):
+        picture = tmp_path / "datasheet" / name
+        assert picture.is_file() and picture.stat().st_size < 60_000
