@@ -49,14 +49,15 @@ BLOCKS = [
 RX_PINS = {
     "vdd": ("supply", "supply, the same for the logic"),
     "vss": ("ground", "ground"),
-    "rf_in": ("analog input", "body-channel signal, high impedance, from the electrode or its 50 ohm source"),
+    "rf_in": ("analog input", "body-channel signal into a high-impedance input, specified from a 50 ohm source"),
     "t0": ("input", "trim code, bit 0 (LSB), shared by the ILRO and the VCO's tail"),
     "t1": ("input", "trim code, bit 1"),
     "t2": ("input", "trim code, bit 2"),
     "t3": ("input", "trim code, bit 3 (MSB)"),
     "test_en": ("input", "test mode, enables the ILRO's count output ilro_cnt"),
-    "clk_s": ("input", "bit clock, 500 kHz, rising once in each bit; the slicer decides on its rising edge"),
-    "settle": ("input", "from fielo_logic: holds the pump off, vctrl at vref and presets the average"),
+    "clk_s": ("input", "bit clock at 500 kHz, rising once in each bit, and the slicer decides on its rising edge"),
+    "settle": ("input", "from fielo_logic, which holds it high to stop the pump, park vctrl at vref and preset "
+                        "the average"),
     "data": ("output", "the slicer's decision, to fielo_logic"),
     "ilro_cnt": ("output", "the ILRO's output gated by test_en, to fielo_logic's cnt"),
 }
@@ -350,17 +351,20 @@ def summarise(config, spec, values, item, pending):
     typical = typical_corner(config)["name"]
     low = typ = high = "-"
     gaps = ""
+    cornerless = "no_corners" in config.benches.get(bench, {})
     if values:
         numbers = [value for _, value in values]
         low, high = number(min(numbers)), number(max(numbers))
-        if spec.get("statistic"):
+        if cornerless:
+            typ = " / ".join(dict.fromkeys(number(value) for value in numbers))
+        elif spec.get("statistic"):
             typ = "-"
         elif spec.get("samples"):
             typ = f"{number(statistics.mean(numbers))} (mean)"
         else:
             at_typical = [number(value) for where, value in values if where == typical]
             typ = " / ".join(dict.fromkeys(at_typical)) or "-"
-        expected = expected_places(config, spec)
+        expected = None if cornerless else expected_places(config, spec)
         if expected:
             absent = sorted(expected - {where for where, _ in values})
             if absent:
@@ -752,6 +756,14 @@ class Datasheet:
         if unmetered is not None:
             self.say(f"Current outside the meters was {unmetered:.2g} uA.", "")
 
+        flows = sorted((spec_folder / "logic_flow").glob("*/command.log"))
+        flow = read_figures(flows[0]) if flows else {}
+        if "idd_ua" in flow:
+            self.say(f"The OpenROAD flow's power report in {self.run} gives {flow['idd_ua']:.3g} uA for the routed "
+                     f"logic at its typical corner (`{self.where(flows[0])}`).", "")
+        else:
+            self.say("The logic's current from the OpenROAD flow's power report: not in this run.", "")
+
     def area(self):
         self.say("## Area", "")
         gds = self.build / "cells" / "fielo_ilro" / "flat.gds"
@@ -763,8 +775,11 @@ class Datasheet:
         width, height = right - left, top - bottom
         self.say(f"The ILRO's bounding box is {width:.2f} um x {height:.2f} um, {width * height:.0f} um2. The "
                  f"figure is read from the layout that {self.run} extracted (`{self.where(gds)}`). It is "
-                 "reported only, and the specification sets no limit on it. The other blocks are not drawn "
-                 "yet, so the macro has no area figure.", "")
+                 "reported only, and the specification sets no limit on it.", "")
+        undrawn = [cell for cell in self.config.cells if cell not in self.config.drawn]
+        if undrawn:
+            self.say(f"The other {len(undrawn)} blocks ({', '.join(f'`{cell}`' for cell in undrawn)}) are not "
+                     "drawn yet, so the macro has no area figure.", "")
 
     def trim(self, spec_folder):
         width = count_width(self.root / "rtl" / "fielo_count.sv")
@@ -776,9 +791,9 @@ class Datasheet:
             f"and the count starts again from zero each time the gate rises. After the gate falls, a {width}-bit "
             "shift register takes the count and puts it out on `sdo`, MSB first. The frequency is the count "
             "divided by the 20 us gate, so one count is 50 kHz.", "",
-            "The tester searches the code as the testbenches do: it starts at 1000, keeps each bit whose code "
-            "leaves the frequency at or below 35 MHz, then counts the next code up and keeps whichever of the two "
-            "is nearer 35 MHz.", "")
+            "The tester searches the code as the testbenches do. It sets the bits one at a time from t3 down, "
+            "starting at 1000, and keeps each bit if the frequency stays at or below 35 MHz. It then counts the "
+            "next code up and keeps whichever of the two is nearer 35 MHz.", "")
         rows = [
             ("1", "power-up", "Raise `test_en` and assert `rst_n` once."),
             ("2", "each code", "Set `t[3:0]` (t3 is the MSB)."),
@@ -858,11 +873,13 @@ class Datasheet:
                      "the VCO is its schematic), the points printed in each corner's ngspice log.", "")
 
         frame = spec_folder / "rx_frame" / "tt" / "rx_frame.txt"
+        sent = re.search(r"FRAME=([01]+)", self.config.benches.get("rx_frame", {}).get("command", ""))
+        sent = f"the frame {sent.group(1)}" if sent else "its frame"
         try:
             plot_frame(frame, pictures / "frame.png", f"{self.run}, extraction", note)
             self.say("![Decoded frame](datasheet/frame.png)", "",
-                     f"The preamble and the wake code 00001111 at -45 dBm at tt: vctrl and its average above, the "
-                     f"bit clock, the decisions, settle and wake below. Source: {self.run}, whole receiver with the "
+                     f"The preamble and {sent} at -45 dBm at tt, with vctrl and its average above, and the bit "
+                     f"clock, the decisions, settle and wake below. Source: {self.run}, whole receiver with the "
                      f"ILRO's extraction, `{self.where(frame)}`.", "")
         except measure.MeasureError as error:
             self.say(self.lack(f"the decoded frame ({error})"), "")

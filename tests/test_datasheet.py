@@ -251,3 +251,20 @@ def test_document_names_the_run_and_every_gap(tmp_path):
     for name in ("trim.png", "vco.png", "frame.png"):
         picture = tmp_path / "datasheet" / name
         assert picture.is_file() and picture.stat().st_size < 60_000
+
+
+def test_cornerless_rows_take_whatever_place_signoff_names(config):
+    spec = spec_named(config, "logic_failures")
+    row = datasheet.summarise(config, spec, [("no corner", 0.0)], {"status": "pass"}, [])
+    assert (row.low, row.typical, row.high, row.gaps) == ("0", "0", "0", "")
+
+
+def test_flow_power_is_used_when_the_run_has_it(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    sheet = datasheet.Datasheet(run, "CI test", tmp_path / "doc", root=PROJECT)
+    assert "flow's power report: not in this run" in sheet.write("cmd")
+    (run / "spec" / "logic_flow" / "tt").mkdir(parents=True)
+    (run / "spec" / "logic_flow" / "tt" / "command.log").write_text("power_uw = 0.9\nidd_ua = 0.5\n")
+    sheet = datasheet.Datasheet(run, "CI test", tmp_path / "doc", root=PROJECT)
+    assert "gives 0.5 uA for the routed logic" in sheet.write("cmd")

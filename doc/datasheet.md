@@ -15,14 +15,14 @@ The IP is delivered as two parts: the analog macro `fielo_rx` and the logic `fie
 |---|---|---|
 | `vdd` | supply | supply, the same for the logic |
 | `vss` | ground | ground |
-| `rf_in` | analog input | body-channel signal, high impedance, from the electrode or its 50 ohm source |
+| `rf_in` | analog input | body-channel signal into a high-impedance input, specified from a 50 ohm source |
 | `t0` | input | trim code, bit 0 (LSB), shared by the ILRO and the VCO's tail |
 | `t1` | input | trim code, bit 1 |
 | `t2` | input | trim code, bit 2 |
 | `t3` | input | trim code, bit 3 (MSB) |
 | `test_en` | input | test mode, enables the ILRO's count output ilro_cnt |
-| `clk_s` | input | bit clock, 500 kHz, rising once in each bit; the slicer decides on its rising edge |
-| `settle` | input | from fielo_logic: holds the pump off, vctrl at vref and presets the average |
+| `clk_s` | input | bit clock at 500 kHz, rising once in each bit, and the slicer decides on its rising edge |
+| `settle` | input | from fielo_logic, which holds it high to stop the pump, park vctrl at vref and preset the average |
 | `data` | output | the slicer's decision, to fielo_logic |
 | `ilro_cnt` | output | the ILRO's output gated by test_en, to fielo_logic's cnt |
 
@@ -149,15 +149,19 @@ Each block's supply current was read through its own meter while the whole recei
 
 Current outside the meters was -2.5e-06 uA.
 
+The logic's current from the OpenROAD flow's power report: not in this run.
+
 ## Area
 
-The ILRO's bounding box is 69.62 um x 134.07 um, 9335 um2. The figure is read from the layout that CI 2b7ccc2 extracted (`cells/fielo_ilro/flat.gds`). It is reported only, and the specification sets no limit on it. The other blocks are not drawn yet, so the macro has no area figure.
+The ILRO's bounding box is 69.62 um x 134.07 um, 9335 um2. The figure is read from the layout that CI 2b7ccc2 extracted (`cells/fielo_ilro/flat.gds`). It is reported only, and the specification sets no limit on it.
+
+The other 8 blocks (`fielo_fe`, `fielo_pfd`, `fielo_cp`, `fielo_lf`, `fielo_vco`, `fielo_avg`, `fielo_slicer`, `fielo_bias`) are not drawn yet, so the macro has no area figure.
 
 ## Trim procedure
 
 Every die is trimmed once at 27 C and 1.8 V, and the code is then held on `t[3:0]`. The ILRO is counted through `fielo_count`: with `test_en` high, the ring's count output runs the counter, which counts its rising edges while `gate` is high. The gate reaches the count domain through two flops, and the count starts again from zero each time the gate rises. After the gate falls, a 12-bit shift register takes the count and puts it out on `sdo`, MSB first. The frequency is the count divided by the 20 us gate, so one count is 50 kHz.
 
-The tester searches the code as the testbenches do: it starts at 1000, keeps each bit whose code leaves the frequency at or below 35 MHz, then counts the next code up and keeps whichever of the two is nearer 35 MHz.
+The tester searches the code as the testbenches do. It sets the bits one at a time from t3 down, starting at 1000, and keeps each bit if the frequency stays at or below 35 MHz. It then counts the next code up and keeps whichever of the two is nearer 35 MHz.
 
 | step | phase | action |
 |---|---|---|
@@ -194,7 +198,7 @@ VCO frequency against vctrl with the trim code held, and the point at vref (x). 
 
 ![Decoded frame](datasheet/frame.png)
 
-The preamble and the wake code 00001111 at -45 dBm at tt: vctrl and its average above, the bit clock, the decisions, settle and wake below. Source: CI 2b7ccc2, whole receiver with the ILRO's extraction, `spec/rx_frame/tt/rx_frame.txt`.
+The preamble and the frame 00001111 at -45 dBm at tt, with vctrl and its average above, and the bit clock, the decisions, settle and wake below. Source: CI 2b7ccc2, whole receiver with the ILRO's extraction, `spec/rx_frame/tt/rx_frame.txt`.
 
 ![ILRO layout](ilro_layout.png)
 
