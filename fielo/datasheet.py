@@ -384,7 +384,7 @@ def summarise(config, spec, values, item, pending):
     else:
         status = str(item.get("status"))
     if spec.get("stretch"):
-        status += " (stretch, gates nothing)"
+        status += ", stretch row"
     return Row(spec["name"], spec.get("about", spec["name"]), spec["figure"], conditions_text(config, spec),
                low, typ, high, limit_text(spec), spec.get("unit", ""), netlist(config, bench), status,
                reason, gaps)
@@ -742,10 +742,12 @@ class Datasheet:
             if current is None:
                 rows.append((label, f"`{cell}`", self.lack(f"{label} current in {self.where(log)}"), "-"))
             else:
-                rows.append((label, f"`{cell}`", f"{current:.2f}", f"{current * vdd:.1f}"))
+                rows.append((label, f"`{cell}`", number(current), number(current * vdd)))
         total = figures.get("idd_ua")
-        rows.append(("**total**", "", f"{total:.2f}" if total is not None else self.lack(f"idd_ua in {self.where(log)}"),
-                     f"{total * vdd:.1f}" if total is not None else "-"))
+        if total is None:
+            rows.append(("**total**", "", self.lack(f"idd_ua in {self.where(log)}"), "-"))
+        else:
+            rows.append(("**total**", "", number(total), number(total * vdd)))
         self.say(f"Each block's supply current was read through its own meter while the whole receiver decoded "
                  f"the frame at {typical['name']} ({number(vdd)} V, {number(typical['temp'])} C), in "
                  f"{self.run} (ILRO extraction, every other block schematic, `{self.where(log)}`). The logic's "

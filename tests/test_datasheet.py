@@ -140,7 +140,7 @@ def test_statuses(config):
     assert row.status == "not measured" and row.reason == "the command crashed"
     stretch = spec_named(config, "model_stretch")
     row = datasheet.summarise(config, stretch, [], {"status": "not measured", "text": "no [[bench]] named model"}, [])
-    assert row.status == "not built (stretch, gates nothing)"
+    assert row.status == "not built, stretch row"
 
 
 def test_limits_and_numbers():
@@ -240,7 +240,9 @@ def test_document_names_the_run_and_every_gap(tmp_path):
 
     # a block without a current is missing, not zero
     vco = next(line for line in text.splitlines() if line.startswith("| VCO |"))
-    assert "Missing" in vco and "0.00" not in vco
+    assert "Missing" in vco and "| 0 |" not in vco
+    average = next(line for line in text.splitlines() if line.startswith("| RC average"))
+    assert "| 0.001 |" in average
 
     # pins the generator cannot describe, the absent layout and curves
     assert "fielo_rx pin spare" in text and "fielo_logic port mystery" in text

@@ -113,7 +113,7 @@ Each figure was made by CI 2b7ccc2 and is held to the limit that the Fielo speci
 | Worst setup slack at the slow and fast corners with a 5% derate (`logic_flow.setup_slack_ns`) | tt | - | - | - | at least 0 | ns | logic | CI 2b7ccc2 | **not built** |
 | Worst hold slack at the slow and fast corners with a 5% derate (`logic_flow.hold_slack_ns`) | tt | - | - | - | at least 0 | ns | logic | CI 2b7ccc2 | **not built** |
 | Verilog-A model with parameters from this corner's block benches: \|tone separation at the VCO control node, model - transistors\| / transistors (`model.tone_sep_err_pct`) | 5 corners | - | - | - | 0 to 10 | % | model | CI 2b7ccc2 | **not built** |
-| Stretch: the model at -51 dBm with its noise estimate, 1000 random bits (`model.errors_51dbm`) | 5 corners | - | - | - | at most 0 | errors in 1000 bits | model | CI 2b7ccc2 | **not built (stretch, gates nothing)** |
+| Stretch: the model at -51 dBm with its noise estimate, 1000 random bits (`model.errors_51dbm`) | 5 corners | - | - | - | at most 0 | errors in 1000 bits | model | CI 2b7ccc2 | **not built, stretch row** |
 
 Rows not met, not built or still open:
 
@@ -126,7 +126,7 @@ Rows not met, not built or still open:
 - `logic_setup` (not built): the OpenROAD flow script for the logic is not written yet.
 - `logic_hold` (not built): the OpenROAD flow script for the logic is not written yet.
 - `model_agreement` (not built): the Verilog-A model and its bench are not written yet.
-- `model_ber_stretch` (not built (stretch, gates nothing)): there is no [[bench]] named model yet.
+- `model_ber_stretch` (not built, stretch row): there is no [[bench]] named model yet.
 
 The run's verdict was OPEN, and it caught 1 of 1 planted faults.
 
@@ -136,15 +136,15 @@ Each block's supply current was read through its own meter while the whole recei
 
 | block | cell | current (uA) | power at 1.8 V (uW) |
 |---|---|---|---|
-| front end | `fielo_fe` | 29.95 | 53.9 |
-| ILRO | `fielo_ilro` | 14.55 | 26.2 |
-| phase detector | `fielo_pfd` | 6.94 | 12.5 |
-| charge pump | `fielo_cp` | 15.07 | 27.1 |
-| VCO | `fielo_vco` | 8.70 | 15.7 |
-| RC average and follower | `fielo_avg` | 0.00 | 0.0 |
-| slicer | `fielo_slicer` | 0.04 | 0.1 |
-| bias | `fielo_bias` | 9.72 | 17.5 |
-| logic (estimate) | `fielo_logic` | 0.50 | 0.9 |
+| front end | `fielo_fe` | 29.95 | 53.91 |
+| ILRO | `fielo_ilro` | 14.55 | 26.19 |
+| phase detector | `fielo_pfd` | 6.936 | 12.49 |
+| charge pump | `fielo_cp` | 15.07 | 27.13 |
+| VCO | `fielo_vco` | 8.703 | 15.67 |
+| RC average and follower | `fielo_avg` | 0.0008402 | 0.001512 |
+| slicer | `fielo_slicer` | 0.03712 | 0.06681 |
+| bias | `fielo_bias` | 9.724 | 17.5 |
+| logic (estimate) | `fielo_logic` | 0.5 | 0.9 |
 | **total** |  | 85.47 | 153.8 |
 
 Current outside the meters was -2.5e-06 uA.
