@@ -163,12 +163,14 @@ together, which put the trim search back near code 1000 at every corner.
 | `make run` | builds the logic for d_cosim, runs the row-1 frame at tt (`signoff sim signoff/fielo.toml rx_frame --corner tt`), prints the decided bits, the wake line and the supply current, and writes `doc/rx_frame_tt.png` |
 | `make test` | runs the measurement tests (`pytest`), then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the ILRO in Magic into `build/layout/fielo_ilro.gds` |
+| `make flow` | runs `fielo_logic` through the stock OpenROAD flow on sky130hd into `build/flow` and prints its routing violations, setup and hold slack at the slow and fast corners and its power at tt |
 | `make race` | the detector's race check at ff_cold with a 0.05 ns time step, into `doc/pll_race.md` |
 | `make crossings`, `make nodeset`, `make ramp`, `make vco-seeds` | the corner crossings, the runs from vctrl at 0 V and at vdd, the 1 ms supply ramp and the VCO over 30 seeds, each into its section of `doc/crossings.md` |
 | `make frames` | the preamble with frames that hold the longest runs of both polarities at tt, ss_hot and ff_cold, into `doc/frames.md` |
 
 The project needs `signoff`, the sign-off tool installed on the design machines, with
-ngspice (with XSPICE and `d_cosim`), Verilator, Magic, netgen, KLayout and the SKY130 PDK
+ngspice (with XSPICE and `d_cosim`), Verilator, Icarus Verilog, Yosys, OpenROAD with the
+stock OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout and the SKY130 PDK
 under `$PDK_ROOT`.
 `.ci/run` installs the Python packages (`pytest`, `numpy`, `matplotlib`) and the
 system packages it uses. Only a last line of `SIGNOFF PASS` from `signoff run` is
@@ -180,9 +182,10 @@ stands in `signoff/pending`, which CI prints.
 | path | contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, and the top `fielo_rx` in `ip/rx.spice` |
-| `rtl/` | the wake detector and the test-mode counter in SystemVerilog, with their d_cosim wrappers |
-| `benches/` | ngspice decks; `benches/include/` holds the trim search and the whole-receiver netlist they share |
-| `fielo/` | the bench driver and the waveform measurements (Python) |
+| `rtl/` | the wake detector, the test-mode counter and their top `fielo_logic` in SystemVerilog, with the d_cosim wrappers |
+| `benches/` | ngspice decks, and the logic's self-checking testbench and reset test; `benches/include/` holds the trim search and the whole-receiver netlist they share |
+| `fielo/` | the bench driver, the waveform measurements, the logic's and the flow's runners and the datasheet generator (Python) |
+| `flow/` | the OpenROAD flow's configuration and constraints for `fielo_logic` |
 | `signoff/` | the sign-off configurations (`fielo.toml` for the receiver, `ilro.toml` for the drawn ILRO), the specification's locked limits and the pending list |
 | `tests/` | tests of the measurements, and planted faults in `tests/faults/` |
 | `layout/` | the ILRO's Magic script and the picture script |
@@ -199,8 +202,9 @@ figures that the deck echoes together with those that `fielo/post/NAME.py` measu
 from the waveforms.
 
 Every bench that needs a trim code searches for it itself, as the tester does: at
-27 C and 1.8 V on the corner's process, a binary search of 1 us transients (four
-steps and then the neighbouring code) keeps the code nearest 35 MHz. The search runs
+27 C and 1.8 V on the corner's process, a binary search of four 1 us transients keeps
+the code nearest 35 MHz. The neighbouring code it compares at the end is always one
+that a step ran and rejected, so its frequency is taken from that step. The search runs
 in the bench's own ngspice session through `alterparam` and `reset`, so a mismatch
 seed is retrimmed on its own devices. The bench then returns to the corner's
 temperature and supply with the code held.
@@ -232,8 +236,8 @@ shifts the 12-bit count out on `sdo`, MSB first.
 1. Raise `test_en` and assert `rst_n` once at power-up.
 2. Set `t[3:0]` (t3 is the MSB), raise the gate for exactly 20 us and lower it while
    `sclk` runs.
-3. The count loads on the third `sclk` edge after the gate falls and comes out on
-   `sdo` over the next 12 edges. The frequency is the count divided by 20 us, so one
+3. The count loads on the third `sclk` edge after the gate falls, which puts its MSB
+   on `sdo`, and the next 11 edges shift out the rest. The frequency is the count divided by 20 us, so one
    count is 50 kHz, well inside the trim step of about 1.3 MHz.
 4. The count clears itself when the next gate rises, so no reset is needed between
    codes. The next code can be set and its gate raised as soon as the previous count
