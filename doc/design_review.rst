@@ -57,8 +57,9 @@ Findings
      - The whole ``signoff run``: about 80 benches each need a trim search, which a
        tester-style count would make about 1500 CPU minutes.
      - serious
-     - Binary search (four steps and the neighbouring code) of short transients in
-       one ngspice session.
+     - Binary search of four 1 us transients in one ngspice session; the
+       neighbouring code is always one that a step rejected, so its frequency is
+       taken from that step.
      - The per-bench times of the CI run, recorded in the README.
    * - R6
      - Row 7 at tt: the pump's standing current and the counter's flops were missing
@@ -66,8 +67,9 @@ Findings
      - serious
      - The pump is budgeted at 15 uA, the counter's clock is gated by ``test_en``,
        and row 7 adds the logic's current as an estimate.
-     - ``rx_frame`` prints the analog current and the logic estimate. The flow's
-       power report is pending.
+     - ``rx_frame`` prints the analog current and the logic estimate, which is the
+       flow's power report at tt in receive mode (``logic_flow``: 1.50 uW, 0.83 uA at
+       1.8 V), carried into the bench as a constant because benches share no results.
    * - R7
      - The readout clock was not declared to the flow, and loading the count across
        domains had no order.
@@ -75,8 +77,10 @@ Findings
      - ``sclk`` is a clock in its own asynchronous group, the gate is false-pathed
        into its synchroniser, and the register loads on the first sclk edge after
        the synchronised gate falls.
-     - ``ilro_count`` reads the count out through that path. The flow and the logic
-       bench case with both orders are pending.
+     - ``ilro_count`` reads the count out through that path. ``logic_flow`` times
+       the three clocks in asynchronous groups (rows ``logic_route``, ``logic_setup``,
+       ``logic_hold``), and ``logic_tb`` reads counts with the first sclk edge 1 ns
+       before and 1 ns after the gate falls (row ``logic_bench_failures``).
    * - R8
      - A die at the drift limit after a long idle, with -10 mV of slicer offset,
        decides the first 1 as 0 and misses the wake.
