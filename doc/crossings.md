@@ -144,3 +144,32 @@ row start_0v_decode, met on the schematic: 12 bits (at least 12) at tt; 3 values
 row start_vdd_decode, met on the schematic: 12 bits (at least 12) at tt; 3 values from 12 to 12
 Not a sign-off. Schematic of fielo_fe, fielo_pfd, fielo_cp, fielo_lf, fielo_vco and 3 more; runs in build/sweeps/nodeset/spec
 ```
+
+## VCO range over mismatch
+
+vco_tune on 30 fixed mismatch seeds at the two corners that bound the VCO's range.
+
+Made by `make vco-seeds`, which ran `signoff sim sweeps/crossings.toml vco_tune --corner ss_cold,ff_hot --samples 30 -j 5 --out build/sweeps/vco-seeds` in 85 minutes on 2026-12-21.
+
+Rows as signoff printed them:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VCO frequency at vctrl = 0.5 V with the held trim code | at most 28 | 25.427 | MHz | ff_hot | 23.767 | 25.427 | met on the schematic |
+| VCO frequency at vctrl = 1.1 V with the held trim code, 42 MHz for the 40 MHz tone plus room for the VCO's own mismatch | at least 47 | 50.386 | MHz | ss_cold | 50.386 | 74.742 | met on the schematic |
+| VCO frequency at vctrl = 1.1 V with the held trim code, 30 fixed mismatch seeds | at least 47 | 48.689 | MHz | ss_cold sample 12 | 48.689 | 76.465 | met on the schematic |
+| VCO frequency at vctrl = 0.5 V with the held trim code, 30 fixed mismatch seeds | at most 28 | 27.549 | MHz | ff_hot sample 24 | 20.863 | 27.549 | met on the schematic |
+
+Figures and verdicts as printed:
+
+```
+vco_tune ss_cold: trim_t1=2.688e-07, trim_t2=6.86e-07, trim_code=10, trim_freq_mhz=34.779, vco_t1=3.1536e-07, vco_t2=8.7476e-07, f_low_mhz=23.767, f_high_mhz=50.386, kvco_mhz_per_v=62.441, f_vref_mhz=35.753
+vco_tune ff_hot: trim_t1=2.6875e-07, trim_t2=7.1631e-07, trim_code=4, trim_freq_mhz=35.032, vco_t1=3.2264e-07, vco_t2=8.7917e-07, f_low_mhz=25.427, f_high_mhz=74.742, kvco_mhz_per_v=93.594, f_vref_mhz=35.937
+vco_tune ss_cold mismatch: trim_t1=2.5067e-07..2.7716e-07(sigma 6.82e-09), trim_t2=6.7694e-07..7.159e-07(sigma 1.18e-08), trim_code=7..13(sigma 1.37), trim_freq_mhz=34.34..35.642(sigma 0.393), vco_t1=3.0128e-07..3.5117e-07(sigma 1.2e-08), vco_t2=8.4239e-07..9.4469e-07(sigma 2.21e-08), f_low_mhz=20.863..25.721(sigma 1.22), f_high_mhz=48.689..52.32(sigma 0.896), kvco_mhz_per_v=54.906..69.496(sigma 2.93), f_vref_mhz=32.431..37.748(sigma 1.12)
+vco_tune ff_hot mismatch: trim_t1=2.5026e-07..2.7511e-07(sigma 7.75e-09), trim_t2=6.6509e-07..7.236e-07(sigma 1.64e-08), trim_code=1..6(sigma 1.13), trim_freq_mhz=34.255..35.825(sigma 0.469), vco_t1=3.01e-07..3.2781e-07(sigma 8.4e-09), vco_t2=8.4878e-07..9.1559e-07(sigma 1.7e-08), f_low_mhz=22.567..27.549(sigma 1.07), f_high_mhz=72.662..76.465(sigma 0.868), kvco_mhz_per_v=92.148..95.23(sigma 0.758), f_vref_mhz=33.796..37.077(sigma 0.88)
+row vco_low, met on the schematic: 25.4273 MHz (at most 28) at ff_hot; 2 values from 23.767 to 25.427
+row vco_high, met on the schematic: 50.3861 MHz (at least 47) at ss_cold; 2 values from 50.386 to 74.742
+row vco_high_seeds, met on the schematic: 48.6891 MHz (at least 47) at ss_cold sample 12; 60 values from 48.689 to 76.465
+row vco_low_seeds, met on the schematic: 27.5492 MHz (at most 28) at ff_hot sample 24; 60 values from 20.863 to 27.549
+Not a sign-off. Schematic of fielo_vco, fielo_bias, fielo_pfd; runs in build/sweeps/vco-seeds/spec
+```
