@@ -194,8 +194,8 @@ first reading and D11 to D14 from the second.
        the same summed reference through identical units; a stronger control device
        gives 50 MHz at 1.1 V at ss_cold.
      - Rows ``vco_high`` (at least 47 MHz) and ``vco_low`` at every corner,
-       ``tail_ratio_spread``; ``make vco-seeds`` over 30 seeds is not made yet and
-       stands in ``signoff/pending``.
+       ``tail_ratio_spread``; ``make vco-seeds`` over 30 seeds at ss_cold and ff_hot
+       (``doc/crossings.md``): 48.69 MHz at 1.1 V and 27.55 MHz at 0.5 V at worst.
    * - D12
      - A switched settle could neither hold vctrl against the pump nor join vavg to
        it without loading the loop; transmission gates barely conduct at ss_cold.

@@ -129,8 +129,12 @@ All were run on the circuits of CI 2b7ccc2, ILRO extracted, every other block sc
   ran past its 60-minute time-out at both corners in its only full run, recorded in an
   earlier session (its section in `doc/crossings.md`); a second run was stopped to give the cores to the other sweeps.
   Not made; it stands in `signoff/pending`.
-- **VCO over 30 seeds** (`make vco-seeds`): 62 `vco_tune` runs of about 7 minutes each.
-  Started and stopped for the same reason; not made, and in `signoff/pending`.
+- **VCO over 30 seeds** (`make vco-seeds`, in `doc/crossings.md`): `vco_tune` on 30
+  seeds at ss_cold and ff_hot, each retrimmed, run on commit 2e7baf4 (the circuits of
+  this landing; ILRO extracted for the trim search, VCO schematic). The slowest seed
+  reached 48.69 MHz at vctrl = 1.1 V at ss_cold (at least 47), and the fastest ran at
+  27.55 MHz at 0.5 V at ff_hot (at most 28), so both ends hold over the VCO's own
+  mismatch, the low end by 0.45 MHz.
 - **Detector race** (`make race`, `doc/pll_race.md`): the step at ff_cold on the final
   loop, with a 0.05 ns maximum step and with `pll_step`'s own 0.1 ns: vctrl stays within
   21.3 mV of its mean and 3.4 mV averaged over a 40 MHz period after the step, with no
