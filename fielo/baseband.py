@@ -1,0 +1,186 @@
+"""Block parameters of the baseband model, its stimulus and its decisions."""
+
+import re
+
+import numpy as np
+
+from . import measure
+
+LOCK_TOLERANCE = 1.5e6
+LOCK_WINDOW = 8
+BIT_TIME = 2e-6
+DECISION = 1e-6
+CHIRP_POINT = re.compile(r"^chirp_point\s+(\d+)\s+(\S+)\s*$")
+
+
+def dbm_to_peak(dbm, source=50.0):
+    """Open-circuit peak voltage of a source that has dbm available into a matched load."""
+    return np.sqrt(8 * source * 1e-3 * 10 ** (dbm / 10))
+
+
+def chirp_points(log):
+    """(index, source amplitude in V) of each sweep the ILRO deck ran, in order."""
+    found = []
+    for line in log.splitlines():
+        match = CHIRP_POINT.match(line.strip())
+        if match:
+            found.append((int(match.group(1)), float(match.group(2))))
+    if not found:
+        raise measure.MeasureError("the ILRO deck ran no sweeps")
+    return found
+
+
+def lock_span(t, out, level, start_frequency, rate, start):
+    """Lowest and highest tone frequency of the longest stretch in which the ring holds lock to a swept tone.
+
+    The tone holds start_frequency until start, then rises at rate (Hz/s). The ring's
+    phase against the tone is taken at each of its rising edges, and a window of
+    LOCK_WINDOW periods is locked when that phase moves by less than LOCK_TOLERANCE
+    (in Hz) on average across it.
+    """
+    edges = measure.crossings(t, out, level)
+    edges = edges[edges > start]
+    if edges.size < 2 * LOCK_WINDOW:
+        raise measure.MeasureError(f"only {edges.size} ring edges during the sweep")
+    tone_phase = start_frequency * edges + 0.5 * rate * (edges - start) ** 2
+    phase = tone_phase - np.arange(edges.size)
+    drift = (phase[LOCK_WINDOW:] - phase[:-LOCK_WINDOW]) / (edges[LOCK_WINDOW:] - edges[:-LOCK_WINDOW])
+    locked = np.abs(drift) < LOCK_TOLERANCE
+
+    best, first, run = (0, 0), 0, 0
+    for index, flag in enumerate(np.append(locked, False)):
+        if flag:
+            first = index if run == 0 else first
+            run += 1
+        elif run:
+            if run > best[1] - best[0]:
+                best = (first, first + run)
+            run = 0
+    low, high = best
+    if high - low < LOCK_WINDOW:
+        raise measure.MeasureError(f"the ring never held lock for {2 * LOCK_WINDOW} periods of the sweep")
+    if low == 0 or high == locked.size:
+        raise measure.MeasureError("the ring is locked at an end of the sweep, so the sweep is too narrow")
+    tone = start_frequency + rate * (edges - start)
+    return tone[low], tone[high - 1 + LOCK_WINDOW]
+
+
+def lock_fit(amplitudes, half_ranges):
+    """Half lock range as ref * (A / A_ref)^exponent, by least squares on logarithms.
+
+    A_ref is the first amplitude. Returns (ref, A_ref, exponent).
+    """
+    amplitudes = np.asarray(amplitudes, float)
+    half_ranges = np.asarray(half_ranges, float)
+    if amplitudes.size < 2 or np.any(amplitudes <= 0) or np.any(half_ranges <= 0):
+        raise measure.MeasureError("a lock fit needs two or more positive amplitudes and ranges")
+    x = np.log(amplitudes / amplitudes[0])
+    slope, intercept = np.polyfit(x, np.log(half_ranges), 1)
+    return float(np.exp(intercept)), float(amplitudes[0]), float(slope)
+
+
+def plateaus(t, out, vctrl, level, step, count, settle):
+    """VCO frequency and vctrl over each of count plateaus of length step, after settle."""
+    edges = measure.crossings(t, out, level)
+    frequencies, levels = [], []
+    for index in range(count):
+        start, stop = index * step + settle, (index + 1) * step
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < 4:
+            raise measure.MeasureError(f"only {inside.size} VCO edges on plateau {index}")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+        levels.append(measure.period_average(t, vctrl, [inside[0]], inside[-1] - inside[0])[0])
+    return np.array(levels), np.array(frequencies)
+
+
+def vco_fit(levels, frequencies, low=22e6, high=50e6):
+    """Cubic of frequency against vctrl over the levels that bracket low to high.
+
+    The fit takes every point from low to high and one more on each side, which keeps
+    the flat foot of the curve at small vctrl out of it. Returns (v0, f0, k1, k2, k3,
+    worst error, lowest level, highest level), with v0 the middle of the fitted levels.
+    """
+    levels = np.asarray(levels, float)
+    frequencies = np.asarray(frequencies, float)
+    if np.any(np.diff(levels) <= 0):
+        raise measure.MeasureError("the VCO's levels must rise")
+    inside = np.nonzero((frequencies >= low) & (frequencies <= high))[0]
+    if inside.size == 0:
+        raise measure.MeasureError(f"no VCO point between {low / 1e6:g} and {high / 1e6:g} MHz")
+    first, last = max(inside[0] - 1, 0), min(inside[-1] + 1, levels.size - 1)
+    levels, frequencies = levels[first:last + 1], frequencies[first:last + 1]
+    if levels.size < 5:
+        raise measure.MeasureError(f"{levels.size} VCO points around the tones, five or more needed")
+    if np.any(np.diff(frequencies) <= 0):
+        raise measure.MeasureError("the VCO's frequency does not rise with vctrl at every point")
+    v0 = float(np.round((levels[0] + levels[-1]) / 2, 3))
+    coefficients = np.polyfit(levels - v0, frequencies, 3)
+    grid = np.linspace(levels[0], levels[-1], 101) - v0
+    if np.any(np.polyval(np.polyder(coefficients), grid) <= 0):
+        raise measure.MeasureError("the fitted VCO curve folds back between its points")
+    error = np.max(np.abs(np.polyval(coefficients, levels - v0) - frequencies))
+    k3, k2, k1, f0 = coefficients
+    return v0, float(f0), float(k1), float(k2), float(k3), float(error), float(levels[0]), float(levels[-1])
+
+
+def vco_level(fit, frequency, low, high):
+    """vctrl at which the fitted VCO runs at frequency, by bisection between low and high."""
+    v0, f0, k1, k2, k3 = fit[:5]
+
+    def curve(v):
+        return np.polyval([k3, k2, k1, f0], v - v0) - frequency
+
+    if curve(low) * curve(high) > 0:
+        raise measure.MeasureError(f"the fitted VCO does not reach {frequency / 1e6:.1f} MHz between "
+                                   f"{low} and {high} V")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if curve(low) * curve(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def window_mean(t, v, stop, width=0.5e-6):
+    return float(measure.period_average(t, v, [stop - width], width)[0])
+
+
+def balanced_bits(count, seed):
+    """Random bits in groups of eight, each with four ones and four zeros."""
+    if count % 8:
+        raise ValueError("the bit count must be a multiple of eight")
+    generator = np.random.default_rng(seed)
+    groups = [generator.permutation([0, 0, 0, 0, 1, 1, 1, 1]) for _ in range(count // 8)]
+    return np.concatenate(groups).astype(int)
+
+
+def frequency_pwl(segments, edge=1e-9):
+    """PWL points in MHz for a list of (duration, frequency in Hz), stepping in edge between them."""
+    points = [(0.0, segments[0][1] / 1e6)]
+    time = 0.0
+    for index, (duration, frequency) in enumerate(segments):
+        if index:
+            points.append((time + edge, frequency / 1e6))
+        time += duration
+        points.append((time, frequency / 1e6))
+    return " ".join(f"{t:.9g} {f:.6g}" for t, f in points)
+
+
+def bit_segments(bits, lead, low=30e6, high=40e6, idle=35e6):
+    """(duration, frequency) segments: the idle tone for lead, then one bit each BIT_TIME."""
+    segments = [(lead, idle)]
+    for bit in bits:
+        frequency = high if bit else low
+        if segments[-1][1] == frequency:
+            segments[-1] = (segments[-1][0] + BIT_TIME, frequency)
+        else:
+            segments.append((BIT_TIME, frequency))
+    return segments
+
+
+def decide(t, vctrl, vavg, start, count):
+    """Slicer decisions and vctrl - vavg at DECISION into each bit from start."""
+    times = start + np.arange(count) * BIT_TIME + DECISION
+    difference = measure.sample(t, vctrl, times) - measure.sample(t, vavg, times)
+    return (difference > 0).astype(int), difference

@@ -1,0 +1,259 @@
+"""Baseband model against the transistors: block parameters, tone separation and bit errors."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import baseband, bench, measure, pfd
+
+ROOT = Path.cwd()
+SOURCE = ROOT / "model" / "fielo_bb.va"
+
+# ILRO sweeps: source amplitudes behind 5 kohm, the tone held at 19 MHz and then swept to 57 MHz.
+# The ring holds lock from 18 to 58 MHz at 300 mV, so the fit is taken at smaller amplitudes.
+AMPLITUDES = (0.1, 0.15)
+CHIRP_START = 19e6
+CHIRP_HOLD = 0.3e-6
+CHIRP_STOP = 2.7e-6
+CHIRP_RATE = 38e6 / (CHIRP_STOP - CHIRP_HOLD)
+
+# VCO plateaus
+VCO_LEVELS = (0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05)
+VCO_STEP = 0.5e-6
+VCO_SETTLE = 0.15e-6
+
+PUMP_PHASES = (-0.1, -0.05, 0, 0.05, 0.1)
+
+# transistor loop and model: 30 MHz to LOOP_STEP, then 40 MHz to LOOP_STOP
+LOOP_STEP = 1.5e-6
+LOOP_STOP = 3.5e-6
+
+SEPARATION_DBM = -45
+BER_DBM = -51
+BER_BITS = 1000
+BER_SEED = 1
+NOISE_SEED = 7
+NOISE_STEP = 25e-9
+PREAMBLE = (1, 0, 1, 0, 1, 0, 1, 0)
+
+
+class Corner:
+    def __init__(self, folder, header, netlist, temp, vdd):
+        self.folder = Path(folder)
+        self.header, self.netlist, self.temp, self.vdd = header, netlist, temp, vdd
+
+    def run(self, name, defines=None):
+        return bench.run(name, self.folder / name, self.header, self.netlist, self.temp, self.vdd,
+                         timeout=1800, defines=defines)
+
+
+def need(found, names, deck):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise measure.MeasureError(f"{deck} printed no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def trim_defines(code):
+    return {f"TRIM{bit}": str((code >> bit) & 1) for bit in range(4)}
+
+
+def front_end(corner):
+    found = corner.run("model_fe")
+    gain_30, gain_40, noise = need(found, ["fe_gain_30", "fe_gain_40", "fe_noise_in_35_nv"], "model_fe")
+    return {"fe_gain_30": gain_30, "fe_gain_40": gain_40, "fe_noise_in_nv": noise}
+
+
+def ring(corner):
+    defines = {"CHIRP_START": f"{CHIRP_START:.6g}", "CHIRP_RATE": f"{CHIRP_RATE:.6g}",
+               "CHIRP_STOP": f"{CHIRP_STOP:.6g}", "AMPLITUDES": " ".join(f"{a:g}" for a in AMPLITUDES)}
+    found = corner.run("model_ilro", defines)
+    code, free, ratio = need(found, ["trim_code", "ilro_free_mhz", "ilro_inj_ratio"], "model_ilro")
+    folder = corner.folder / "model_ilro"
+    level = float(corner.vdd) / 2
+
+    figures = {"trim_code": code, "ilro_free_mhz": free, "ilro_inj_ratio": ratio}
+    injected, half_ranges = [], []
+    for index, amplitude in baseband.chirp_points((folder / "model_ilro.log").read_text(errors="replace")):
+        t, out = measure.columns(folder / f"model_ilro_{index}", 1)
+        low, high = baseband.lock_span(t, out, level, CHIRP_START, CHIRP_RATE, CHIRP_HOLD)
+        millivolts = round(amplitude * 1e3)
+        figures[f"ilro_lock_low_{millivolts}mv_mhz"] = low / 1e6
+        figures[f"ilro_lock_high_{millivolts}mv_mhz"] = high / 1e6
+        injected.append(amplitude * ratio)
+        half_ranges.append((high - low) / 2)
+    if len(injected) != len(AMPLITUDES):
+        raise measure.MeasureError(f"{len(injected)} ILRO sweeps ran, {len(AMPLITUDES)} asked for")
+    lock_ref, amp_ref, exponent = baseband.lock_fit(injected, half_ranges)
+    figures.update({"ilro_lock_ref_mhz": lock_ref / 1e6, "ilro_amp_ref_mv": amp_ref * 1e3,
+                    "ilro_lock_exp": exponent})
+    return int(round(code)), figures
+
+
+def oscillator(corner, code):
+    steps = []
+    for index, level in enumerate(VCO_LEVELS):
+        start = index * VCO_STEP
+        steps += [f"{start + (1e-9 if index else 0):.9g} {level}", f"{start + VCO_STEP:.9g} {level}"]
+    stop = len(VCO_LEVELS) * VCO_STEP
+    defines = trim_defines(code)
+    defines.update({"STEPS": " ".join(steps), "STEP": f"{VCO_STEP:.3g}", "STOP": f"{stop:.6g}"})
+    corner.run("model_vco", defines)
+    t, out, vctrl = measure.load(corner.folder / "model_vco" / "model_vco.txt", ["v(vco_out)", "v(vctrl)"])
+    levels, frequencies = baseband.plateaus(t, out, vctrl, float(corner.vdd) / 2, VCO_STEP, len(VCO_LEVELS),
+                                            VCO_SETTLE)
+    fit = baseband.vco_fit(levels, frequencies)
+    figures = {f"vco_{round(level * 100):03d}_mhz": f / 1e6 for level, f in zip(VCO_LEVELS, frequencies)}
+    figures.update({"vco_v0_v": fit[0], "vco_f0_mhz": fit[1] / 1e6, "vco_k1_mhz_per_v": fit[2] / 1e6,
+                    "vco_k2_mhz_per_v2": fit[3] / 1e6, "vco_k3_mhz_per_v3": fit[4] / 1e6,
+                    "vco_fit_err_mhz": fit[5] / 1e6, "vco_fit_low_v": fit[6], "vco_fit_high_v": fit[7]})
+    return fit, figures
+
+
+def pump(corner):
+    defines = {"PHASES": " ".join(f"{phase:g}" for phase in PUMP_PHASES)}
+    found = corner.run("model_pump", defines)
+    folder = corner.folder / "model_pump"
+    level = float(corner.vdd) / 2
+    phases, currents = [], []
+    for index, phase in pfd.points((folder / "model_pump.log").read_text(errors="replace")):
+        t, current, up, dn, supply = measure.columns(folder / f"model_pump_{index}", 4)
+        phases.append(phase)
+        currents.append(pfd.point(t, current, up, dn, supply, phase, level)[0])
+    if len(phases) != len(PUMP_PHASES):
+        raise measure.MeasureError(f"{len(phases)} pump points ran, {len(PUMP_PHASES)} asked for")
+    gain = float(np.polyfit(phases, currents, 1)[0])
+    if not gain > 0:
+        raise measure.MeasureError(f"the pump's gain is {gain * 1e6:.3g} uA a cycle")
+    return gain, {"cp_gain_ua_per_cycle": gain * 1e6}
+
+
+def transistor_loop(corner, code, fit):
+    start = baseband.vco_level(fit, 30e6, fit[6], fit[7])
+    defines = trim_defines(code)
+    defines.update({"TSTEP": f"{LOOP_STEP:.6g}", "STOP": f"{LOOP_STOP:.6g}", "VSTART": f"{start:.4f}"})
+    corner.run("model_loop", defines)
+    t, vctrl = measure.load(corner.folder / "model_loop" / "model_loop.txt", ["v(vctrl)"])
+    low = baseband.window_mean(t, vctrl, LOOP_STEP)
+    high = baseband.window_mean(t, vctrl, LOOP_STOP)
+    drift = high - baseband.window_mean(t, vctrl, LOOP_STOP - 0.5e-6)
+    return high - low, {"loop_vctrl_30_v": low, "loop_vctrl_40_v": high, "loop_drift_40_mv": drift * 1e3}
+
+
+def card(parameters):
+    lines = [".model fielo fielo_bb"]
+    lines += [f"+ {name}={value:.9g}" for name, value in parameters.items()]
+    return "\n".join(lines)
+
+
+def model_run(corner, name, parameters, osdi, defines):
+    fit = [parameters[name] for name in ("vco_v0", "vco_f0", "vco_k1", "vco_k2", "vco_k3")]
+    idle = baseband.vco_level(fit, 35e6, parameters["vco_v_low"], parameters["vco_v_high"])
+    defines = dict(defines)
+    defines.update({"MODEL": card(parameters), "OSDI": str(osdi), "IDLE": f"{idle:.4f}"})
+    return corner.run(name, defines)
+
+
+def separation(corner, parameters, osdi):
+    segments = [(0.2e-6, 35e6), (LOOP_STEP - 0.2e-6, 30e6), (LOOP_STOP - LOOP_STEP, 40e6)]
+    defines = {"FREQ": baseband.frequency_pwl(segments), "AMP": f"{baseband.dbm_to_peak(SEPARATION_DBM):.6g}",
+               "STOP": f"{LOOP_STOP:.6g}"}
+    model_run(corner, "model_sep", parameters, osdi, defines)
+    t, vctrl = measure.load(corner.folder / "model_sep" / "model_sep.txt", ["v(vctrl)"])
+    low = baseband.window_mean(t, vctrl, LOOP_STEP)
+    high = baseband.window_mean(t, vctrl, LOOP_STOP)
+    return high - low, {"model_vctrl_30_v": low, "model_vctrl_40_v": high}
+
+
+def bit_errors(corner, parameters, osdi, noise_nv):
+    bits = baseband.balanced_bits(BER_BITS, BER_SEED)
+    lead = 1e-6
+    sent = np.concatenate([PREAMBLE, bits])
+    stop = lead + sent.size * baseband.BIT_TIME
+    sigma = noise_nv * 1e-9 / np.sqrt(NOISE_STEP)
+    defines = {"FREQ": baseband.frequency_pwl(baseband.bit_segments(sent, lead)),
+               "AMP": f"{baseband.dbm_to_peak(BER_DBM):.6g}", "STOP": f"{stop:.6g}",
+               "NOISE": f"{sigma:.6g}", "NOISE_STEP": f"{NOISE_STEP:.6g}", "SEED": str(NOISE_SEED)}
+    model_run(corner, "model_ber", parameters, osdi, defines)
+    t, vctrl, vavg = measure.load(corner.folder / "model_ber" / "model_ber.txt", ["v(vctrl)", "v(vavg)"])
+    decided, difference = baseband.decide(t, vctrl, vavg, lead + len(PREAMBLE) * baseband.BIT_TIME, BER_BITS)
+    errors = int(np.count_nonzero(decided != bits))
+    margin = float(np.min(np.where(bits == 1, difference, -difference)))
+    return {"errors_51dbm": errors, "margin_51dbm_mv": margin * 1e3, "noise_sigma_51dbm_uv": sigma * 1e6}
+
+
+def compile_model(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = folder / "fielo_bb.osdi"
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(osdi)], capture_output=True, text=True)
+    if result.returncode != 0 or not osdi.is_file():
+        raise bench.BenchError(f"openvaf failed on {SOURCE.name}: {result.stderr.strip()[-400:]}")
+    return osdi
+
+
+def characterise(corner):
+    figures = {}
+    fe = front_end(corner)
+    figures.update({"fe_gain_30_db": 20 * np.log10(fe["fe_gain_30"]), "fe_gain_40_db": 20 * np.log10(fe["fe_gain_40"]),
+                    "fe_noise_in_nv": fe["fe_noise_in_nv"]})
+    code, found = ring(corner)
+    figures.update(found)
+    fit, found = oscillator(corner, code)
+    figures.update(found)
+    gain, found = pump(corner)
+    figures.update(found)
+    transistors, found = transistor_loop(corner, code, fit)
+    figures.update(found)
+    figures["loop_tone_sep_mv"] = transistors * 1e3
+    if not transistors > 0:
+        raise measure.MeasureError(f"vctrl is not higher at 40 MHz than at 30 MHz ({transistors * 1e3:.1f} mV)")
+
+    parameters = {
+        "fe_gain_30": fe["fe_gain_30"], "fe_gain_40": fe["fe_gain_40"],
+        "ilro_f_free": figures["ilro_free_mhz"] * 1e6, "ilro_lock_ref": figures["ilro_lock_ref_mhz"] * 1e6,
+        "ilro_amp_ref": figures["ilro_amp_ref_mv"] * 1e-3, "ilro_lock_exp": figures["ilro_lock_exp"],
+        "cp_gain": gain,
+        "vco_v0": fit[0], "vco_f0": fit[1], "vco_k1": fit[2], "vco_k2": fit[3], "vco_k3": fit[4],
+        "vco_v_low": fit[6], "vco_v_high": fit[7],
+    }
+    osdi = compile_model(corner.folder / "model_va")
+    modelled, found = separation(corner, parameters, osdi)
+    figures.update(found)
+    figures["model_tone_sep_mv"] = modelled * 1e3
+    figures["tone_sep_err_pct"] = 100 * abs(modelled - transistors) / transistors
+    figures.update(bit_errors(corner, parameters, osdi, fe["fe_noise_in_nv"]))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--temp", default=os.environ.get("SIGNOFF_TEMP"))
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    args = parser.parse_args(argv)
+    for key in ("dir", "header", "netlist", "temp", "vdd"):
+        if getattr(args, key) in (None, ""):
+            parser.error(f"--{key} is not given and its SIGNOFF_ variable is not set")
+
+    corner = Corner(args.dir, args.header, args.netlist, args.temp, args.vdd)
+    try:
+        figures = characterise(corner)
+    except (bench.BenchError, measure.MeasureError, subprocess.TimeoutExpired, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        if not np.isfinite(value):
+            print(f"model: {key} is {value}", file=sys.stderr)
+            return 1
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,93 @@
+// Fielo receiver at baseband: FE, injection-locked ring, PLL and RC average
+//
+// The ring and the VCO are carried as phase differences in cycles (ring against the
+// input tone, VCO against the ring), so both stay bounded while the loops hold lock.
+// The tone enters as its instantaneous frequency (freq, 1 V per MHz) and its
+// open-circuit peak amplitude at the 50 ohm source (amp, V). noise_i and noise_q are
+// the in-phase and quadrature parts of the input-referred noise, an estimate scaled
+// from the front end's .noise.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module fielo_bb(freq, amp, noise_i, noise_q, vctrl, vavg);
+    input freq, amp, noise_i, noise_q;
+    output vctrl, vavg;
+    electrical freq, amp, noise_i, noise_q, vctrl, vavg;
+    electrical ilro_phase, loop_phase, lf_mid;
+
+    // fielo_fe, voltage gain from the source's open-circuit voltage to inj
+    parameter real fe_gain_30 = 60.0 from (0:inf);
+    parameter real fe_gain_40 = 60.0 from (0:inf);
+
+    // fielo_ilro with the held trim code
+    parameter real ilro_f_free = 35e6 from (0:inf);
+    parameter real ilro_lock_ref = 10.5e6 from (0:inf);
+    parameter real ilro_amp_ref = 0.15 from (0:inf);
+    parameter real ilro_lock_exp = 1.0 from (0:inf);
+
+    // fielo_pfd and fielo_cp, pump current per cycle of phase error
+    parameter real cp_gain = 10e-6 from (0:inf);
+    parameter real cp_range = 1.0 from (0:inf);
+
+    // fielo_lf
+    parameter real lf_r1 = 28e3 from (0:inf);
+    parameter real lf_c1 = 12.5e-12 from (0:inf);
+    parameter real lf_c2 = 1e-12 from (0:inf);
+
+    // fielo_vco, cubic about vco_v0 between the fitted levels, straight beyond them
+    parameter real vco_v0 = 0.8;
+    parameter real vco_f0 = 35e6 from (0:inf);
+    parameter real vco_k1 = 50e6;
+    parameter real vco_k2 = 0.0;
+    parameter real vco_k3 = 0.0;
+    parameter real vco_v_low = 0.5;
+    parameter real vco_v_high = 1.1;
+
+    // fielo_avg
+    parameter real avg_r = 1e6 from (0:inf);
+    parameter real avg_c = 10e-12 from (0:inf);
+
+    // Phase equations are written in cycles per microsecond, which keeps their
+    // residuals near unity against the circuit's current tolerances.
+    localparam real scale = 1e-6;
+
+    real f_in, gain, a_inj, n_i, n_q, f_lock, pull, psi, f_ilro;
+    real dv, f_vco, slope, error, i_cp;
+
+    analog begin
+        // front end
+        f_in = 1e6 * V(freq);
+        gain = fe_gain_30 + (fe_gain_40 - fe_gain_30) * (f_in - 30e6) / 10e6;
+        a_inj = gain * max(V(amp), 1e-9);
+        n_i = gain * V(noise_i);
+        n_q = gain * V(noise_q);
+
+        // Adler ring, lock range from the injected amplitude
+        f_lock = ilro_lock_ref * pow(a_inj / ilro_amp_ref, ilro_lock_exp);
+        psi = `M_TWO_PI * V(ilro_phase);
+        pull = (f_lock / a_inj) * ((a_inj + n_i) * sin(psi) - n_q * cos(psi));
+        f_ilro = ilro_f_free - pull;
+        I(ilro_phase) <+ scale * (ddt(V(ilro_phase)) - (f_ilro - f_in));
+
+        // VCO
+        dv = min(max(V(vctrl), vco_v_low), vco_v_high) - vco_v0;
+        slope = vco_k1 + dv * (2 * vco_k2 + 3 * vco_k3 * dv);
+        f_vco = vco_f0 + dv * (vco_k1 + dv * (vco_k2 + dv * vco_k3))
+            + slope * (V(vctrl) - vco_v0 - dv);
+
+        // detector and pump
+        I(loop_phase) <+ scale * (ddt(V(loop_phase)) - (f_ilro - f_vco));
+        error = min(max(V(loop_phase), -cp_range), cp_range);
+        i_cp = cp_gain * error;
+
+        // loop filter
+        I(vctrl) <+ -i_cp + lf_c2 * ddt(V(vctrl));
+        I(vctrl, lf_mid) <+ V(vctrl, lf_mid) / lf_r1;
+        I(lf_mid) <+ lf_c1 * ddt(V(lf_mid));
+
+        // RC average, which loads vctrl as the block does
+        I(vctrl, vavg) <+ V(vctrl, vavg) / avg_r;
+        I(vavg) <+ avg_c * ddt(V(vavg));
+    end
+endmodule
