@@ -79,12 +79,12 @@ def lock_fit(amplitudes, half_ranges):
     return float(np.exp(intercept)), float(amplitudes[0]), float(slope)
 
 
-def plateaus(t, out, vctrl, level, step, count, settle):
-    """VCO frequency and vctrl over each of count plateaus of length step, after settle."""
+def plateaus(t, out, vctrl, level, step, count, settle, lead=0.0):
+    """VCO frequency and vctrl over each of count plateaus of length step from lead, after settle."""
     edges = measure.crossings(t, out, level)
     frequencies, levels = [], []
     for index in range(count):
-        start, stop = index * step + settle, (index + 1) * step
+        start, stop = lead + index * step + settle, lead + (index + 1) * step
         inside = edges[(edges >= start) & (edges <= stop)]
         if inside.size < 4:
             raise measure.MeasureError(f"only {inside.size} VCO edges on plateau {index}")
@@ -93,7 +93,7 @@ def plateaus(t, out, vctrl, level, step, count, settle):
     return np.array(levels), np.array(frequencies)
 
 
-def vco_fit(levels, frequencies, low=22e6, high=50e6):
+def vco_fit(levels, frequencies, low=25e6, high=47e6):
     """Cubic of frequency against vctrl over the levels that bracket low to high.
 
     The fit takes every point from low to high and one more on each side, which keeps

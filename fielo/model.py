@@ -21,10 +21,11 @@ CHIRP_HOLD = 0.3e-6
 CHIRP_STOP = 2.7e-6
 CHIRP_RATE = 38e6 / (CHIRP_STOP - CHIRP_HOLD)
 
-# VCO plateaus
-VCO_LEVELS = (0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05)
-VCO_STEP = 0.5e-6
-VCO_SETTLE = 0.15e-6
+# VCO plateaus, the first one longer for the ring's start
+VCO_LEVELS = tuple(round(0.45 + 0.05 * index, 2) for index in range(13))
+VCO_LEAD = 0.2e-6
+VCO_STEP = 0.35e-6
+VCO_SETTLE = 0.1e-6
 
 PUMP_PHASES = (-0.1, -0.05, 0, 0.05, 0.1)
 
@@ -95,19 +96,19 @@ def ring(corner):
 
 
 def oscillator(corner, code):
-    steps = []
+    steps = [f"0 {VCO_LEVELS[0]}"]
     for index, level in enumerate(VCO_LEVELS):
-        start = index * VCO_STEP
+        start = VCO_LEAD + index * VCO_STEP
         steps += [f"{start + (1e-9 if index else 0):.9g} {level}", f"{start + VCO_STEP:.9g} {level}"]
-    stop = len(VCO_LEVELS) * VCO_STEP
+    stop = VCO_LEAD + len(VCO_LEVELS) * VCO_STEP
     defines = trim_defines(code)
     defines.update({"STEPS": " ".join(steps), "STEP": f"{VCO_STEP:.3g}", "STOP": f"{stop:.6g}"})
     corner.run("model_vco", defines)
     t, out, vctrl = measure.load(corner.folder / "model_vco" / "model_vco.txt", ["v(vco_out)", "v(vctrl)"])
     levels, frequencies = baseband.plateaus(t, out, vctrl, float(corner.vdd) / 2, VCO_STEP, len(VCO_LEVELS),
-                                            VCO_SETTLE)
+                                            VCO_SETTLE, VCO_LEAD)
     fit = baseband.vco_fit(levels, frequencies)
-    figures = {f"vco_{round(level * 100):03d}_mhz": f / 1e6 for level, f in zip(VCO_LEVELS, frequencies)}
+    figures = {f"vco_{round(level * 1000):04d}mv_mhz": f / 1e6 for level, f in zip(VCO_LEVELS, frequencies)}
     figures.update({"vco_v0_v": fit[0], "vco_f0_mhz": fit[1] / 1e6, "vco_k1_mhz_per_v": fit[2] / 1e6,
                     "vco_k2_mhz_per_v2": fit[3] / 1e6, "vco_k3_mhz_per_v3": fit[4] / 1e6,
                     "vco_fit_err_mhz": fit[5] / 1e6, "vco_fit_low_v": fit[6], "vco_fit_high_v": fit[7]})

@@ -84,7 +84,7 @@ def test_plateaus_and_cubic_fit_recover_the_vco_curve():
     assert found == pytest.approx(cubic_vco(np.array(levels)), rel=2e-3)
 
     v0, f0, k1, k2, k3, error, low, high = baseband.vco_fit(found_levels, found)
-    assert (v0, low, high) == pytest.approx((0.75, 0.45, 1.05))
+    assert (v0, low, high) == pytest.approx((0.75, 0.55, 0.95))
     assert f0 == pytest.approx(35e6, rel=2e-3)
     assert k1 == pytest.approx(70e6, rel=1e-2)
     assert error < 0.2e6
@@ -100,7 +100,7 @@ def test_vco_fit_leaves_out_the_flat_foot():
     frequencies = np.maximum(cubic_vco(levels), 16e6)
     frequencies[0] = 15.5e6
     fit = baseband.vco_fit(levels, frequencies)
-    assert (fit[6], fit[7]) == (0.45, 1.05)
+    assert (fit[6], fit[7]) == (0.55, 0.95)
     assert fit[5] < 0.5e6
 
 
