@@ -14,7 +14,7 @@ ROOT = Path.cwd()
 SOURCE = ROOT / "model" / "fielo_bb.va"
 
 # ILRO sweeps: source amplitudes behind 5 kohm, the tone held at 19 MHz and then swept to 57 MHz.
-# The ring holds lock from 18 to 58 MHz at 300 mV, so the fit is taken at smaller amplitudes.
+# At tt the ring held lock over the whole 18 to 58 MHz sweep at 300 mV, so the fit is taken lower.
 AMPLITUDES = (0.1, 0.15)
 CHIRP_START = 19e6
 CHIRP_HOLD = 0.3e-6
@@ -34,6 +34,9 @@ LOOP_STEP = 1.5e-6
 LOOP_STOP = 3.5e-6
 
 SEPARATION_DBM = -45
+
+# Random bits with the noise estimate. Each noise sample is held for NOISE_STEP, which
+# covers about 20 MHz either side of the tone.
 BER_DBM = -51
 BER_BITS = 1000
 BER_SEED = 1
