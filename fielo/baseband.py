@@ -47,16 +47,26 @@ def lock_span(t, out, level, start_frequency, rate, start):
     drift = (phase[LOCK_WINDOW:] - phase[:-LOCK_WINDOW]) / (edges[LOCK_WINDOW:] - edges[:-LOCK_WINDOW])
     locked = np.abs(drift) < LOCK_TOLERANCE
 
-    best, first, run = (0, 0), 0, 0
+    runs, first, run = [], 0, 0
     for index, flag in enumerate(np.append(locked, False)):
         if flag:
             first = index if run == 0 else first
             run += 1
         elif run:
-            if run > best[1] - best[0]:
-                best = (first, first + run)
+            runs.append([first, first + run])
             run = 0
-    low, high = best
+    if not runs:
+        raise measure.MeasureError(f"the ring never held lock for {2 * LOCK_WINDOW} periods of the sweep")
+
+    # Near its free-running frequency the ring's phase can slide faster than the
+    # tolerance without slipping a cycle, so runs joined by less than half a cycle are one.
+    merged = [runs[0]]
+    for low, high in runs[1:]:
+        if abs(phase[low] - phase[merged[-1][1] - 1 + LOCK_WINDOW]) < 0.5:
+            merged[-1][1] = high
+        else:
+            merged.append([low, high])
+    low, high = max(merged, key=lambda item: item[1] - item[0])
     if high - low < LOCK_WINDOW:
         raise measure.MeasureError(f"the ring never held lock for {2 * LOCK_WINDOW} periods of the sweep")
     if low == 0 or high == locked.size:
@@ -66,17 +76,18 @@ def lock_span(t, out, level, start_frequency, rate, start):
 
 
 def lock_fit(amplitudes, half_ranges):
-    """Half lock range as ref * (A / A_ref)^exponent, by least squares on logarithms.
+    """Half lock range proportional to the injected amplitude, by least squares through zero.
 
-    A_ref is the first amplitude. Returns (ref, A_ref, exponent).
+    Returns (half range at A_ref, A_ref), with A_ref the first amplitude. The ring's
+    span does not follow a steeper law at every corner (at ff_hot it narrowed from
+    100 to 150 mV), so no exponent is fitted.
     """
     amplitudes = np.asarray(amplitudes, float)
     half_ranges = np.asarray(half_ranges, float)
     if amplitudes.size < 2 or np.any(amplitudes <= 0) or np.any(half_ranges <= 0):
         raise measure.MeasureError("a lock fit needs two or more positive amplitudes and ranges")
-    x = np.log(amplitudes / amplitudes[0])
-    slope, intercept = np.polyfit(x, np.log(half_ranges), 1)
-    return float(np.exp(intercept)), float(amplitudes[0]), float(slope)
+    slope = np.sum(amplitudes * half_ranges) / np.sum(amplitudes ** 2)
+    return float(slope * amplitudes[0]), float(amplitudes[0])
 
 
 def plateaus(t, out, vctrl, level, step, count, settle, lead=0.0):

@@ -92,9 +92,8 @@ def ring(corner):
         half_ranges.append((high - low) / 2)
     if len(injected) != len(AMPLITUDES):
         raise measure.MeasureError(f"{len(injected)} ILRO sweeps ran, {len(AMPLITUDES)} asked for")
-    lock_ref, amp_ref, exponent = baseband.lock_fit(injected, half_ranges)
-    figures.update({"ilro_lock_ref_mhz": lock_ref / 1e6, "ilro_amp_ref_mv": amp_ref * 1e3,
-                    "ilro_lock_exp": exponent})
+    lock_ref, amp_ref = baseband.lock_fit(injected, half_ranges)
+    figures.update({"ilro_lock_ref_mhz": lock_ref / 1e6, "ilro_amp_ref_mv": amp_ref * 1e3})
     return int(round(code)), figures
 
 
@@ -219,7 +218,7 @@ def characterise(corner):
     parameters = {
         "fe_gain_30": fe["fe_gain_30"], "fe_gain_40": fe["fe_gain_40"],
         "ilro_f_free": figures["ilro_free_mhz"] * 1e6, "ilro_lock_ref": figures["ilro_lock_ref_mhz"] * 1e6,
-        "ilro_amp_ref": figures["ilro_amp_ref_mv"] * 1e-3, "ilro_lock_exp": figures["ilro_lock_exp"],
+        "ilro_amp_ref": figures["ilro_amp_ref_mv"] * 1e-3, "ilro_lock_exp": 1.0,
         "cp_gain": gain,
         "vco_v0": fit[0], "vco_f0": fit[1], "vco_k1": fit[2], "vco_k2": fit[3], "vco_k3": fit[4],
         "vco_v_low": fit[6], "vco_v_high": fit[7],

@@ -51,13 +51,11 @@ def test_lock_span_refuses_a_ring_that_never_locks():
         baseband.lock_span(t, out, 0.9, 20e6, 15e12, 0.3e-6)
 
 
-def test_lock_fit_recovers_a_power_law():
-    amplitudes = np.array([0.05, 0.1, 0.2])
-    ranges = 4e6 * (amplitudes / 0.05) ** 0.8
-    ref, amp_ref, exponent = baseband.lock_fit(amplitudes, ranges)
-    assert ref == pytest.approx(4e6)
-    assert amp_ref == 0.05
-    assert exponent == pytest.approx(0.8)
+def test_lock_fit_is_proportional_to_the_amplitude():
+    ref, amp_ref = baseband.lock_fit([0.1, 0.15], [5e6, 7.5e6])
+    assert (ref, amp_ref) == pytest.approx((5e6, 0.1))
+    ref, _ = baseband.lock_fit([0.1, 0.2], [5e6, 8e6])
+    assert ref == pytest.approx((0.1 * 5e6 + 0.2 * 8e6) / (0.1 ** 2 + 0.2 ** 2) * 0.1)
 
 
 def test_lock_fit_needs_two_positive_points():
