@@ -271,6 +271,36 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   edge as before. The bench makes 5009 checks with no failure on the mended RTL
   (`signoff sim` of `logic_tb`).
 
+- The flow first gave `settle` and `wake` an output delay against clk_s. The reset's
+  combinational path through `settle` then failed setup by 181 ns, although nothing
+  samples either output on clk_s: both are levels for the PLL and the system. They now
+  have a 100 ns maximum delay from their registers, and rst_n a 20 ns maximum delay
+  with no hold check, because the first edge after its release moves at most
+  `settle_count`'s lowest bit and the wake flop.
+- With the slow, fast and typical libraries loaded in one OpenSTA session, the typical
+  corner's leakage came out about 70 times too high. Power is now reported in its own
+  session with only the typical library, from the routed design with OpenRCX
+  parasitics: 1.50 uW at 1.8 V in receive mode (clk_s at 500 kHz, data at most once a
+  bit, cnt and sclk still), about a quarter of it in the clk_s tree. That is 0.83 uA
+  against the 0.5 uA first budgeted, and row 7 now carries it as its estimate.
+
+## Model
+
+- The model's VCO is a cubic fitted to the VCO's measured levels, which has more than
+  one solution for a given frequency, so an operating point could land on the wrong
+  branch. The model decks start vctrl at the 35 MHz level.
+- The header's `.option seed` wins over a second `.option seed` in the deck, so the
+  noise of the bit-error run did not change with its seed. The noise seed is now set
+  in the control section.
+- At ff_hot the first fit of the ring's lock range against amplitude came out with a
+  negative exponent, because the 150 mV span measured narrower than the 100 mV one
+  where a run slid a cycle. The lock runs are now joined across phase slides that end
+  without a slip, and the lock range is taken in proportion to the amplitude.
+- The tone separation agrees within 0.36 to 3.58 % (ss_cold worst), where most of the
+  error is the cubic's 0.23 MHz misfit over 0.55 to 1.0 V at ss_cold and about 1.7 mV
+  of loop drift still left at 40 MHz (`signoff sim` of `model` at the five corners;
+  the model's parameters from the same run's block decks).
+
 ## Benches and simulator
 
 - `option temp` given before `reset` is lost, because `reset` restores the deck's
@@ -349,6 +379,11 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   step bench, powering the ILRO down after its trim search saved 5 % and device bypass
   25 %, but bypass moved vctrl by 1.4 mV there, so neither was taken. The 30-minute aim
   stays unmet; the two deck changes above are the savings taken.
+
+- signoff's table and `spec/values.csv` mark every row "schematic", also the rows of
+  benches that hold the ILRO, whose run folders simulate Magic's extraction (the
+  runs' `cells.spice` holds the extracted `fielo_ilro`). The README and the
+  datasheet mark those rows extracted from the configuration's cell lists.
 
 ## ILRO layout
 
