@@ -380,8 +380,8 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   25 %, but bypass moved vctrl by 1.4 mV there, so neither was taken. The 30-minute aim
   stays unmet; the two deck changes above are the savings taken.
 
-- signoff's table and `spec/values.csv` mark every row "schematic", also the rows of
-  benches that hold the ILRO, whose run folders simulate Magic's extraction (the
+- signoff's table and `spec/values.csv` mark every row of a transistor bench
+  "schematic", also the rows of benches that hold the ILRO, whose run folders simulate Magic's extraction (the
   runs' `cells.spice` holds the extracted `fielo_ilro`). The README and the
   datasheet mark those rows extracted from the configuration's cell lists.
 
