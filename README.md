@@ -125,10 +125,12 @@ All were run on the circuits of CI 2b7ccc2, ILRO extracted, every other block sc
   1.67 MHz, slicer offset 6.7 mV), except one: at ff, 1.98 V, 85 C with high resistors
   and capacitors the ILRO does not hold lock to the 150 mV 30 MHz tone (1 cycle, against
   209 at the other crossings). It is in `signoff/pending` and the design notes.
-- **Slow supply ramp** (`make ramp`): the start-up on a 1 ms ramp at ss_cold and ff_hot
-  ran past its 60-minute time-out at both corners in its only full run, recorded in an
-  earlier session (its section in `doc/crossings.md`); a second run was stopped to give the cores to the other sweeps.
-  Not made; it stands in `signoff/pending`.
+- **Slow supply ramp** (`make ramp`, in `doc/crossings.md`): the start-up bench on a
+  1 ms supply ramp at ss_cold and ff_hot, run on commit 2e7baf4 with the bench's 0.2 ns
+  step (about 2.5 CPU-hours a run, so the bench driver's time-out is raised to 240
+  minutes for it). At both corners the bias current was within 5 % of its final value
+  when the ramp ended, and the ILRO held lock to the 150 mV 40 MHz tone from 0.052 us
+  (ss_cold) and 0.054 us (ff_hot) after it (limits 5 us).
 - **VCO over 30 seeds** (`make vco-seeds`, in `doc/crossings.md`): `vco_tune` on 30
   seeds at ss_cold and ff_hot, each retrimmed, run on commit 2e7baf4 (the circuits of
   this landing; ILRO extracted for the trim search, VCO schematic). The slowest seed

@@ -9,27 +9,24 @@ the runs that failed are listed as failed.
 
 The start-up bench on a 1 ms supply ramp: bias settling and ILRO lock to a 150 mV 40 MHz tone after the ramp's end.
 
-Made by `make ramp`, which ran `signoff sim sweeps/crossings.toml startup_1ms --corner ss_cold,ff_hot --samples 0 -j 2 --out build/sweeps/ramp` in 60 minutes on 2026-12-21.
+Made by `make ramp`, which ran `signoff sim sweeps/crossings.toml startup_1ms --corner ss_cold,ff_hot --samples 0 -j 2 --out build/sweeps/ramp` in 167 minutes on 2026-12-21.
 
 Rows as signoff printed them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| After a 1 ms supply ramp, time from the ramp's end until the bias current stays within 5% of its final value | at most 5 |  | us |  |  |  | not measured |
-| After a 1 ms supply ramp, time from the ramp's end until the ILRO holds lock to a 150 mV peak 40 MHz tone | at most 5 |  | us |  |  |  | not measured |
+| After a 1 ms supply ramp, time from the ramp's end until the bias current stays within 5% of its final value | at most 5 | 0 | us | ss_cold | 0 | 0 | met on the schematic |
+| After a 1 ms supply ramp, time from the ramp's end until the ILRO holds lock to a 150 mV peak 40 MHz tone | at most 5 | 0.053543 | us | ff_hot | 0.051912 | 0.053543 | met on the schematic |
 
 Figures and verdicts as printed:
 
 ```
-startup_1ms ss_cold: the command of bench startup_1ms exited with 1: startup: Command '['ngspice', '-b', 'startup.sp']' timed out after 3599.9999592799986 seconds; see build/sweeps/ramp/spec/startup_1ms/ss_cold/command.log
-startup_1ms ff_hot: the command of bench startup_1ms exited with 1: startup: Command '['ngspice', '-b', 'startup.sp']' timed out after 3599.9999587950015 seconds; see build/sweeps/ramp/spec/startup_1ms/ff_hot/command.log
-row slow_ramp_bias, not measured: 2 of 2 runs gave no value: at ss_cold, the command of bench startup_1ms exited with 1: startup: Command '['ngspice', '-b', 'startup.sp']' timed out after 3599.9999592799986 seconds; see build/sweeps/ramp/spec/startup_1ms/ss_cold/command.log
-row slow_ramp_lock, not measured: 2 of 2 runs gave no value: at ss_cold, the command of bench startup_1ms exited with 1: startup: Command '['ngspice', '-b', 'startup.sp']' timed out after 3599.9999592799986 seconds; see build/sweeps/ramp/spec/startup_1ms/ss_cold/command.log
+startup_1ms ss_cold: trim_t1=2.6558e-07, trim_t2=6.8271e-07, trim_code=10, trim_freq_mhz=34.776, bias_settle_us=0, lock_us=0.051912
+startup_1ms ff_hot: trim_t1=2.7647e-07, trim_t2=7.2406e-07, trim_code=4, trim_freq_mhz=35.036, bias_settle_us=0, lock_us=0.053543
+row slow_ramp_bias, met on the schematic: 0 us (at most 5) at ss_cold; 2 values from 0 to 0
+row slow_ramp_lock, met on the schematic: 0.0535433 us (at most 5) at ff_hot; 2 values from 0.051912 to 0.053543
 Not a sign-off. Schematic of fielo_bias; runs in build/sweeps/ramp/spec
-
-signoff sim exited 1
 ```
-
 ## Corner crossings
 
 Each block's own benches once at the crossings of the specification's ranges.
