@@ -106,7 +106,12 @@ seeds at tt `rx_short` drew 85.1 to 91.1 uA (85.8 uA on the nominal devices).
 Long sweeps are make targets outside CI. `sweeps/record.py` runs each through `signoff
 sim` and writes what it printed, failures included, into its own section of
 `doc/crossings.md` or `doc/frames.md` (generated, with the command and its run time).
-All were run on the circuits of CI 2b7ccc2, ILRO extracted, every other block schematic.
+Frames, starts from a rail, crossings and the race ran on the circuits of CI 2b7ccc2; the
+VCO over 30 seeds and the slow ramp ran on commit 2e7baf4, whose circuits are the same
+(it changed only the trim search's last step, which finds the same codes). In all of them
+the ILRO is extracted and every other block is its schematic. The frames and rail starts
+ran with the wake detector before its settle-edge fix (design notes, "Logic"), which
+changes nothing for a preamble that starts at 10 us; they were not run again.
 
 - **Frames** (`make frames`, `doc/frames.md`): the preamble with 00001111 (the wake
   code), 11110000 and 01100110 at tt, ss_hot and ff_cold. Every frame was decided 16 of
@@ -160,7 +165,8 @@ instantiates it simulates the extraction, the whole-receiver benches included.
 
 The extracted ring first ran about 20 % slower than the schematic, because each ring node carries
 10 to 12 fF of wiring. The ring's loads went from 2/3 to 2/2 in the schematic and the script
-together, which put the trim search back near code 1000 at every corner.
+together, which put the trim search back in the middle of its range (0100 at ff, 0111 at tt and
+1010 at ss).
 
 ## Using it
 
