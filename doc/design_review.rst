@@ -182,10 +182,14 @@ first reading and D11 to D14 from the second.
      - CI took 46 minutes, half of it because XSPICE instances lower trtol to 1.
      - serious
      - ``set xtrtol=7`` in every run's ``.spiceinit``; the whole-receiver decks
-       use ngspice's sparse solver with device bypass in place of KLU, and the trim
-       seeds skip the held-code runs that only the corners judge.
-     - The CI time in the README and ``doc/run_times.md``: 85 minutes on 8 cores in
-       the clean-clone run of 2b7ccc2, so the 30-minute aim is not met.
+       use ngspice's sparse solver with device bypass in place of KLU, the trim
+       seeds skip the held-code runs that only the corners judge, the trim search
+       runs four transients instead of five, and the step bench is a quarter shorter.
+     - The CI time in the README and ``doc/run_times.md``: 96 minutes on 8 cores in
+       the clean-clone run of 195ab2a, with the model, the logic and two more faults
+       added, so the 30-minute aim is not met. The eleven whole-receiver runs need two
+       rounds of 22 to 29 minutes on eight cores, and their time points are bound by
+       the 0.25 ns step (design notes, "Benches and simulator").
    * - D11
      - The VCO at ss_cold reached 43.4 MHz at 1.1 V with no margin for its own
        mismatch, and its reference came from separate legs.

@@ -133,11 +133,12 @@ def read_report(path):
     faults = report["checks"].get("faults", {}).get("items", [])
     items = {item["name"]: item for item in items}
 
-    # A stretch row that was not measured is only noted, not listed among the items.
+    # A stretch row is only noted, not listed among the items, whether met or not.
     for note in report["checks"]["spec"].get("notes", []):
-        match = re.match(r"^stretch row (\w+), not measured: (.*)$", note)
+        match = re.match(r"^stretch row (\w+), (not measured|met|missed)[^:]*: (.*)$", note)
         if match and match.group(1) not in items:
-            items[match.group(1)] = {"name": match.group(1), "status": "not measured", "text": match.group(2)}
+            status = {"not measured": "not measured", "met": "pass", "missed": "fail"}[match.group(2)]
+            items[match.group(1)] = {"name": match.group(1), "status": status, "text": match.group(3)}
     return verdict, items, faults
 
 
@@ -720,7 +721,7 @@ class Datasheet:
                 self.lack(f"values of `{row.figure}` ({row.gaps})")
         for name in extra:
             self.lack(f"row {name}, judged in the run, is not in the configuration")
-        unmet = [row for row in rows if row.status != "met"]
+        unmet = [row for row in rows if row.status not in ("met", "met, stretch row")]
         if unmet:
             self.say("Rows not met, not built or still open:", "")
             self.say(*[f"- `{row.name}` ({row.status}): {row.reason or 'no reason recorded'}." for row in unmet])
