@@ -187,6 +187,7 @@ together, which put the trim search back in the middle of its range (0100 at ff,
 | `make run` | builds the logic for d_cosim, runs the row-1 frame at tt (`signoff sim signoff/fielo.toml rx_frame --corner tt`), prints the decided bits, the wake line and the supply current, and writes `doc/rx_frame_tt.png` |
 | `make test` | runs the measurement tests (`pytest`), then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the ILRO in Magic into `build/layout/fielo_ilro.gds` |
+| `python3 -m fielo.datasheet BUILD --run NAME` | writes `doc/datasheet.md` and its plots from a finished `signoff run` folder (BUILD, such as `build/signoff/fielo`) and the recorded documents |
 | `make flow` | runs `fielo_logic` through the stock OpenROAD flow on sky130hd into `build/flow` and prints its routing violations, setup and hold slack at the slow and fast corners and its power at tt |
 | `make race` | the detector's race check at ff_cold with a 0.05 ns time step, into `doc/pll_race.md` |
 | `make crossings`, `make nodeset`, `make ramp`, `make vco-seeds` | the corner crossings, the runs from vctrl at 0 V and at vdd, the 1 ms supply ramp and the VCO over 30 seeds, each into its section of `doc/crossings.md` |
