@@ -227,6 +227,12 @@ module logic_tb;
         end
     end
 
+    task automatic pulse_gate();
+        gate = 1'b1;
+        #(GATE);
+        gate = 1'b0;
+    endtask
+
     // The tester runs sclk through the gate, so one sclk edge falls 1 ns before or after
     // the gate does (edge_offset -1 or +1). It loads on the edge SYNC_EDGES after the
     // first one that sees the gate low, as fielo.count does with the decks' waveforms.
@@ -247,11 +253,7 @@ module logic_tb;
         phase = edge_offset < 0 ? SCLK_PERIOD + edge_offset : edge_offset;
         total = $rtoi(GATE / SCLK_PERIOD) + SYNC_EDGES + WIDTH + 3;
         fork
-            begin
-                gate = 1'b1;
-                #(GATE);
-                gate = 1'b0;
-            end
+            pulse_gate();
             begin
                 #(phase);
                 for (int k = 0; k < total; k++) begin
@@ -401,11 +403,7 @@ module logic_tb;
         test_en = 1'b0;
         ones = 0;
         fork
-            begin
-                gate = 1'b1;
-                #(GATE);
-                gate = 1'b0;
-            end
+            pulse_gate();
             begin
                 repeat ($rtoi(GATE / SCLK_PERIOD) + 20) begin
                     sclk = 1'b1;
