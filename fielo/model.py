@@ -10,7 +10,7 @@ import numpy as np
 
 from . import baseband, bench, measure, pfd
 
-ROOT = Path.cwd()
+ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "fielo_bb.va"
 
 # ILRO sweeps: source amplitudes behind 5 kohm, the tone held at 19 MHz and then swept to 57 MHz.

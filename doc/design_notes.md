@@ -361,11 +361,12 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
 - The step bench ran 3 us segments (10 us in all) at 0.1 ns. In the CI run of 2b7ccc2
   vctrl's 0.5 us averages were within 1 mV of their final values 1.5 us after each step
   at every corner (the run's `pll_step.txt`, read with numpy), so the segments are now
-  2.5 us (7.5 us in all): `signoff sim` at the five corners gave 20.86 to 27.56 %
-  overshoot and no slip, against 20.96 to 27.55 % before, in 10.7 minutes a run with
+  2.5 us (7.5 us in all): `signoff sim` at the five corners (schematic loop, ILRO
+  extracted for the trim) gave 20.86 to 27.56 % overshoot and no slip, against 20.96 to 27.55 % before, in 10.7 minutes a run with
   five runs side by side.
 - CI cannot reach the 30 minutes it aims at with this circuit. A 3 us profile of the tt
-  `rx_short` deck (code held, `rusage all`) took 86 s: 13,348 time points where the
+  `rx_short` deck of CI 2b7ccc2's run folder (ILRO extracted, every other block
+  schematic; code held, `rusage all`) took 86 s: 13,348 time points where the
   0.25 ns maximum step allows 12,000, so the step bounds the count; 4.6 Newton
   iterations a point; 1,955 equations; 61 s of the 86 in loading the matrix, about 1 ms
   an iteration for the receiver's 392 device instances. A whole-receiver run is then
