@@ -27,6 +27,9 @@ set head = $&head_mv
 
 ac dec 40 100k 1g
 let gain = vdb(inj)
+set wr_singlescale
+set wr_vecnames
+wrdata fe_ac.txt gain
 let zin = mag(v(rf_in)/i(vrf))/1e3
 meas ac gain_30_db find gain at=30e6
 meas ac gain_40_db find gain at=40e6

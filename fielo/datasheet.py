@@ -28,6 +28,9 @@ PENDING = "signoff/pending"
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 VCO_POINT = re.compile(r"^point (\d+): (\S+) MHz, vref (\S+) V\s*$")
 VCO_CONTROL = re.compile(r"^\s*alterparam control=(\S+)\s*$")
+RECORDED_LINE = re.compile(r"^([a-z][a-z0-9_]*) ([a-z][a-z0-9_]*): (.*)$")
+MADE_BY = re.compile(r"^Made by `make ([a-z-]+)`, which ran `[^`]+` in (\d+) minutes on ([0-9-]+)(?: at ([^.]+))?\.$")
+CURVES = "doc/curves.md"
 PICTURE = (6, 4)
 STYLES = ["-", "--", ":", "-.", (0, (5, 1, 1, 1, 1, 1))]
 DPI = 100
@@ -211,6 +214,90 @@ def gds_real(raw):
     exponent = (raw[0] & 0x7F) - 64
     mantissa = int.from_bytes(raw[1:8], "big") / 2 ** 56
     return sign * mantissa * 16 ** exponent
+
+
+def recorded_section(path, heading):
+    """How one section of a recorded-sweep document was made, and its printed figures by bench and corner.
+
+    Returns (target, minutes, date, revision or None, {bench: {corner: figures}}, failed) with failed
+    the 'bench corner' pairs whose line held something other than figures.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no {path}")
+    text = path.read_text()
+    match = re.search(rf"^## {re.escape(heading)}\n(.*?)(?=^## |\Z)", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise DatasheetError(f"{path.name} has no section {heading!r}")
+    section = match.group(1)
+    made = next(filter(None, map(MADE_BY.match, section.splitlines())), None)
+    if made is None:
+        raise DatasheetError(f"{path.name}, {heading}: no line saying how it was made")
+    block = re.search(r"^```\n(.*?)^```", section, re.MULTILINE | re.DOTALL)
+    if block is None:
+        raise DatasheetError(f"{path.name}, {heading}: no printed figures")
+
+    figures, failed = {}, []
+    for line in block.group(1).splitlines():
+        found = RECORDED_LINE.match(line.strip())
+        if not found or found.group(1) in ("row", "stretch"):
+            continue
+        bench, corner, rest = found.groups()
+        values = {}
+        for item in rest.split(", "):
+            key, equals, value = item.partition("=")
+            try:
+                values[key.strip()] = float(value) if equals else None
+            except ValueError:
+                values[key.strip()] = None
+        if not values or None in values.values():
+            failed.append(f"{bench} {corner}")
+            continue
+        figures.setdefault(bench, {})[corner] = values
+    target, minutes, date, revision = made.groups()
+    return target, int(minutes), date, revision, figures, failed
+
+
+def fe_gain(folder):
+    """(frequency, gain in dB) that fe_ac wrote in one run folder."""
+    try:
+        frequency, gain = measure.load(Path(folder) / "fe_ac.txt", ["gain"])
+    except measure.MeasureError as error:
+        raise DatasheetError(f"fe_ac at {Path(folder).name}: {error}") from None
+    return frequency, gain
+
+
+def lock_points(figures):
+    """(injected mV, lowest MHz, highest MHz) of each amplitude that the lock-range bench printed."""
+    ratio = figures.get("ilro_inj_ratio")
+    if not ratio:
+        raise DatasheetError("the lock-range figures have no ilro_inj_ratio")
+    points = []
+    for key, low in figures.items():
+        match = re.match(r"^lock_low_(\d+)mv_mhz$", key)
+        if match:
+            high = figures.get(f"lock_high_{match.group(1)}mv_mhz")
+            if high is None:
+                raise DatasheetError(f"{key} has no matching lock_high")
+            points.append((int(match.group(1)) * ratio, low, high))
+    if not points:
+        raise DatasheetError("no lock_low_*mv_mhz figures")
+    return sorted(points)
+
+
+def error_points(figures):
+    """(level in dBm, bit errors, bits) of each level that the bit-error bench printed."""
+    bits = figures.get("bits")
+    if not bits:
+        raise DatasheetError("the bit-error figures have no bit count")
+    points = []
+    for key, errors in figures.items():
+        match = re.match(r"^errors_(\d+)dbm$", key)
+        if match:
+            points.append((-int(match.group(1)), int(errors), int(bits)))
+    if not points:
+        raise DatasheetError("no errors_*dbm figures")
+    return sorted(points)
 
 
 # ---- configuration ---------------------------------------------------------
@@ -535,6 +622,58 @@ def plot_frame(source, path, label, note):
         bottom.plot(us, trace / max(trace.max(), 1e-3) * 0.8 + 1.2 * (3 - offset), linewidth=0.6)
     bottom.set_yticks([1.2 * (3 - offset) + 0.4 for offset in range(4)], names, fontsize=7)
     bottom.set_xlabel("time (us)")
+    save_picture(figure, path, note)
+
+
+def plot_fe_gain(curves, path, label, note):
+    figure, axis = new_picture()
+    for index, (corner, (frequency, gain)) in enumerate(curves.items()):
+        axis.semilogx(frequency / 1e6, gain, linestyle=STYLES[index % len(STYLES)], linewidth=0.9, label=corner)
+    for tone in (30, 40):
+        axis.axvline(tone, color="grey", linewidth=0.6, linestyle="--")
+    axis.axhline(34, color="red", linewidth=0.6, linestyle=":", label="34 dB limit")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_title(f"Front-end gain from the source's open-circuit voltage to inj ({label})", fontsize=10)
+    axis.legend(fontsize=7)
+    axis.grid(linewidth=0.3, which="both")
+    save_picture(figure, path, note)
+
+
+def plot_lock_range(curves, path, label, note):
+    figure, axis = new_picture()
+    for index, (corner, points) in enumerate(curves.items()):
+        injected, low, high = zip(*points)
+        style = {"linestyle": STYLES[index % len(STYLES)], "marker": ".", "linewidth": 0.9}
+        line, = axis.plot(injected, high, label=corner, **style)
+        axis.plot(injected, low, color=line.get_color(), **style)
+    for tone in (30, 40):
+        axis.axhline(tone, color="grey", linewidth=0.6, linestyle="--")
+    axis.axvline(150, color="grey", linewidth=0.6, linestyle=":")
+    axis.set_xlabel("injected amplitude at inj (mV peak)")
+    axis.set_ylabel("tone frequency (MHz)")
+    axis.set_title(f"ILRO lock range with the held trim code ({label})", fontsize=10)
+    axis.legend(fontsize=7)
+    axis.grid(linewidth=0.3)
+    save_picture(figure, path, note)
+
+
+def plot_errors(curves, path, label, note):
+    """Bit-error ratio against level; a level with no error is drawn at one error, open, as a bound."""
+    figure, axis = new_picture()
+    for index, (corner, points) in enumerate(curves.items()):
+        levels = [level for level, _, _ in points]
+        ratios = [max(errors, 1) / bits for _, errors, bits in points]
+        line, = axis.semilogy(levels, ratios, linestyle=STYLES[index % len(STYLES)], linewidth=0.9, label=corner)
+        for level, errors, bits in points:
+            axis.plot([level], [max(errors, 1) / bits], marker="o", color=line.get_color(),
+                      markerfacecolor=line.get_color() if errors else "none", markersize=4)
+    axis.axvline(-45, color="grey", linewidth=0.6, linestyle="--")
+    axis.set_xlabel("available input power (dBm)")
+    axis.set_ylabel("bit-error ratio")
+    axis.set_title(f"Bit errors, open marks are bounds with no error ({label})", fontsize=10)
+    axis.legend(fontsize=7)
+    axis.grid(linewidth=0.3, which="both")
     save_picture(figure, path, note)
 
 
@@ -896,19 +1035,101 @@ class Datasheet:
         else:
             self.say(self.lack(f"the layout picture {layout.name} beside the datasheet"), "")
 
-        absent = [
-            ("Front-end gain against frequency", spec_folder / "fe_ac" / "tt" / "fe_ac.txt",
-             "the front-end testbench prints its gain at 30 and 40 MHz only (see the table)"),
-            ("The ILRO's lock range against injection amplitude", spec_folder / "lock_range",
-             "the lock testbench runs at 150 mV only"),
-            ("Bit errors against input level", spec_folder / "model",
-             "the Verilog-A model that would record them is not built"),
-        ]
-        for title, source, reason in absent:
-            if source.exists():
-                self.say(f"{title}: present in this run (`{self.where(source)}`) but not plotted yet.", "")
-            else:
-                self.say(f"{title}: not in this run, because {reason}.", "")
+        curves = {}
+        for corner in corners:
+            try:
+                curves[corner] = fe_gain(spec_folder / "fe_ac" / corner)
+            except DatasheetError as error:
+                self.say(self.lack(str(error)), "")
+        if curves:
+            plot_fe_gain(curves, pictures / "fe_gain.png", f"{self.run}, schematic", note)
+            self.say("![Front-end gain](datasheet/fe_gain.png)", "",
+                     f"Front-end gain against frequency at each corner, loaded by the ILRO, from the 50 ohm source's "
+                     f"open-circuit voltage to the ring's input. Source: {self.run}, `fe_ac` on the schematic, the "
+                     "sweep it wrote in each corner's run folder.", "")
+        self.recorded_curves(pictures)
+
+    def recorded(self, heading):
+        """One section of the recorded curves, or None with the gap listed."""
+        try:
+            target, minutes, date, revision, figures, failed = recorded_section(self.root / CURVES, heading)
+        except DatasheetError as error:
+            self.say(self.lack(f"the recorded curves' section {heading!r} ({error})"), "")
+            return None
+        run = f"`make {target}` on {date}" + (f" at {revision}" if revision else "")
+        if failed:
+            self.say(f"In {run}, these runs printed no figures and are left out: {', '.join(failed)}.", "")
+        corners = [corner["name"] for corner in self.config.corners]
+        for bench, values in figures.items():
+            absent = [corner for corner in corners if corner not in values]
+            if absent:
+                self.say(f"{run} has no `{bench}` figures at {', '.join(absent)}.", "")
+        return run, figures
+
+    def recorded_curves(self, pictures):
+        found = self.recorded("Lock range against amplitude")
+        if found:
+            run, figures = found
+            note = f"Generated by fielo.datasheet from {run}"
+            try:
+                curves = {corner: lock_points(values) for corner, values in figures.get("lock_range", {}).items()}
+            except DatasheetError as error:
+                curves = {}
+                self.say(self.lack(f"lock-range points ({error})"), "")
+            if curves:
+                plot_lock_range(curves, pictures / "lock_range.png", "extraction", note)
+                self.say("![ILRO lock range](datasheet/lock_range.png)", "",
+                         "Lowest and highest tone frequency that the ILRO holds lock to, against the amplitude at "
+                         "its input, with the trim code held at each corner. The tones are dashed and the 150 mV "
+                         f"of the lock row is dotted. Source: {run} (Recorded curves, Lock range against "
+                         "amplitude), the ILRO's extraction under a slowly swept tone.", "")
+
+        found = self.recorded("Bit errors on the model")
+        if not found:
+            return
+        run, figures = found
+        note = f"Generated by fielo.datasheet from {run}"
+        values = figures.get("ber", {})
+        try:
+            curves = {corner: error_points(corner_values) for corner, corner_values in values.items()}
+        except DatasheetError as error:
+            curves = {}
+            self.say(self.lack(f"bit-error points ({error})"), "")
+        if curves:
+            plot_errors(curves, pictures / "ber.png", "model, noise estimate", note)
+            self.say("![Bit errors](datasheet/ber.png)", "",
+                     "Bit-error ratio of random DC-balanced bits after the preamble against the available input "
+                     "power. These are model figures. The model takes its parameters from the block testbenches "
+                     "at each corner (schematic, with the ILRO's extraction), and its noise is an estimate scaled "
+                     f"from the front end's .noise. Source: {run} (Recorded curves, Bit errors on the model).", "")
+        self.idle_table(run, values)
+
+    def idle_table(self, run, values):
+        rows = []
+        for corner, figures in values.items():
+            for key in sorted(figures):
+                match = re.match(r"^idle_(\d+)_(minus\d+mv|plus\d+mv|0mv)_woke$", key)
+                if not match:
+                    continue
+                stem = key[:-len("_woke")]
+                free = f"{int(match.group(1)) / 10:.1f}"
+                offset = match.group(2).replace("minus", "-").replace("plus", "+").replace("mv", "")
+                rows.append((corner, free, offset, f"{figures.get(stem + '_false_wakes', float('nan')):.0f}",
+                             "yes" if figures[key] else "no",
+                             f"{figures.get(stem + '_first_margin_mv', float('nan')):.1f}",
+                             f"{figures.get(stem + '_frame_margin_mv', float('nan')):.1f}"))
+        if not rows:
+            self.say(self.lack("the long-idle figures (idle_*_woke)"), "")
+            return
+        self.say("### Long idle", "",
+                 "With no signal for 1 ms the ring runs free, the loop follows it and the average settles onto "
+                 "vctrl, so the slicer decides on noise. The ring is set to the ends of its drift budget (30.5 and "
+                 "39.5 MHz), the slicer's offset to -20, 0 and +20 mV, and the preamble and wake code then arrive "
+                 "at -45 dBm. A false wake is a match of the preamble and wake code inside the idle. The margins "
+                 "are the decision's distance from the threshold on the right side, for the first preamble bit "
+                 f"and the worst of the 16. Model figures with the noise estimate, from {run}.", "")
+        self.say(*markdown_table(["Corner", "Free-running (MHz)", "Offset (mV)", "False wakes", "Woke",
+                                  "First bit (mV)", "Worst bit (mV)"], rows), "")
 
     def open_items(self):
         own = [(key, reason) for key, reason in self.pending if ":" not in key]

@@ -50,8 +50,8 @@ class Corner:
         self.folder = Path(folder)
         self.header, self.netlist, self.temp, self.vdd = header, netlist, temp, vdd
 
-    def run(self, name, defines=None):
-        return bench.run(name, self.folder / name, self.header, self.netlist, self.temp, self.vdd,
+    def run(self, name, defines=None, folder=None):
+        return bench.run(name, self.folder / (folder or name), self.header, self.netlist, self.temp, self.vdd,
                          timeout=1800, defines=defines)
 
 
@@ -153,12 +153,12 @@ def card(parameters):
     return "\n".join(lines)
 
 
-def model_run(corner, name, parameters, osdi, defines):
+def model_run(corner, name, parameters, osdi, defines, folder=None, start=35e6):
     fit = [parameters[name] for name in ("vco_v0", "vco_f0", "vco_k1", "vco_k2", "vco_k3")]
-    idle = baseband.vco_level(fit, 35e6, parameters["vco_v_low"], parameters["vco_v_high"])
+    idle = baseband.vco_level(fit, start, parameters["vco_v_low"], parameters["vco_v_high"])
     defines = dict(defines)
     defines.update({"MODEL": card(parameters), "OSDI": str(osdi), "IDLE": f"{idle:.4f}"})
-    return corner.run(name, defines)
+    return corner.run(name, defines, folder)
 
 
 def separation(corner, parameters, osdi):
@@ -172,21 +172,24 @@ def separation(corner, parameters, osdi):
     return high - low, {"model_vctrl_30_v": low, "model_vctrl_40_v": high}
 
 
-def bit_errors(corner, parameters, osdi, noise_nv):
-    bits = baseband.balanced_bits(BER_BITS, BER_SEED)
+def bit_errors(corner, parameters, osdi, noise_nv, dbm=BER_DBM, count=BER_BITS, folder=None):
+    """Errors in count random bits after the preamble at dbm, with the noise estimate."""
+    bits = baseband.balanced_bits(count, BER_SEED)
     lead = 1e-6
     sent = np.concatenate([PREAMBLE, bits])
     stop = lead + sent.size * baseband.BIT_TIME
     sigma = noise_nv * 1e-9 / np.sqrt(NOISE_STEP)
     defines = {"FREQ": baseband.frequency_pwl(baseband.bit_segments(sent, lead)),
-               "AMP": f"{baseband.dbm_to_peak(BER_DBM):.6g}", "STOP": f"{stop:.6g}",
+               "AMP": f"{baseband.dbm_to_peak(dbm):.6g}", "STOP": f"{stop:.6g}",
                "NOISE": f"{sigma:.6g}", "NOISE_STEP": f"{NOISE_STEP:.6g}", "SEED": str(NOISE_SEED)}
-    model_run(corner, "model_ber", parameters, osdi, defines)
-    t, vctrl, vavg = measure.load(corner.folder / "model_ber" / "model_ber.txt", ["v(vctrl)", "v(vavg)"])
-    decided, difference = baseband.decide(t, vctrl, vavg, lead + len(PREAMBLE) * baseband.BIT_TIME, BER_BITS)
+    folder = folder or "model_ber"
+    model_run(corner, "model_ber", parameters, osdi, defines, folder)
+    t, vctrl, vavg = measure.load(corner.folder / folder / "model_ber.txt", ["v(vctrl)", "v(vavg)"])
+    decided, difference = baseband.decide(t, vctrl, vavg, lead + len(PREAMBLE) * baseband.BIT_TIME, count)
     errors = int(np.count_nonzero(decided != bits))
     margin = float(np.min(np.where(bits == 1, difference, -difference)))
-    return {"errors_51dbm": errors, "margin_51dbm_mv": margin * 1e3, "noise_sigma_51dbm_uv": sigma * 1e6}
+    level = f"{abs(dbm):g}dbm"
+    return {f"errors_{level}": errors, f"margin_{level}_mv": margin * 1e3, f"noise_sigma_{level}_uv": sigma * 1e6}
 
 
 def compile_model(folder):
@@ -198,7 +201,8 @@ def compile_model(folder):
     return osdi
 
 
-def characterise(corner):
+def blocks(corner):
+    """Figures of the block benches, the model's parameters from them, and the transistors' tone separation."""
     figures = {}
     fe = front_end(corner)
     figures.update({"fe_gain_30_db": 20 * np.log10(fe["fe_gain_30"]), "fe_gain_40_db": 20 * np.log10(fe["fe_gain_40"]),
@@ -223,17 +227,23 @@ def characterise(corner):
         "vco_v0": fit[0], "vco_f0": fit[1], "vco_k1": fit[2], "vco_k2": fit[3], "vco_k3": fit[4],
         "vco_v_low": fit[6], "vco_v_high": fit[7],
     }
+    return figures, parameters, transistors
+
+
+def characterise(corner):
+    figures, parameters, transistors = blocks(corner)
     osdi = compile_model(corner.folder / "model_va")
     modelled, found = separation(corner, parameters, osdi)
     figures.update(found)
     figures["model_tone_sep_mv"] = modelled * 1e3
     figures["tone_sep_err_pct"] = 100 * abs(modelled - transistors) / transistors
-    figures.update(bit_errors(corner, parameters, osdi, fe["fe_noise_in_nv"]))
+    figures.update(bit_errors(corner, parameters, osdi, figures["fe_noise_in_nv"]))
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def corner_from_environment(argv, description):
+    """The run folder, header, netlist, temperature and supply that signoff gives a command bench."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -243,19 +253,26 @@ def main(argv=None):
     for key in ("dir", "header", "netlist", "temp", "vdd"):
         if getattr(args, key) in (None, ""):
             parser.error(f"--{key} is not given and its SIGNOFF_ variable is not set")
+    return Corner(args.dir, args.header, args.netlist, args.temp, args.vdd)
 
-    corner = Corner(args.dir, args.header, args.netlist, args.temp, args.vdd)
+
+def report(name, measure_figures, corner):
+    """Prints a bench's figures as key = value, or its failure on stderr; returns the exit code."""
     try:
-        figures = characterise(corner)
+        figures = measure_figures(corner)
     except (bench.BenchError, measure.MeasureError, subprocess.TimeoutExpired, ValueError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     for key, value in figures.items():
         if not np.isfinite(value):
-            print(f"model: {key} is {value}", file=sys.stderr)
+            print(f"{name}: {key} is {value}", file=sys.stderr)
             return 1
         print(f"{key} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return report("model", characterise, corner_from_environment(argv, __doc__))
 
 
 if __name__ == "__main__":

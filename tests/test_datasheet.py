@@ -270,3 +270,72 @@ def test_flow_power_is_used_when_the_run_has_it(tmp_path):
     (run / "spec" / "logic_flow" / "tt" / "command.log").write_text("power_uw = 0.9\nidd_ua = 0.5\n")
     sheet = datasheet.Datasheet(run, "CI test", tmp_path / "doc", root=PROJECT)
     assert "gives 0.5 uA for the routed logic" in sheet.write("cmd")
+
+
+CURVES_TEXT = """# Recorded curves
+
+## Lock range against amplitude
+
+A sweep.
+
+Made by `make lock-range`, which ran `signoff sim sweeps/curves.toml lock_range` in 12 minutes on 2026-12-21 at abc1234.
+
+Figures and verdicts as printed:
+
+```
+lock_range tt: trim_code=7, ilro_inj_ratio=0.5, lock_low_100mv_mhz=29, lock_high_100mv_mhz=44, lock_low_050mv_mhz=31.5, lock_high_050mv_mhz=38
+lock_range ss_cold: timed out after 90 minutes
+row something, met: 1 at tt
+```
+
+## Bit errors on the model
+
+Made by `make ber`, which ran `signoff sim sweeps/curves.toml ber` in 30 minutes on 2026-12-22.
+
+```
+ber tt: bits=4000, errors_51dbm=0, errors_60dbm=12, errors_45dbm=0
+```
+"""
+
+
+def test_recorded_section_reads_how_it_was_made_and_each_corner(tmp_path):
+    path = tmp_path / "curves.md"
+    path.write_text(CURVES_TEXT)
+    target, minutes, date, revision, figures, failed = datasheet.recorded_section(path, "Lock range against amplitude")
+    assert (target, minutes, date, revision) == ("lock-range", 12, "2026-12-21", "abc1234")
+    assert list(figures) == ["lock_range"] and list(figures["lock_range"]) == ["tt"]
+    assert figures["lock_range"]["tt"]["lock_high_050mv_mhz"] == 38
+    assert failed == ["lock_range ss_cold"]
+
+    target, _, _, revision, figures, failed = datasheet.recorded_section(path, "Bit errors on the model")
+    assert (target, revision, failed) == ("ber", None, [])
+    assert datasheet.error_points(figures["ber"]["tt"]) == [(-60, 12, 4000), (-51, 0, 4000), (-45, 0, 4000)]
+
+
+def test_recorded_section_absent_or_unsigned_fails(tmp_path):
+    path = tmp_path / "curves.md"
+    with pytest.raises(datasheet.DatasheetError, match="no "):
+        datasheet.recorded_section(path, "Bit errors on the model")
+    path.write_text(CURVES_TEXT)
+    with pytest.raises(datasheet.DatasheetError, match="no section"):
+        datasheet.recorded_section(path, "Frames")
+    path.write_text(CURVES_TEXT.replace("Made by", "Run by"))
+    with pytest.raises(datasheet.DatasheetError, match="how it was made"):
+        datasheet.recorded_section(path, "Bit errors on the model")
+
+
+def test_lock_points_scale_by_the_injection_ratio_and_pair_the_edges():
+    figures = {"ilro_inj_ratio": 0.5, "lock_low_100mv_mhz": 29, "lock_high_100mv_mhz": 44,
+               "lock_low_050mv_mhz": 31.5, "lock_high_050mv_mhz": 38}
+    assert datasheet.lock_points(figures) == [(25, 31.5, 38), (50, 29, 44)]
+    with pytest.raises(datasheet.DatasheetError, match="no matching"):
+        datasheet.lock_points({"ilro_inj_ratio": 0.5, "lock_low_100mv_mhz": 29})
+    with pytest.raises(datasheet.DatasheetError, match="inj_ratio"):
+        datasheet.lock_points({"lock_low_100mv_mhz": 29, "lock_high_100mv_mhz": 44})
+
+
+def test_error_points_need_the_bit_count():
+    with pytest.raises(datasheet.DatasheetError, match="bit count"):
+        datasheet.error_points({"errors_51dbm": 0})
+    with pytest.raises(datasheet.DatasheetError, match="errors_"):
+        datasheet.error_points({"bits": 1000})

@@ -1,0 +1,121 @@
+"""Bit errors against input level and false wakes in a long idle, on the baseband model."""
+
+import sys
+
+import numpy as np
+
+from . import baseband, measure, model
+
+# waterfall
+LEVELS = tuple(range(-45, -67, -2))
+BITS = 4000
+
+# Long idle: noise alone for IDLE, with the ring free-running at the ends of its drift
+# budget, then the preamble and the wake code at -45 dBm.
+IDLE = 1e-3
+IDLE_FREE = (30.5e6, 39.5e6)
+IDLE_DBM = -45
+OFFSETS = (-0.02, 0.0, 0.02)
+WAKE_CODE = (0, 0, 0, 0, 1, 1, 1, 1)
+TRAILER = (0, 1, 0, 1)
+
+
+def matches(decided, pattern):
+    """Positions at which the last len(pattern) decisions equal pattern, by the index of the last one."""
+    decided = np.asarray(decided, int)
+    pattern = np.asarray(pattern, int)
+    if decided.size < pattern.size:
+        return np.array([], int)
+    windows = np.lib.stride_tricks.sliding_window_view(decided, pattern.size)
+    return np.nonzero(np.all(windows == pattern, axis=1))[0] + pattern.size - 1
+
+
+def offset_name(offset):
+    millivolts = round(offset * 1e3)
+    return f"minus{-millivolts}mv" if millivolts < 0 else f"plus{millivolts}mv" if millivolts else "0mv"
+
+
+def idle_decisions(t, vctrl, vavg, idle, frame):
+    """vctrl - vavg at mid-bit through the idle and the frame that follows it.
+
+    The bit clock runs through the idle, in step with the frame, so the idle holds
+    floor(idle / BIT_TIME) whole bits before the frame's first one.
+    """
+    count = int(np.floor(idle / baseband.BIT_TIME + 1e-9))
+    first = idle - count * baseband.BIT_TIME
+    _, difference = baseband.decide(t, vctrl, vavg, first, count + frame)
+    return difference[:count], difference[count:]
+
+
+def wake_check(idle_difference, frame_difference, offset):
+    """False wakes in the idle, and whether the frame matched, with the slicer's offset added."""
+    pattern = model.PREAMBLE + WAKE_CODE
+    idle_decided = (idle_difference + offset > 0).astype(int)
+    frame_decided = (frame_difference + offset > 0).astype(int)
+    false_wakes = matches(idle_decided, pattern).size
+    stream = np.concatenate([idle_decided, frame_decided])
+    woke = bool(np.any(matches(stream, pattern) == idle_decided.size + len(pattern) - 1))
+    sent = np.array(pattern, int)
+    margin = np.where(sent == 1, frame_difference[:len(pattern)] + offset, -(frame_difference[:len(pattern)] + offset))
+    ones = float(np.mean(idle_decided)) if idle_decided.size else float("nan")
+    return false_wakes, woke, float(margin[0]), float(margin.min()), ones
+
+
+def long_idle(corner, parameters, osdi, noise_nv, free):
+    """One run per free-running frequency, judged at every slicer offset."""
+    parameters = dict(parameters, ilro_f_free=free)
+    frame = model.PREAMBLE + WAKE_CODE + TRAILER
+    stop = IDLE + len(frame) * baseband.BIT_TIME
+    start = IDLE + 1e-9
+    amplitude = baseband.dbm_to_peak(IDLE_DBM)
+    sigma = noise_nv * 1e-9 / np.sqrt(model.NOISE_STEP)
+    # the tone's frequency is only a phase reference while its amplitude is zero
+    segments = baseband.bit_segments(frame, IDLE, idle=free)
+    defines = {"FREQ": baseband.frequency_pwl(segments), "AMP": f"PWL(0 0 {IDLE:.9g} 0 {start:.9g} {amplitude:.6g})",
+               "STOP": f"{stop:.6g}", "NOISE": f"{sigma:.6g}", "NOISE_STEP": f"{model.NOISE_STEP:.6g}",
+               "SEED": str(model.NOISE_SEED)}
+    name = f"idle_{free / 1e5:.0f}"
+    model.model_run(corner, "model_ber", parameters, osdi, defines, name, start=free)
+    t, vctrl, vavg = measure.load(corner.folder / name / "model_ber.txt", ["v(vctrl)", "v(vavg)"])
+    idle_difference, frame_difference = idle_decisions(t, vctrl, vavg, IDLE, len(frame))
+
+    figures = {f"{name}_idle_spread_mv": float(np.std(idle_difference)) * 1e3}
+    for offset in OFFSETS:
+        false_wakes, woke, first, worst, ones = wake_check(idle_difference, frame_difference, offset)
+        key = f"{name}_{offset_name(offset)}"
+        figures.update({f"{key}_false_wakes": false_wakes, f"{key}_woke": int(woke),
+                        f"{key}_first_margin_mv": first * 1e3, f"{key}_frame_margin_mv": worst * 1e3,
+                        f"{key}_idle_ones_pct": 100 * ones})
+    return figures
+
+
+def sweep(corner):
+    figures, parameters, _ = model.blocks(corner)
+    noise = figures["fe_noise_in_nv"]
+    found = {"trim_code": figures["trim_code"], "ilro_free_mhz": figures["ilro_free_mhz"], "fe_noise_in_nv": noise,
+             "bits": BITS}
+    osdi = model.compile_model(corner.folder / "model_va")
+
+    misses, false_wakes = 0, 0
+    for free in IDLE_FREE:
+        result = long_idle(corner, parameters, osdi, noise, free)
+        (corner.folder / f"idle_{free / 1e5:.0f}" / "model_ber.txt").unlink()
+        found.update(result)
+        misses += sum(1 for key, value in result.items() if key.endswith("_woke") and not value)
+        false_wakes += sum(value for key, value in result.items() if key.endswith("_false_wakes"))
+    found.update({"idle_false_wakes": false_wakes, "idle_wakes_missed": misses})
+
+    for dbm in LEVELS:
+        result = model.bit_errors(corner, parameters, osdi, noise, dbm, BITS, f"ber_{abs(dbm)}dbm")
+        (corner.folder / f"ber_{abs(dbm)}dbm" / "model_ber.txt").unlink()
+        found["noise_sigma_uv"] = result.pop(f"noise_sigma_{abs(dbm)}dbm_uv")
+        found.update(result)
+    return found
+
+
+def main(argv=None):
+    return model.report("ber", sweep, model.corner_from_environment(argv, __doc__))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
