@@ -1,7 +1,7 @@
 * model_ilro: ILRO with the held code, free-running and under a chirped tone
 .option num_threads=1
 .param trim0=0 trim1=0 trim2=0 trim3=0 amp=0
-.param fstart=@CHIRP_START@ rate=@CHIRP_RATE@ tchirp=0.3u
+.param fstart=0 rate=0 tchirp=0.3u
 
 * supplies and pins
 Vdd vdd 0 {vdd}
@@ -53,16 +53,7 @@ meas tran free_t2 when v(out)=$&mid td=0.3u rise=21
 let free_f = 20/(free_t2 - free_t1)/1e6
 echo "ilro_free_mhz = $&free_f"
 
-* one sweep at each injected amplitude
-set index = 0
-foreach level @AMPLITUDES@
-  alterparam amp=$level
-  reset
-  tran 0.2n @CHIRP_STOP@
-  echo "chirp_point $index $level"
-  wrdata model_ilro_$index v(out)
-  let next = $index + 1
-  set index = "$&next"
-end
+* one sweep for each amplitude, each with its own start and rate
+@CHIRPS@
 .endc
 .end

@@ -30,13 +30,13 @@ def chirp_points(log):
     return found
 
 
-def lock_span(t, out, level, start_frequency, rate, start):
+def lock_span(t, out, level, start_frequency, rate, start, tolerance=LOCK_TOLERANCE):
     """Lowest and highest tone frequency of the longest stretch in which the ring holds lock to a swept tone.
 
     The tone holds start_frequency until start, then rises at rate (Hz/s). The ring's
     phase against the tone is taken at each of its rising edges, and a window of
-    LOCK_WINDOW periods is locked when that phase moves by less than LOCK_TOLERANCE
-    (in Hz) on average across it.
+    LOCK_WINDOW periods is locked when that phase moves by less than tolerance (in Hz)
+    on average across it.
     """
     edges = measure.crossings(t, out, level)
     edges = edges[edges > start]
@@ -45,7 +45,7 @@ def lock_span(t, out, level, start_frequency, rate, start):
     tone_phase = start_frequency * edges + 0.5 * rate * (edges - start) ** 2
     phase = tone_phase - np.arange(edges.size)
     drift = (phase[LOCK_WINDOW:] - phase[:-LOCK_WINDOW]) / (edges[LOCK_WINDOW:] - edges[:-LOCK_WINDOW])
-    locked = np.abs(drift) < LOCK_TOLERANCE
+    locked = np.abs(drift) < tolerance
 
     runs, first, run = [], 0, 0
     for index, flag in enumerate(np.append(locked, False)):

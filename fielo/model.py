@@ -46,13 +46,14 @@ PREAMBLE = (1, 0, 1, 0, 1, 0, 1, 0)
 
 
 class Corner:
-    def __init__(self, folder, header, netlist, temp, vdd):
+    def __init__(self, folder, header, netlist, temp, vdd, timeout=1800):
         self.folder = Path(folder)
         self.header, self.netlist, self.temp, self.vdd = header, netlist, temp, vdd
+        self.timeout = timeout
 
     def run(self, name, defines=None):
         return bench.run(name, self.folder / name, self.header, self.netlist, self.temp, self.vdd,
-                         timeout=1800, defines=defines)
+                         timeout=self.timeout, defines=defines)
 
 
 def need(found, names, deck):
@@ -72,26 +73,51 @@ def front_end(corner):
     return {"fe_gain_30": gain_30, "fe_gain_40": gain_40, "fe_noise_in_nv": noise}
 
 
-def ring(corner):
-    defines = {"CHIRP_START": f"{CHIRP_START:.6g}", "CHIRP_RATE": f"{CHIRP_RATE:.6g}",
-               "CHIRP_STOP": f"{CHIRP_STOP:.6g}", "AMPLITUDES": " ".join(f"{a:g}" for a in AMPLITUDES)}
-    found = corner.run("model_ilro", defines)
+def chirp_lines(chirps):
+    """Control lines for model_ilro: one transient for each (amplitude, start, rate, stop)."""
+    lines = []
+    for index, (amplitude, start, rate, stop) in enumerate(chirps):
+        lines += [f"alterparam amp={amplitude:g}", f"alterparam fstart={start:.6g}", f"alterparam rate={rate:.6g}",
+                  "reset", f"tran 0.2n {stop:.6g}", f'echo "chirp_point {index} {amplitude:g}"',
+                  f"wrdata model_ilro_{index} v(out)"]
+    return "\n".join(lines)
+
+
+def ring_spans(corner, chirps, tolerances=None):
+    """Trim code, free-running frequency, injection ratio and the lock span (low, high) of each chirp."""
+    found = corner.run("model_ilro", {"CHIRPS": chirp_lines(chirps)})
     code, free, ratio = need(found, ["trim_code", "ilro_free_mhz", "ilro_inj_ratio"], "model_ilro")
+    if not chirps:
+        return code, free, ratio, []
     folder = corner.folder / "model_ilro"
     level = float(corner.vdd) / 2
 
+    log = folder / "model_ilro.log"
+    if not log.is_file():
+        raise measure.MeasureError(f"no log {log}")
+    points = baseband.chirp_points(log.read_text(errors="replace"))
+    planned = [(index, float(f"{chirp[0]:g}")) for index, chirp in enumerate(chirps)]
+    if points != planned:
+        raise measure.MeasureError(f"{len(points)} ILRO sweeps ran, {len(chirps)} asked for")
+    spans = []
+    tolerances = tolerances or [baseband.LOCK_TOLERANCE] * len(chirps)
+    for (index, _), (_, start, rate, _), tolerance in zip(points, chirps, tolerances):
+        t, out = measure.columns(folder / f"model_ilro_{index}", 1)
+        spans.append(baseband.lock_span(t, out, level, start, rate, CHIRP_HOLD, tolerance))
+    return code, free, ratio, spans
+
+
+def ring(corner):
+    chirps = [(amplitude, CHIRP_START, CHIRP_RATE, CHIRP_STOP) for amplitude in AMPLITUDES]
+    code, free, ratio, spans = ring_spans(corner, chirps)
     figures = {"trim_code": code, "ilro_free_mhz": free, "ilro_inj_ratio": ratio}
     injected, half_ranges = [], []
-    for index, amplitude in baseband.chirp_points((folder / "model_ilro.log").read_text(errors="replace")):
-        t, out = measure.columns(folder / f"model_ilro_{index}", 1)
-        low, high = baseband.lock_span(t, out, level, CHIRP_START, CHIRP_RATE, CHIRP_HOLD)
+    for amplitude, (low, high) in zip(AMPLITUDES, spans):
         millivolts = round(amplitude * 1e3)
         figures[f"ilro_lock_low_{millivolts}mv_mhz"] = low / 1e6
         figures[f"ilro_lock_high_{millivolts}mv_mhz"] = high / 1e6
         injected.append(amplitude * ratio)
         half_ranges.append((high - low) / 2)
-    if len(injected) != len(AMPLITUDES):
-        raise measure.MeasureError(f"{len(injected)} ILRO sweeps ran, {len(AMPLITUDES)} asked for")
     lock_ref, amp_ref = baseband.lock_fit(injected, half_ranges)
     figures.update({"ilro_lock_ref_mhz": lock_ref / 1e6, "ilro_amp_ref_mv": amp_ref * 1e3})
     return int(round(code)), figures
@@ -232,8 +258,9 @@ def characterise(corner):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def corner_from_arguments(description, argv=None, timeout=1800):
+    """The corner a command bench runs at, from its options or signoff's SIGNOFF_ variables."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -243,19 +270,27 @@ def main(argv=None):
     for key in ("dir", "header", "netlist", "temp", "vdd"):
         if getattr(args, key) in (None, ""):
             parser.error(f"--{key} is not given and its SIGNOFF_ variable is not set")
+    return Corner(args.dir, args.header, args.netlist, args.temp, args.vdd, timeout)
 
-    corner = Corner(args.dir, args.header, args.netlist, args.temp, args.vdd)
+
+def report(name, characterise_corner, corner):
+    """Prints the figures as name = value, or the reason on stderr and 1 when one can't be had."""
     try:
-        figures = characterise(corner)
+        figures = characterise_corner(corner)
     except (bench.BenchError, measure.MeasureError, subprocess.TimeoutExpired, ValueError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     for key, value in figures.items():
         if not np.isfinite(value):
-            print(f"model: {key} is {value}", file=sys.stderr)
+            print(f"{name}: {key} is {value}", file=sys.stderr)
             return 1
+    for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return report("model", characterise, corner_from_arguments(__doc__, argv))
 
 
 if __name__ == "__main__":

@@ -144,3 +144,12 @@ def test_decisions_sample_one_microsecond_into_each_bit():
     decided, difference = baseband.decide(t, vctrl, vavg, 0.0, 5)
     assert np.array_equal(decided, bits)
     assert difference == pytest.approx(0.1 * np.where(bits == 1, 1, -1))
+
+
+def test_a_tighter_tolerance_keeps_a_narrow_lock_from_reading_wide():
+    # locked from 34 to 36 MHz, swept from 30 MHz at 4 MHz/us
+    t, out = swept_ring(34e6, 36e6, start=30e6, rate=4e12, free=35e6)
+    low, high = baseband.lock_span(t, out, 0.9, 30e6, 4e12, 0.3e-6)
+    assert high - low > 2.5e6
+    low, high = baseband.lock_span(t, out, 0.9, 30e6, 4e12, 0.3e-6, tolerance=0.25e6)
+    assert low == pytest.approx(34e6, abs=0.3e6) and high == pytest.approx(36e6, abs=0.3e6)
