@@ -6,7 +6,7 @@ LIBS := $(COSIM)/wake_cosim.so $(COSIM)/count_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run race test pytest signoff layout flow clean crossings nodeset ramp vco-seeds frames
+.PHONY: all run race test pytest signoff layout flow clean crossings nodeset ramp vco-seeds frames lock-range
 
 all: $(LIBS)
 
@@ -51,8 +51,8 @@ signoff: all layout
 
 test: pytest signoff
 
-# Recorded sweeps, outside CI: each rewrites its own section of doc/crossings.md or doc/frames.md
-crossings nodeset ramp vco-seeds frames: all layout
+# Recorded sweeps, outside CI: each rewrites its own section of doc/crossings.md, doc/frames.md or doc/curves.md
+crossings nodeset ramp vco-seeds frames lock-range: all layout
 	mkdir -p build/sweeps
 	$(PYTHON) sweeps/record.py $@
 

@@ -19,3 +19,12 @@ def test_every_sweep_names_a_document_and_a_configuration():
     for name, (target, heading, about, config, benches, corners, samples) in record.SWEEPS.items():
         assert target.startswith("doc/") and (record.ROOT / config).is_file()
         assert benches.split() and corners.split(",") and samples.isdigit()
+
+
+def test_each_document_keeps_its_own_title():
+    assert record.TITLES["curves.md"] == "Recorded curves"
+    for target, *_ in record.SWEEPS.values():
+        path = record.ROOT / target
+        assert Path(target).name in record.TITLES
+        if path.is_file():
+            assert f"\n# {record.TITLES[path.name]}\n" in path.read_text()
