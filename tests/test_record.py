@@ -28,3 +28,27 @@ def test_each_document_keeps_its_own_title():
         assert Path(target).name in record.TITLES
         if path.is_file():
             assert f"\n# {record.TITLES[path.name]}\n" in path.read_text()
+
+
+def test_the_lock_range_is_set_out_as_a_table(tmp_path):
+    log = tmp_path / "spec" / "lock_range" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("trim_code = 7\nilro_free_mhz = 34.5586\nlock_low_025mv_mhz = 33.8125\n"
+                   "lock_high_025mv_mhz = 35.5494\nlock_low_300mv_mhz = 22.9988\nlock_high_300mv_mhz = 58.4678\n")
+    table = record.lock_range_table(tmp_path, ["tt", "ff_hot"]).splitlines()
+    assert table[2:] == ["| Source amplitude | tt | ff_hot |", "|---|---|---|",
+                         "| held trim code | 7 | failed |", "| free-running | 34.56 | failed |",
+                         "| 25 mV | 33.81 to 35.55 | failed |", "| 300 mV | 23.00 to 58.47 | failed |"]
+
+
+def test_a_garbled_figure_is_left_out(tmp_path):
+    log = tmp_path / "spec" / "lock_range" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("trim_code = 7\nilro_free_mhz = garbled\nlock_low_025mv_mhz = .\n")
+    assert record.bench_figures(tmp_path, "lock_range", ["tt"]) == {"tt": {"trim_code": 7.0}}
+
+
+def test_an_empty_table_of_rows_is_left_out():
+    empty = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+    text = record.section_text("lock-range", ["signoff", "sim"], 60, "lock_range tt: trim_code=7", empty)
+    assert "Rows as signoff printed them" not in text and "trim_code=7" in text
