@@ -10,10 +10,11 @@ from . import baseband, measure, model
 LEVELS = tuple(range(-45, -67, -2))
 BITS = 4000
 
-# Long idle: noise alone for IDLE, with the ring free-running at the ends of its drift
-# budget, then the preamble and the wake code at -45 dBm.
+# Long idle: noise alone for IDLE, then the preamble and the wake code at -45 dBm. The ring
+# runs free at the ends of its drift budget, and at 35 +/- 1.2 MHz, about the largest drift
+# of the held code that ilro_trim measured at the corners (CI 195ab2a, 1.21 MHz at ss).
 IDLE = 1e-3
-IDLE_FREE = (30.5e6, 39.5e6)
+IDLE_FREE = (30.5e6, 33.8e6, 36.2e6, 39.5e6)
 IDLE_DBM = -45
 OFFSETS = (-0.02, 0.0, 0.02)
 WAKE_CODE = (0, 0, 0, 0, 1, 1, 1, 1)
@@ -114,7 +115,7 @@ def sweep(corner):
 
 
 def main(argv=None):
-    return model.report("ber", sweep, model.corner_from_environment(argv, __doc__))
+    return model.report("ber", sweep, model.corner_from_arguments(__doc__, argv))
 
 
 if __name__ == "__main__":

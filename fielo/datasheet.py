@@ -233,7 +233,10 @@ def recorded_section(path, heading):
     made = next(filter(None, map(MADE_BY.match, section.splitlines())), None)
     if made is None:
         raise DatasheetError(f"{path.name}, {heading}: no line saying how it was made")
-    block = re.search(r"^```\n(.*?)^```", section, re.MULTILINE | re.DOTALL)
+    # signoff prints only a bench's first thirty figures, so the runs' own logs come first where recorded
+    block = (re.search(r"^Every figure each run printed in its own log:\n\n```\n(.*?)^```", section,
+                       re.MULTILINE | re.DOTALL)
+             or re.search(r"^```\n(.*?)^```", section, re.MULTILINE | re.DOTALL))
     if block is None:
         raise DatasheetError(f"{path.name}, {heading}: no printed figures")
 

@@ -293,6 +293,12 @@ row something, met: 1 at tt
 Made by `make ber`, which ran `signoff sim sweeps/curves.toml ber` in 30 minutes on 2026-12-22.
 
 ```
+ber tt: bits=4000, errors_51dbm=0 and 2 more
+```
+
+Every figure each run printed in its own log:
+
+```
 ber tt: bits=4000, errors_51dbm=0, errors_60dbm=12, errors_45dbm=0
 ```
 """

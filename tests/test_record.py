@@ -19,3 +19,56 @@ def test_every_sweep_names_a_document_and_a_configuration():
     for name, (target, heading, about, config, benches, corners, samples) in record.SWEEPS.items():
         assert target.startswith("doc/") and (record.ROOT / config).is_file()
         assert benches.split() and corners.split(",") and samples.isdigit()
+
+
+def test_each_document_keeps_its_own_title():
+    assert record.TITLES["curves.md"] == "Recorded curves"
+    for target, *_ in record.SWEEPS.values():
+        path = record.ROOT / target
+        assert Path(target).name in record.TITLES
+        if path.is_file():
+            assert f"\n# {record.TITLES[path.name]}\n" in path.read_text()
+
+
+def test_the_lock_range_is_set_out_as_a_table(tmp_path):
+    log = tmp_path / "spec" / "lock_range" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("trim_code = 7\nilro_free_mhz = 34.5586\nlock_low_025mv_mhz = 33.8125\n"
+                   "lock_high_025mv_mhz = 35.5494\nlock_low_300mv_mhz = 22.9988\nlock_high_300mv_mhz = 58.4678\n")
+    table = record.lock_range_table(tmp_path, ["tt", "ff_hot"]).splitlines()
+    assert table[2:] == ["| Source amplitude | tt | ff_hot |", "|---|---|---|",
+                         "| held trim code | 7 | failed |", "| free-running | 34.56 | failed |",
+                         "| 25 mV | 33.81 to 35.55 | failed |", "| 300 mV | 23.00 to 58.47 | failed |"]
+
+
+def test_a_garbled_figure_is_left_out(tmp_path):
+    log = tmp_path / "spec" / "lock_range" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("trim_code = 7\nilro_free_mhz = garbled\nlock_low_025mv_mhz = .\n")
+    assert record.bench_figures(tmp_path, "lock_range", ["tt"]) == {"tt": {"trim_code": 7.0}}
+
+
+def test_an_empty_table_of_rows_is_left_out():
+    empty = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+    text = record.section_text("lock-range", ["signoff", "sim"], 60, "lock_range tt: trim_code=7", empty)
+    assert "Rows as signoff printed them" not in text and "trim_code=7" in text
+
+
+def test_bit_errors_and_the_idle_are_set_out_with_every_figure(tmp_path):
+    log = tmp_path / "spec" / "ber" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("bits = 4000\nerrors_45dbm = 0\nerrors_61dbm = 280\nidle_395_minus20mv_woke = 0\n"
+                   "idle_395_minus20mv_false_wakes = 0\nidle_395_minus20mv_first_margin_mv = -15.5438\n"
+                   "idle_305_plus20mv_woke = 1\nidle_305_plus20mv_false_wakes = 2\n"
+                   "idle_305_plus20mv_first_margin_mv = 125.89\n")
+    text = record.ber_tables(tmp_path, ["tt", "ff_hot"])
+    lines = text.splitlines()
+    assert "| -45 dBm | 0 of 4000 | failed |" in lines and "| -61 dBm | 280 of 4000 | failed |" in lines
+    assert lines.index("| 30.5 MHz, +20 mV | woke, 2 false, 125.9 mV | failed |") \
+        < lines.index("| 39.5 MHz, -20 mV | missed, 0 false, -15.5 mV | failed |")
+    assert "ber ff_hot: no figures" in lines
+    assert any(line.startswith("ber tt: bits=4000, errors_45dbm=0, errors_61dbm=280") for line in lines)
+
+
+def test_the_made_by_line_names_the_commit():
+    assert record.revision().startswith(("commit ", "no known commit"))
