@@ -13,7 +13,11 @@ BITS = 4000
 # Long idle: noise alone for IDLE, then the preamble and the wake code at -45 dBm. The ring
 # runs free at the ends of its drift budget, and at 35 +/- 1.2 MHz, about the largest drift
 # of the held code that ilro_trim measured at the corners (CI 195ab2a, 1.21 MHz at ss).
+# A 35 MHz tone locks the ring for IDLE_LEAD first, because with no tone the operating point
+# has to solve the VCO's fitted curve for the free-running frequency, and Newton's method
+# cycled between the ends of that curve at ss_cold and 39.5 MHz.
 IDLE = 1e-3
+IDLE_LEAD = 4e-6
 IDLE_FREE = (30.5e6, 33.8e6, 36.2e6, 39.5e6)
 IDLE_DBM = -45
 OFFSETS = (-0.02, 0.0, 0.02)
@@ -66,21 +70,22 @@ def long_idle(corner, parameters, osdi, noise_nv, free):
     """One run per free-running frequency, judged at every slicer offset."""
     parameters = dict(parameters, ilro_f_free=free)
     frame = model.PREAMBLE + WAKE_CODE + TRAILER
-    stop = IDLE + len(frame) * baseband.BIT_TIME
-    start = IDLE + 1e-9
-    amplitude = baseband.dbm_to_peak(IDLE_DBM)
+    end = IDLE_LEAD + IDLE
+    stop = end + len(frame) * baseband.BIT_TIME
+    amplitude = f"{baseband.dbm_to_peak(IDLE_DBM):.6g}"
     sigma = noise_nv * 1e-9 / np.sqrt(model.NOISE_STEP)
     # the tone's frequency is only a phase reference while its amplitude is zero
-    segments = baseband.bit_segments(frame, IDLE, idle=free)
-    defines = {"FREQ": baseband.frequency_pwl(segments), "AMP": f"PWL(0 0 {IDLE:.9g} 0 {start:.9g} {amplitude:.6g})",
-               "STOP": f"{stop:.6g}", "NOISE": f"{sigma:.6g}", "NOISE_STEP": f"{model.NOISE_STEP:.6g}",
-               "SEED": str(model.NOISE_SEED)}
+    segments = [(IDLE_LEAD, 35e6)] + baseband.bit_segments(frame, IDLE, idle=free)
+    steps = f"0 {amplitude} {IDLE_LEAD:.9g} {amplitude} {IDLE_LEAD + 1e-9:.9g} 0 {end:.9g} 0 {end + 1e-9:.9g} {amplitude}"
+    defines = {"FREQ": baseband.frequency_pwl(segments), "AMP": f"PWL({steps})", "STOP": f"{stop:.6g}",
+               "NOISE": f"{sigma:.6g}", "NOISE_STEP": f"{model.NOISE_STEP:.6g}", "SEED": str(model.NOISE_SEED)}
     name = f"idle_{free / 1e5:.0f}"
-    model.model_run(corner, "model_ber", parameters, osdi, defines, name, start=free)
+    model.model_run(corner, "model_ber", parameters, osdi, defines, name)
     t, vctrl, vavg = measure.load(corner.folder / name / "model_ber.txt", ["v(vctrl)", "v(vavg)"])
-    idle_difference, frame_difference = idle_decisions(t, vctrl, vavg, IDLE, len(frame))
+    idle_difference, frame_difference = idle_decisions(t, vctrl, vavg, end, len(frame))
 
-    figures = {f"{name}_idle_spread_mv": float(np.std(idle_difference)) * 1e3}
+    # spread once the average has caught up with the free-running ring
+    figures = {f"{name}_idle_spread_mv": float(np.std(idle_difference[idle_difference.size // 2:])) * 1e3}
     for offset in OFFSETS:
         false_wakes, woke, first, worst, ones = wake_check(idle_difference, frame_difference, offset)
         key = f"{name}_{offset_name(offset)}"

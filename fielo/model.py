@@ -179,9 +179,9 @@ def card(parameters):
     return "\n".join(lines)
 
 
-def model_run(corner, name, parameters, osdi, defines, folder=None, start=35e6):
+def model_run(corner, name, parameters, osdi, defines, folder=None):
     fit = [parameters[name] for name in ("vco_v0", "vco_f0", "vco_k1", "vco_k2", "vco_k3")]
-    idle = baseband.vco_level(fit, start, parameters["vco_v_low"], parameters["vco_v_high"])
+    idle = baseband.vco_level(fit, 35e6, parameters["vco_v_low"], parameters["vco_v_high"])
     defines = dict(defines)
     defines.update({"MODEL": card(parameters), "OSDI": str(osdi), "IDLE": f"{idle:.4f}"})
     return corner.run(name, defines, folder)

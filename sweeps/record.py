@@ -39,10 +39,10 @@ SWEEPS = {
                    "sweeps/curves.toml", "lock_range", "tt,ss_cold,ss_hot,ff_cold,ff_hot", "0"),
     "ber": ("doc/curves.md", "Bit errors on the model",
             "The baseband model with its parameters measured at each corner: bit errors in 4000 random DC-balanced "
-            "bits after the preamble against the available input power, and 1 ms of idle with noise alone followed "
-            "by the preamble and the wake code at -45 dBm. In the idle the ring runs free at 30.5, 33.8, 36.2 and "
-            "39.5 MHz, and the slicer's offset is set to -20, 0 and +20 mV. The noise is an estimate scaled from the "
-            "front end's .noise.",
+            "bits after the preamble against the available input power, and 1 ms of idle with noise alone, after "
+            "4 us of a 35 MHz tone and before the preamble and the wake code at -45 dBm. In the idle the ring runs "
+            "free at 30.5, 33.8, 36.2 and 39.5 MHz, and the slicer's offset is set to -20, 0 and +20 mV. The noise "
+            "is an estimate scaled from the front end's .noise.",
             "sweeps/curves.toml", "ber", "tt,ss_cold,ss_hot,ff_cold,ff_hot", "0"),
 }
 

@@ -64,4 +64,5 @@ def test_idle_decisions_need_the_whole_frame():
 
 def test_levels_are_whole_dbm_and_the_idle_holds_whole_bits():
     assert all(float(level).is_integer() for level in ber.LEVELS)
-    assert (ber.IDLE / baseband.BIT_TIME) == pytest.approx(round(ber.IDLE / baseband.BIT_TIME))
+    for length in (ber.IDLE, ber.IDLE_LEAD):
+        assert (length / baseband.BIT_TIME) == pytest.approx(round(length / baseband.BIT_TIME))
