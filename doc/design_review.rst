@@ -87,7 +87,14 @@ Findings
      - serious
      - R2 and R3 leave the first bit at least 40 mV. The wake still matches all 16
        bits.
-     - The model's long-idle wake runs, pending with the model.
+     - ``make ber`` (Recorded curves, Bit errors on the model): 1 ms of idle on the
+       model at every corner, then the preamble and wake code at -45 dBm, with the
+       ring free-running at 30.5, 33.8, 36.2 and 39.5 MHz and the slicer offset at
+       -20, 0 and +20 mV. The fix does not hold at the drift limit: at 39.5 MHz the
+       first 1 keeps 4.1 to 7.7 mV, and with -20 mV of offset the wake is missed at
+       every corner (row ``idle_wake``, open in ``signoff/pending``). At 36.2 MHz,
+       about the largest drift measured, every case wakes, the first 1 keeping at
+       least 16.2 mV at -20 mV of offset.
 
 Review of the first landing and its repairs
 -------------------------------------------
@@ -235,7 +242,10 @@ Suspected, not shown
      - ``make ramp`` (``doc/crossings.md``): bias settled at the ramp's end and lock
        0.054 us after it at worst. ``startup`` covers the 10 us ramp in CI.
    * - False wakes in a long idle
-     - The model's long-idle run, pending with the model.
+     - ``make ber``: no match of the preamble and wake code in any of the sixty 1 ms
+       idles (row ``idle_false_wakes``). With the offset near 0 mV about half the idle
+       decisions are 1, so random decisions would match once in 65,536 bits, about
+       7.6 times a second, a rate that 1 ms runs cannot show.
    * - Phase margin of the second front-end stage with a 150 to 250 fF input node
      - ``fe_loop`` reports each stage's margin with the ILRO as its load.
    * - StrongARM input pair near Vtn at the low end of vctrl at ss_cold

@@ -1125,12 +1125,19 @@ class Datasheet:
             self.say(self.lack("the long-idle figures (idle_*_woke)"), "")
             return
         self.say("### Long idle", "",
-                 "With no signal for 1 ms the ring runs free, the loop follows it and the average settles onto "
-                 "vctrl, so the slicer decides on noise. The ring is set to the ends of its drift budget (30.5 and "
-                 "39.5 MHz), the slicer's offset to -20, 0 and +20 mV, and the preamble and wake code then arrive "
-                 "at -45 dBm. A false wake is a match of the preamble and wake code inside the idle. The margins "
-                 "are the decision's distance from the threshold on the right side, for the first preamble bit "
-                 f"and the worst of the 16. Model figures with the noise estimate, from {run}.", "")
+                 "With no signal the ring runs free, the loop follows it and the average settles onto vctrl, so "
+                 "the slicer decides on noise. In these runs a 35 MHz tone stops, 1 ms of noise follows, and the "
+                 "preamble and wake code then arrive at -45 dBm. The ring runs free at the ends of its drift budget "
+                 "(30.5 and 39.5 MHz) and at 35 +/- 1.2 MHz (about the largest drift measured with the held code), "
+                 "and the slicer's offset is set to -20, 0 and +20 mV. A false wake is a match of the preamble and "
+                 "wake code inside the idle. The margins are the decision's distance from the threshold on the "
+                 "right side, for the first preamble bit and the worst of the 16. Model figures with the noise "
+                 f"estimate, from {run}.", "",
+                 "Note that with the slicer's offset within a few mV of zero about half the idle decisions are 1, "
+                 "so a 16-bit match can come by chance once in 65,536 bits, about 7.6 times a second at 500 kb/s. "
+                 "A 1 ms run cannot show that rate. After a long idle the first preamble bit carries the ring's "
+                 "drift, so a sender that adds bits of 1010 ahead of the preamble keeps the 16 matched bits clear "
+                 "of it.", "")
         self.say(*markdown_table(["Corner", "Free-running (MHz)", "Offset (mV)", "False wakes", "Woke",
                                   "First bit (mV)", "Worst bit (mV)"], rows), "")
 

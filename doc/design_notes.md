@@ -301,6 +301,42 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   of loop drift still left at 40 MHz (`signoff sim` of `model` at the five corners;
   the model's parameters from the same run's block decks).
 
+- The first long-idle runs started with no tone at all, so the operating point had to
+  solve the VCO's fitted curve for the free-running frequency. At ss_cold with the ring
+  at 39.5 MHz, gmin and source stepping failed, and ngspice's transient operating point
+  left vctrl at -1.95 V, which the bench driver rejects. Newton's steps on that curve
+  worked by hand from 0 V alternate between about 0.23 and 1.01 V, across the straight
+  ends where the slope is a third of the middle's. The `.nodeset` on vctrl made it worse,
+  because it pins vctrl while the loop filter's inner node starts at 0 V, which drives
+  the pump model into its limit where its slope is zero. The idle now opens with 4 us
+  of a 35 MHz tone at -45 dBm, the operating point the model bench already solves at
+  every corner, and the tone then stops for the 1 ms idle.
+- After a long idle the first preamble bit is the weak one, because the average has
+  settled onto the free-running ring's vctrl rather than onto the middle of the tones.
+  With the ring at 39.5 MHz, the limit of the specification's drift, the first 1 (40
+  MHz) is only 4.1 to 7.7 mV above the threshold, so a slicer offset of -20 mV decides
+  it as 0 and the 16-bit match misses the wake at all five corners (`make ber`, model
+  with the noise estimate, parameters from the blocks with the ILRO extracted). At 36.2
+  MHz, about the largest drift measured with the held code (1.21 MHz), the same bit
+  keeps 16.2 mV at -20 mV of offset and every case wakes. The settle phase that gives
+  the first bit 40 mV runs only after reset. This is open in `signoff/pending`. The
+  choices are a longer preamble from the sender (the match ignores what comes before
+  its 16 bits), a match that leaves out the first preamble bit (twice the false-wake
+  rate), or a tighter drift budget.
+- In the idle the slicer decides on noise when its offset is within a few mV of zero:
+  vctrl - vavg has 1.8 to 3.8 mV rms over the second half of the idle, and at 0 mV of
+  offset 46 to 52 % of the idle decisions were 1. No 1 ms run matched the preamble and
+  wake code, but with random decisions a 16-bit match comes once in 65,536 bits, about
+  7.6 times a second at 500 kb/s. At -20 and +20 mV every idle decision was 0 or 1
+  respectively, so none can match. The wake-word correlator planned for later is the
+  remedy, as the architecture already says.
+- The bit-error sweep shows no errors in 4000 bits from -45 down to -57 dBm at every
+  corner, with the decision margin almost unchanged (21 to 28 mV), because the noise
+  estimate is small beside the loop's own ripple and intersymbol memory. Errors start
+  where the injected tone no longer locks the ring to both tones: at -59 dBm at ff_hot
+  (166 of 4000) and ff_cold (1), at -61 dBm at tt (432), and at -63 dBm at the ss
+  corners. Below that the ring is unlocked and the counts are not monotonic with level.
+
 ## Benches and simulator
 
 - `option temp` given before `reset` is lost, because `reset` restores the deck's
