@@ -112,12 +112,17 @@ devices).
   `signoff/pending` and not mended.
 - **Bias current.** The bias block draws 8.5 to 9.9 uA against its 8 uA budget, after
   the matched units were added.
+- **Wake after a long idle at the drift limit.** On the model, after 1 ms of idle with
+  the ring free-running at 39.5 MHz and -20 mV of slicer offset, the first preamble bit
+  is decided 0 and the wake is missed at every corner (`make ber`). It is listed in
+  `signoff/pending` and the design notes.
 
 ## Recorded sweeps
 
 Long sweeps are make targets outside CI. `sweeps/record.py` runs each through `signoff
 sim` and writes what it printed, failures included, into its own section of
-`doc/crossings.md` or `doc/frames.md` (generated, with the command and its run time).
+`doc/crossings.md`, `doc/frames.md` or `doc/curves.md` (generated, with the command, its
+run time and, from `make ber` on, its commit).
 Frames, starts from a rail, crossings and the race ran on the circuits of CI 2b7ccc2; the
 VCO over 30 seeds and the slow ramp ran on commit 2e7baf4, whose circuits are the same
 (it changed only the trim search's last step, which finds the same codes). In all of them
@@ -154,6 +159,14 @@ changes nothing for a preamble that starts at 10 us; they were not run again.
   reached 48.69 MHz at vctrl = 1.1 V at ss_cold (at least 47), and the fastest ran at
   27.55 MHz at 0.5 V at ff_hot (at most 28), so both ends hold over the VCO's own
   mismatch, the low end by 0.45 MHz.
+- **Bit errors on the model** (`make ber`, in `doc/curves.md`): the model with its
+  parameters measured at each corner (blocks on the schematic, ILRO extracted), run on
+  commit edb9a50, with the noise estimate. There were no errors in 4000 random bits from
+  -45 down to -57 dBm at any corner, with a decision margin of 21 to 28 mV throughout.
+  Errors start where the tone no longer locks the ring: at -59 dBm at ff_hot (166 of
+  4000), at -61 dBm at tt and at -63 dBm at the ss corners. After 1 ms of idle no run
+  matched the wake code by chance, and the wake was missed only with the ring at 39.5
+  MHz and -20 mV of slicer offset, at every corner (open item above).
 - **Detector race** (`make race`, `doc/pll_race.md`): the step at ff_cold on the final
   loop, with a 0.05 ns maximum step and with `pll_step`'s own 0.1 ns: vctrl stays within
   21.3 mV of its mean and 3.4 mV averaged over a 40 MHz period after the step, with no
@@ -192,6 +205,7 @@ together, which put the trim search back in the middle of its range (0100 at ff,
 | `make race` | the detector's race check at ff_cold with a 0.05 ns time step, into `doc/pll_race.md` |
 | `make crossings`, `make nodeset`, `make ramp`, `make vco-seeds` | the corner crossings, the runs from vctrl at 0 V and at vdd, the 1 ms supply ramp and the VCO over 30 seeds, each into its section of `doc/crossings.md` |
 | `make frames` | the preamble with frames that hold the longest runs of both polarities at tt, ss_hot and ff_cold, into `doc/frames.md` |
+| `make ber` | bit errors against input level and the long idle on the model at every corner, into `doc/curves.md` |
 
 The project needs `signoff`, the sign-off tool installed on the design machines, with
 ngspice (with XSPICE and `d_cosim`), Verilator, Icarus Verilog, Yosys, OpenROAD with the
