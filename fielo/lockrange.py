@@ -3,6 +3,8 @@
 import copy
 import sys
 
+import numpy as np
+
 from . import baseband, measure, model
 
 # Source amplitude and the half lock range we expect from it. The ring's range grows
@@ -22,6 +24,11 @@ SWEEP = 5.5e-6
 NARROW = 6e6
 NARROW_TOLERANCE = 0.5e6
 
+# At ss_cold a 300 mV tone above about 50 MHz quenches the ring (n3 swings by tens of mV)
+# and out stops. lock_span would read the silence as lock, so a gap this long in the
+# output's edges is a miss.
+QUIET = 0.2e-6
+
 # A corner takes about 10 minutes alone. The bench driver's 80 minutes leave room for the
 # other runs of a recorded sweep on the same cores.
 TIMEOUT = 80 * 60
@@ -40,31 +47,58 @@ def key(amplitude, edge):
     return f"lock_{edge}_{round(amplitude * 1e3):03d}mv_mhz"
 
 
-def lock_range(corner):
+def lock_edges(t, out, level, start, rate, tolerance):
+    """Low and high edge of one chirp's lock, after a check that the ring's output ran to the end."""
+    edges = measure.crossings(t, out, level)
+    edges = np.concatenate([[model.CHIRP_HOLD], edges[edges > model.CHIRP_HOLD], [t[-1]]])
+    gap = int(np.argmax(np.diff(edges)))
+    if edges[gap + 1] - edges[gap] > QUIET:
+        tone = start + rate * (edges[gap] - model.CHIRP_HOLD)
+        raise measure.MeasureError(f"the ring's output stopped at {edges[gap] * 1e6:.2f} us, with the tone at "
+                                   f"{tone / 1e6:.1f} MHz")
+    return baseband.lock_span(t, out, level, start, rate, model.CHIRP_HOLD, tolerance)
+
+
+def lock_range(corner, misses):
+    """Figures of every amplitude that could be measured; the others' reasons go to misses."""
     # first the free-running frequency alone, then the chirps about it
     alone = copy.copy(corner)
     alone.folder = corner.folder / "free_running"
-    code, free, _, _ = model.ring_spans(alone, [])
+    code, free, _, _ = model.ring_runs(alone, [])
 
     plans = [chirp(amplitude, free * 1e6) for amplitude in HALF_RANGES]
     chirps = [(amplitude, start, rate, model.CHIRP_HOLD + SWEEP)
               for amplitude, (start, rate, _) in zip(HALF_RANGES, plans)]
-    held, free, ratio, spans = model.ring_spans(corner, chirps, [plan[2] for plan in plans])
+    held, free, ratio, waves = model.ring_runs(corner, chirps)
     if held != code:
         raise measure.MeasureError(f"the trim search held code {code:g} in one run and {held:g} in the next")
 
     figures = {"trim_code": held, "ilro_free_mhz": free, "ilro_inj_ratio": ratio}
-    for amplitude, (low, high) in zip(HALF_RANGES, spans):
+    level = float(corner.vdd) / 2
+    for amplitude, (start, rate, tolerance), (t, out) in zip(HALF_RANGES, plans, waves):
+        try:
+            low, high = lock_edges(t, out, level, start, rate, tolerance)
+        except measure.MeasureError as error:
+            misses.append(f"at {amplitude * 1e3:g} mV {error}")
+            continue
         if not low < free * 1e6 < high:
-            raise measure.MeasureError(f"at {amplitude * 1e3:g} mV the ring held lock from {low / 1e6:.2f} to "
-                                       f"{high / 1e6:.2f} MHz, which leaves out its free-running {free:.2f} MHz")
+            misses.append(f"at {amplitude * 1e3:g} mV the ring held lock from {low / 1e6:.2f} to {high / 1e6:.2f} MHz, "
+                          f"which leaves out its free-running {free:.2f} MHz")
+            continue
         figures[key(amplitude, "low")] = low / 1e6
         figures[key(amplitude, "high")] = high / 1e6
     return figures
 
 
+# The figures of the amplitudes that were measured are printed even when another one
+# misses, so a recorded sweep keeps them, but the bench still fails.
 def main(argv=None):
-    return model.report("lock_range", lock_range, model.corner_from_arguments(__doc__, argv, TIMEOUT))
+    misses = []
+    corner = model.corner_from_arguments(__doc__, argv, TIMEOUT)
+    status = model.report("lock_range", lambda corner: lock_range(corner, misses), corner)
+    for miss in misses:
+        print(f"lock_range: {miss}", file=sys.stderr)
+    return 1 if misses else status
 
 
 if __name__ == "__main__":

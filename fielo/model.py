@@ -83,14 +83,13 @@ def chirp_lines(chirps):
     return "\n".join(lines)
 
 
-def ring_spans(corner, chirps, tolerances=None):
-    """Trim code, free-running frequency, injection ratio and the lock span (low, high) of each chirp."""
+def ring_runs(corner, chirps):
+    """Held code, free-running frequency and injection ratio of the ring, and (t, out) of each chirp's run."""
     found = corner.run("model_ilro", {"CHIRPS": chirp_lines(chirps)})
     code, free, ratio = need(found, ["trim_code", "ilro_free_mhz", "ilro_inj_ratio"], "model_ilro")
     if not chirps:
         return code, free, ratio, []
     folder = corner.folder / "model_ilro"
-    level = float(corner.vdd) / 2
 
     log = folder / "model_ilro.log"
     if not log.is_file():
@@ -99,20 +98,18 @@ def ring_spans(corner, chirps, tolerances=None):
     planned = [(index, float(f"{chirp[0]:g}")) for index, chirp in enumerate(chirps)]
     if points != planned:
         raise measure.MeasureError(f"{len(points)} ILRO sweeps ran, {len(chirps)} asked for")
-    spans = []
-    tolerances = tolerances or [baseband.LOCK_TOLERANCE] * len(chirps)
-    for (index, _), (_, start, rate, _), tolerance in zip(points, chirps, tolerances):
-        t, out = measure.columns(folder / f"model_ilro_{index}", 1)
-        spans.append(baseband.lock_span(t, out, level, start, rate, CHIRP_HOLD, tolerance))
-    return code, free, ratio, spans
+    waves = [measure.columns(folder / f"model_ilro_{index}", 1) for index, _ in points]
+    return code, free, ratio, waves
 
 
 def ring(corner):
     chirps = [(amplitude, CHIRP_START, CHIRP_RATE, CHIRP_STOP) for amplitude in AMPLITUDES]
-    code, free, ratio, spans = ring_spans(corner, chirps)
+    code, free, ratio, waves = ring_runs(corner, chirps)
+    level = float(corner.vdd) / 2
     figures = {"trim_code": code, "ilro_free_mhz": free, "ilro_inj_ratio": ratio}
     injected, half_ranges = [], []
-    for amplitude, (low, high) in zip(AMPLITUDES, spans):
+    for amplitude, (t, out) in zip(AMPLITUDES, waves):
+        low, high = baseband.lock_span(t, out, level, CHIRP_START, CHIRP_RATE, CHIRP_HOLD)
         millivolts = round(amplitude * 1e3)
         figures[f"ilro_lock_low_{millivolts}mv_mhz"] = low / 1e6
         figures[f"ilro_lock_high_{millivolts}mv_mhz"] = high / 1e6

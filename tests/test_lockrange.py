@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -23,9 +24,10 @@ def test_figure_names_carry_three_digits_of_millivolts():
 class Ring:
     """A corner whose deck writes the log and a ring that locks within 80 % of each guessed half range."""
 
-    def __init__(self, folder, free=34.6e6, points=None, figures=None, codes=(7.0, 7.0)):
+    def __init__(self, folder, free=34.6e6, points=None, figures=None, codes=(7.0, 7.0), stops=None):
         self.folder, self.vdd, self.free, self.points, self.codes = Path(folder), "1.8", free, points, list(codes)
         self.figures = figures or {"ilro_free_mhz": free / 1e6, "ilro_inj_ratio": 0.988}
+        self.stops = stops or {}
 
     def run(self, name, defines):
         folder = self.folder / name
@@ -41,19 +43,16 @@ class Ring:
             tone = start + rate * np.maximum(t - model.CHIRP_HOLD, 0)
             locked = (np.abs(tone - self.free) <= half) & (t > model.CHIRP_HOLD)
             phase = np.cumsum(np.where(locked, tone, self.free)) * 0.2e-9
-            np.savetxt(folder / f"{name}_{index}", np.column_stack([t, 0.9 + 0.9 * np.sin(2 * np.pi * phase)]),
-                       header="time v(out)", comments="")
+            out = np.where(t < self.stops.get(amplitude, 1), 0.9 + 0.9 * np.sin(2 * np.pi * phase), 0)
+            np.savetxt(folder / f"{name}_{index}", np.column_stack([t, out]), header="time v(out)", comments="")
         (folder / f"{name}.log").write_text("\n".join(log) + "\n")
         return dict(self.figures, trim_code=self.codes.pop(0))
 
-    def both_runs(self):
-        return [self.folder / "free_running" / "model_ilro", self.folder / "model_ilro"]
-
 
 def test_lock_range_reads_each_amplitude_from_its_own_sweep(tmp_path):
-    ring = Ring(tmp_path)
-    figures = lockrange.lock_range(ring)
-    assert all(folder.is_dir() for folder in ring.both_runs())
+    misses = []
+    figures = lockrange.lock_range(Ring(tmp_path), misses)
+    assert not misses and (tmp_path / "free_running" / "model_ilro").is_dir()
     assert figures["trim_code"] == 7 and figures["ilro_free_mhz"] == pytest.approx(34.6)
     for amplitude, half in lockrange.HALF_RANGES.items():
         half = 0.8 * half / 1e6
@@ -63,14 +62,29 @@ def test_lock_range_reads_each_amplitude_from_its_own_sweep(tmp_path):
         assert figures[lockrange.key(amplitude, "high")] == pytest.approx(34.6 + half, abs=window)
 
 
+def test_an_output_that_stops_is_a_miss_and_the_other_amplitudes_stand(tmp_path):
+    misses = []
+    figures = lockrange.lock_range(Ring(tmp_path, stops={0.3: 3e-6}), misses)
+    assert len(misses) == 1 and re.match(r"at 300 mV the ring's output stopped at 2\.9\d us", misses[0])
+    assert lockrange.key(0.3, "high") not in figures and lockrange.key(0.2, "high") in figures
+
+
+def test_the_bench_prints_what_it_measured_and_fails_on_a_miss(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(model, "corner_from_arguments", lambda *args: Ring(tmp_path, stops={0.025: 2e-6}))
+    assert lockrange.main([]) == 1
+    captured = capsys.readouterr()
+    assert "lock_low_300mv_mhz = " in captured.out and "lock_low_025mv_mhz" not in captured.out
+    assert captured.err.startswith("lock_range: at 25 mV the ring's output stopped")
+
+
 def test_a_trim_code_that_moves_between_the_runs_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="held code 7 in one run and 8 in the next"):
-        lockrange.lock_range(Ring(tmp_path, codes=(7.0, 8.0)))
+        lockrange.lock_range(Ring(tmp_path, codes=(7.0, 8.0)), [])
 
 
 def test_a_short_log_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="4 ILRO sweeps ran, 6 asked for"):
-        lockrange.lock_range(Ring(tmp_path, points=4))
+        lockrange.lock_range(Ring(tmp_path, points=4), [])
 
 
 def test_a_missing_log_fails(tmp_path):
@@ -79,7 +93,7 @@ def test_a_missing_log_fails(tmp_path):
             return dict(self.figures, trim_code=7.0)
 
     with pytest.raises(measure.MeasureError, match="no log"):
-        lockrange.lock_range(Silent(tmp_path))
+        lockrange.lock_range(Silent(tmp_path), [])
 
 
 def test_a_garbled_waveform_fails(tmp_path):
@@ -90,15 +104,12 @@ def test_a_garbled_waveform_fails(tmp_path):
             return figures
 
     with pytest.raises(measure.MeasureError, match="unreadable number"):
-        lockrange.lock_range(Garbled(tmp_path))
+        lockrange.lock_range(Garbled(tmp_path), [])
 
 
-def test_a_missing_figure_fails(tmp_path):
-    with pytest.raises(measure.MeasureError, match="printed no ilro_free_mhz"):
-        lockrange.lock_range(Ring(tmp_path, figures={"ilro_inj_ratio": 0.988}))
-
-
-def test_a_failure_is_reported_on_stderr_and_prints_no_figure(tmp_path, capsys):
-    assert model.report("lock_range", lockrange.lock_range, Ring(tmp_path, points=0)) == 1
+def test_a_missing_figure_fails_and_prints_no_figure(tmp_path, monkeypatch, capsys):
+    ring = Ring(tmp_path, figures={"ilro_inj_ratio": 0.988})
+    monkeypatch.setattr(model, "corner_from_arguments", lambda *args: ring)
+    assert lockrange.main([]) == 1
     captured = capsys.readouterr()
-    assert captured.out == "" and captured.err.startswith("lock_range: ")
+    assert captured.out == "" and captured.err == "lock_range: model_ilro printed no ilro_free_mhz\n"
