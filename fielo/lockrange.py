@@ -24,9 +24,9 @@ SWEEP = 5.5e-6
 NARROW = 6e6
 NARROW_TOLERANCE = 0.5e6
 
-# At ss_cold a 300 mV tone above about 50 MHz quenches the ring (n3 swings by tens of mV)
-# and out stops. lock_span would read the silence as lock, so a gap this long in the
-# output's edges is a miss.
+# A strong tone well above the lock range can quench the ring (n3 swings by tens of mV)
+# and out stops. lock_span would read the silence as lock, so the lock is read only up
+# to the first gap this long in the output's edges.
 QUIET = 0.2e-6
 
 # A corner takes about 10 minutes alone. The bench driver's 80 minutes leave room for the
@@ -48,15 +48,21 @@ def key(amplitude, edge):
 
 
 def lock_edges(t, out, level, start, rate, tolerance):
-    """Low and high edge of one chirp's lock, after a check that the ring's output ran to the end."""
+    """Low and high edge of one chirp's lock, read up to where the ring's output stops if it does."""
     edges = measure.crossings(t, out, level)
     edges = np.concatenate([[model.CHIRP_HOLD], edges[edges > model.CHIRP_HOLD], [t[-1]]])
-    gap = int(np.argmax(np.diff(edges)))
-    if edges[gap + 1] - edges[gap] > QUIET:
-        tone = start + rate * (edges[gap] - model.CHIRP_HOLD)
-        raise measure.MeasureError(f"the ring's output stopped at {edges[gap] * 1e6:.2f} us, with the tone at "
-                                   f"{tone / 1e6:.1f} MHz")
-    return baseband.lock_span(t, out, level, start, rate, model.CHIRP_HOLD, tolerance)
+    gaps = np.nonzero(np.diff(edges) > QUIET)[0]
+    if gaps.size == 0:
+        return baseband.lock_span(t, out, level, start, rate, model.CHIRP_HOLD, tolerance)
+
+    stop = edges[gaps[0]]
+    before = t <= stop + QUIET / 2
+    try:
+        return baseband.lock_span(t[before], out[before], level, start, rate, model.CHIRP_HOLD, tolerance)
+    except measure.MeasureError as error:
+        tone = start + rate * (stop - model.CHIRP_HOLD)
+        raise measure.MeasureError(f"the ring's output stopped at {stop * 1e6:.2f} us, with the tone at "
+                                   f"{tone / 1e6:.1f} MHz, before its lock could be read ({error})") from None
 
 
 def lock_range(corner, misses):

@@ -132,7 +132,8 @@ def main(argv=None):
     with open(ROOT / "build" / "sweeps" / "doc.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         document = path.read_text() if path.is_file() else HEADER.format(targets=targets, title=title)
-        path.write_text(replace_section(document, heading, section_text(args.sweep, command, seconds, output, table, curve)))
+        text = section_text(args.sweep, command, seconds, output, table, curve)
+        path.write_text(replace_section(document, heading, text))
     print(output)
     return result.returncode
 

@@ -62,11 +62,18 @@ def test_lock_range_reads_each_amplitude_from_its_own_sweep(tmp_path):
         assert figures[lockrange.key(amplitude, "high")] == pytest.approx(34.6 + half, abs=window)
 
 
-def test_an_output_that_stops_is_a_miss_and_the_other_amplitudes_stand(tmp_path):
+def test_an_output_that_stops_while_locked_is_a_miss_and_the_other_amplitudes_stand(tmp_path):
     misses = []
     figures = lockrange.lock_range(Ring(tmp_path, stops={0.3: 3e-6}), misses)
-    assert len(misses) == 1 and re.match(r"at 300 mV the ring's output stopped at 2\.9\d us", misses[0])
+    assert len(misses) == 1
+    assert re.match(r"at 300 mV the ring's output stopped at 2\.9\d us, .* before its lock", misses[0])
     assert lockrange.key(0.3, "high") not in figures and lockrange.key(0.2, "high") in figures
+
+
+def test_an_output_that_stops_after_the_lock_has_ended_leaves_the_lock_standing(tmp_path):
+    misses = []
+    figures = lockrange.lock_range(Ring(tmp_path, stops={0.3: 5e-6}), misses)
+    assert not misses and figures[lockrange.key(0.3, "high")] == pytest.approx(34.6 + 14.4, abs=4)
 
 
 def test_the_bench_prints_what_it_measured_and_fails_on_a_miss(tmp_path, monkeypatch, capsys):
