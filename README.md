@@ -117,7 +117,8 @@ devices).
 
 Long sweeps are make targets outside CI. `sweeps/record.py` runs each through `signoff
 sim` and writes what it printed, failures included, into its own section of
-`doc/crossings.md` or `doc/frames.md` (generated, with the command and its run time).
+`doc/crossings.md`, `doc/frames.md` or `doc/curves.md` (generated, with the command and its
+run time).
 Frames, starts from a rail, crossings and the race ran on the circuits of CI 2b7ccc2; the
 VCO over 30 seeds and the slow ramp ran on commit 2e7baf4, whose circuits are the same
 (it changed only the trim search's last step, which finds the same codes). In all of them
@@ -154,6 +155,15 @@ changes nothing for a preamble that starts at 10 us; they were not run again.
   reached 48.69 MHz at vctrl = 1.1 V at ss_cold (at least 47), and the fastest ran at
   27.55 MHz at 0.5 V at ff_hot (at most 28), so both ends hold over the VCO's own
   mismatch, the low end by 0.45 MHz.
+- **Lock range against amplitude** (`make lock-range`, `doc/curves.md`): the ILRO with
+  its held code under an upward chirp for each source amplitude from 25 to 300 mV at the
+  five corners, run on commit b27328d with the ILRO extracted (21 minutes on three cores).
+  At 150 mV, the lock bench's level, every corner held lock from 26.9 MHz or lower to
+  43.7 MHz or higher, which covers both tones. At 100 mV the low edge sat just above
+  30 MHz at tt (30.70 MHz) and ff_hot (30.73 MHz). Below 100 mV the range narrows faster
+  than the amplitude, to 1.8 to 3.0 MHz in all at 25 mV. At ss_cold the 300 mV tone
+  quenched the ring at 50.2 MHz while it still held lock, so that point is a miss
+  (design notes, "ILRO, VCO and bias").
 - **Detector race** (`make race`, `doc/pll_race.md`): the step at ff_cold on the final
   loop, with a 0.05 ns maximum step and with `pll_step`'s own 0.1 ns: vctrl stays within
   21.3 mV of its mean and 3.4 mV averaged over a 40 MHz period after the step, with no
@@ -192,6 +202,7 @@ together, which put the trim search back in the middle of its range (0100 at ff,
 | `make race` | the detector's race check at ff_cold with a 0.05 ns time step, into `doc/pll_race.md` |
 | `make crossings`, `make nodeset`, `make ramp`, `make vco-seeds` | the corner crossings, the runs from vctrl at 0 V and at vdd, the 1 ms supply ramp and the VCO over 30 seeds, each into its section of `doc/crossings.md` |
 | `make frames` | the preamble with frames that hold the longest runs of both polarities at tt, ss_hot and ff_cold, into `doc/frames.md` |
+| `make lock-range` | the ILRO's lock range against the source amplitude (25 to 300 mV) at the five corners, into `doc/curves.md` |
 
 The project needs `signoff`, the sign-off tool installed on the design machines, with
 ngspice (with XSPICE and `d_cosim`), Verilator, Icarus Verilog, Yosys, OpenROAD with the
@@ -214,7 +225,7 @@ stands in `signoff/pending`, which CI prints.
 | `signoff/` | the sign-off configurations (`fielo.toml` for the receiver, `ilro.toml` for the drawn ILRO), the specification's locked limits and the pending list |
 | `tests/` | tests of the measurements, and planted faults in `tests/faults/` |
 | `layout/` | the ILRO's Magic script and the picture script |
-| `sweeps/` | the recorded sweeps outside CI: their configurations and `record.py`, which writes `doc/crossings.md` and `doc/frames.md` |
+| `sweeps/` | the recorded sweeps outside CI: their configurations and `record.py`, which writes `doc/crossings.md`, `doc/frames.md` and `doc/curves.md` |
 | `doc/` | the review table, the design notes, the recorded runs and the plots |
 
 ## How the benches work

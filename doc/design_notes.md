@@ -121,6 +121,20 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   25.7, sigma 1.5), with 2 of 30 seeds above 28 MHz. These come from a scratch deck
   (bias, ILRO and VCO, 0.5 us transients, no detector load), not from vco_tune, whose
   runs take 3.5 minutes a seed. The low end has no margin for the VCO's own mismatch.
+- With a strong tone well above its lock range the ring can stop. At ss_cold a 300 mV
+  tone swept upward held the ring in lock to 50.2 MHz, where n3's swing fell from 1.6 V
+  to tens of mV within about a microsecond and out stopped (`make lock-range`, and a
+  scratch copy of its ss_cold deck with the ring's nodes saved). The output also stopped
+  after the ring had let go of the tone, at ss_cold with 200 mV (60.9 MHz) and at ss_hot
+  with 300 mV (58.9 MHz), which the run of commit 47b9468 still counted as misses. These
+  tones are far outside the receiver's 30 and 40 MHz, and we did not check whether the
+  ring starts again once the tone returns to band. It is not mended, and the sweep lists
+  the 300 mV point at ss_cold as a miss.
+- The lock range grows much faster than the amplitude below 100 mV. At tt the ring holds
+  about 1.1 MHz either side of its free-running frequency at 25 mV, 2.4 MHz at 50 mV and
+  6.6 MHz at 100 mV (`make lock-range`). At tt from 150 mV up the ring falls into lock at
+  half the tone's frequency once it lets go. At ff_hot it lets go lower at 150 mV
+  (43.7 MHz) than at 100 mV (47.1 MHz), although the whole range is still wider.
 
 ## Demodulator
 
@@ -385,6 +399,19 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   "schematic", also the rows of benches that hold the ILRO, whose run folders simulate Magic's extraction (the
   runs' `cells.spice` holds the extracted `fielo_ilro`). The README and the
   datasheet mark those rows extracted from the configuration's cell lists.
+
+- The lock-range sweep first spanned each chirp over three half ranges from CI's 70 kHz
+  per mV. At 25 mV the ring's real range is about 1 MHz either side, so the tone moved by
+  0.44 MHz within one lock window and the ring never held it, and `lock_span`'s 1.5 MHz
+  tolerance passed the ring's pull before lock as lock (32.6 to 36.7 MHz read at tt,
+  where the ring's frequency hardly followed the tone). The sweep now takes each
+  amplitude's half range from slow chirps at tt, centres the chirp on the free-running
+  frequency measured in a first run, and judges lock at 0.5 MHz where the half range is
+  under 6 MHz. With 0.4 to 0.7 MHz the 25 mV edges at tt moved by under 0.1 MHz, and a
+  chirp half as fast gave edges within 0.15 MHz of them.
+- The model bench's chirp moves the tone by 3.6 MHz during one lock window, so its low
+  edge reads low. At tt and 100 mV it gives 29.05 to 44.29 MHz where the sweep's
+  7.1 MHz/us chirp gives 30.70 to 43.85 MHz. The model's fit is left as it is.
 
 ## ILRO layout
 
