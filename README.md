@@ -159,6 +159,15 @@ changes nothing for a preamble that starts at 10 us; they were not run again.
   reached 48.69 MHz at vctrl = 1.1 V at ss_cold (at least 47), and the fastest ran at
   27.55 MHz at 0.5 V at ff_hot (at most 28), so both ends hold over the VCO's own
   mismatch, the low end by 0.45 MHz.
+- **Lock range against amplitude** (`make lock-range`, `doc/curves.md`): the ILRO with
+  its held code under an upward chirp for each source amplitude from 25 to 300 mV at the
+  five corners, run on commit b27328d with the ILRO extracted (21 minutes on three cores).
+  At 150 mV, the lock bench's level, every corner held lock from 26.9 MHz or lower to
+  43.7 MHz or higher, which covers both tones. At 100 mV the low edge sat just above
+  30 MHz at tt (30.70 MHz) and ff_hot (30.73 MHz). Below 100 mV the range narrows faster
+  than the amplitude, to 1.8 to 3.0 MHz in all at 25 mV. At ss_cold the 300 mV tone
+  quenched the ring at 50.2 MHz while it still held lock, so that point is a miss
+  (design notes, "ILRO, VCO and bias").
 - **Bit errors on the model** (`make ber`, in `doc/curves.md`): the model with its
   parameters measured at each corner (blocks on the schematic, ILRO extracted), run on
   commit edb9a50, with the noise estimate. There were no errors in 4000 random bits from
@@ -205,6 +214,7 @@ together, which put the trim search back in the middle of its range (0100 at ff,
 | `make race` | the detector's race check at ff_cold with a 0.05 ns time step, into `doc/pll_race.md` |
 | `make crossings`, `make nodeset`, `make ramp`, `make vco-seeds` | the corner crossings, the runs from vctrl at 0 V and at vdd, the 1 ms supply ramp and the VCO over 30 seeds, each into its section of `doc/crossings.md` |
 | `make frames` | the preamble with frames that hold the longest runs of both polarities at tt, ss_hot and ff_cold, into `doc/frames.md` |
+| `make lock-range` | the ILRO's lock range against the source amplitude (25 to 300 mV) at the five corners, into `doc/curves.md` |
 | `make ber` | bit errors against input level and the long idle on the model at every corner, into `doc/curves.md` |
 
 The project needs `signoff`, the sign-off tool installed on the design machines, with
@@ -228,7 +238,7 @@ stands in `signoff/pending`, which CI prints.
 | `signoff/` | the sign-off configurations (`fielo.toml` for the receiver, `ilro.toml` for the drawn ILRO), the specification's locked limits and the pending list |
 | `tests/` | tests of the measurements, and planted faults in `tests/faults/` |
 | `layout/` | the ILRO's Magic script and the picture script |
-| `sweeps/` | the recorded sweeps outside CI: their configurations and `record.py`, which writes `doc/crossings.md` and `doc/frames.md` |
+| `sweeps/` | the recorded sweeps outside CI: their configurations and `record.py`, which writes `doc/crossings.md`, `doc/frames.md` and `doc/curves.md` |
 | `doc/` | the review table, the design notes, the recorded runs and the plots |
 
 ## How the benches work
