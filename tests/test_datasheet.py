@@ -330,14 +330,40 @@ def test_recorded_section_absent_or_unsigned_fails(tmp_path):
         datasheet.recorded_section(path, "Bit errors on the model")
 
 
-def test_lock_points_scale_by_the_injection_ratio_and_pair_the_edges():
-    figures = {"ilro_inj_ratio": 0.5, "lock_low_100mv_mhz": 29, "lock_high_100mv_mhz": 44,
-               "lock_low_050mv_mhz": 31.5, "lock_high_050mv_mhz": 38}
-    assert datasheet.lock_points(figures) == [(25, 31.5, 38), (50, 29, 44)]
-    with pytest.raises(datasheet.DatasheetError, match="no matching"):
-        datasheet.lock_points({"ilro_inj_ratio": 0.5, "lock_low_100mv_mhz": 29})
-    with pytest.raises(datasheet.DatasheetError, match="inj_ratio"):
-        datasheet.lock_points({"lock_low_100mv_mhz": 29, "lock_high_100mv_mhz": 44})
+LOCK_SECTION = """## Lock range against amplitude
+
+Made by `make lock-range`, which ran `x` in 21 minutes on 2026-12-21.
+
+| Source amplitude | tt | ss_cold |
+|---|---|---|
+| held trim code | 7 | 10 |
+| free-running | 34.56 | 36.00 |
+| 25 mV | 33.72 to 35.98 | 34.87 to 37.41 |
+| 300 mV | 23.00 to 58.47 | failed |
+"""
+
+
+def test_lock_table_pairs_the_edges_and_lists_failed_cells(tmp_path):
+    path = tmp_path / "curves.md"
+    path.write_text("# Recorded curves\n\n" + LOCK_SECTION)
+    ranges, failed = datasheet.lock_table(path)
+    assert ranges == {"tt": [(25, 33.72, 35.98), (300, 23.0, 58.47)], "ss_cold": [(25, 34.87, 37.41)]}
+    assert failed == [("ss_cold", 300)]
+
+
+def test_lock_table_garbled_or_absent_fails(tmp_path):
+    path = tmp_path / "curves.md"
+    with pytest.raises(datasheet.DatasheetError, match="no "):
+        datasheet.lock_table(path)
+    path.write_text(LOCK_SECTION.replace("33.72 to 35.98", "33.72"))
+    with pytest.raises(datasheet.DatasheetError, match="not a range"):
+        datasheet.lock_table(path)
+    path.write_text(LOCK_SECTION.replace("| 25 mV | 33.72 to 35.98 | 34.87 to 37.41 |", "| 25 mV | 33.72 to 35.98 |"))
+    with pytest.raises(datasheet.DatasheetError, match="cells"):
+        datasheet.lock_table(path)
+    path.write_text("## Bit errors on the model\n")
+    with pytest.raises(datasheet.DatasheetError, match="no lock-range section"):
+        datasheet.lock_table(path)
 
 
 def test_error_points_need_the_bit_count():
