@@ -589,6 +589,15 @@ def save_picture(figure, path, note):
     plt.close(figure)
 
 
+def finish(figure, axis, xlabel, ylabel, title, path, note, which="major"):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=10)
+    axis.legend(fontsize=7)
+    axis.grid(linewidth=0.3, which=which)
+    save_picture(figure, path, note)
+
+
 def plot_trim(sweeps, path, label, note):
     figure, (top, bottom) = new_picture(2, [2, 1])
     for index, (corner, (codes, kept, _)) in enumerate(sweeps.items()):
@@ -613,12 +622,8 @@ def plot_vco(curves, path, label, note):
     for corner, (sweep, (vref, fref)) in curves.items():
         line, = axis.plot(*zip(*sweep), marker=".", linewidth=0.8, label=corner)
         axis.plot([vref], [fref], marker="x", color=line.get_color())
-    axis.set_xlabel("vctrl (V)")
-    axis.set_ylabel("f (MHz)")
-    axis.set_title(f"VCO tuning with the held trim code, x at vref ({label})", fontsize=10)
-    axis.legend(fontsize=7)
-    axis.grid(linewidth=0.3)
-    save_picture(figure, path, note)
+    finish(figure, axis, "vctrl (V)", "f (MHz)", f"VCO tuning with the held trim code, x at vref ({label})",
+           path, note)
 
 
 def plot_frame(source, path, label, note):
@@ -655,12 +660,8 @@ def plot_fe_gain(curves, path, label, note):
     for tone in (30, 40):
         axis.axvline(tone, color="grey", linewidth=0.6, linestyle="--")
     axis.axhline(34, color="red", linewidth=0.6, linestyle=":", label="34 dB limit")
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("gain (dB)")
-    axis.set_title(f"Front-end gain from the source's open-circuit voltage to inj ({label})", fontsize=10)
-    axis.legend(fontsize=7)
-    axis.grid(linewidth=0.3, which="both")
-    save_picture(figure, path, note)
+    finish(figure, axis, "frequency (MHz)", "gain (dB)",
+           f"Front-end gain from the source's open-circuit voltage to inj ({label})", path, note, which="both")
 
 
 def plot_lock_range(curves, path, label, note):
@@ -673,12 +674,8 @@ def plot_lock_range(curves, path, label, note):
     for tone in (30, 40):
         axis.axhline(tone, color="grey", linewidth=0.6, linestyle="--")
     axis.axvline(150, color="grey", linewidth=0.6, linestyle=":")
-    axis.set_xlabel("source amplitude behind 5 kohm (mV peak)")
-    axis.set_ylabel("tone frequency (MHz)")
-    axis.set_title(f"ILRO lock range with the held trim code ({label})", fontsize=10)
-    axis.legend(fontsize=7)
-    axis.grid(linewidth=0.3)
-    save_picture(figure, path, note)
+    finish(figure, axis, "source amplitude behind 5 kohm (mV peak)", "tone frequency (MHz)",
+           f"ILRO lock range with the held trim code ({label})", path, note)
 
 
 def plot_errors(curves, path, label, note):
@@ -692,12 +689,8 @@ def plot_errors(curves, path, label, note):
             axis.plot([level], [max(errors, 1) / bits], marker="o", color=line.get_color(),
                       markerfacecolor=line.get_color() if errors else "none", markersize=4)
     axis.axvline(-45, color="grey", linewidth=0.6, linestyle="--")
-    axis.set_xlabel("available input power (dBm)")
-    axis.set_ylabel("bit-error ratio")
-    axis.set_title(f"Bit errors, open marks are bounds with no error ({label})", fontsize=10)
-    axis.legend(fontsize=7)
-    axis.grid(linewidth=0.3, which="both")
-    save_picture(figure, path, note)
+    finish(figure, axis, "available input power (dBm)", "bit-error ratio",
+           f"Bit errors, open marks are bounds with no error ({label})", path, note, which="both")
 
 
 # ---- the document ----------------------------------------------------------
