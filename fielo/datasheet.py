@@ -270,6 +270,14 @@ def fe_gain(folder):
     return frequency, gain
 
 
+def signed_millivolts(name):
+    """The slicer offset in mV from its name in the long-idle figures (minus20mv, 0mv, plus20mv)."""
+    match = re.match(r"^(minus|plus)?(\d+)mv$", name)
+    if not match:
+        raise DatasheetError(f"{name!r} is not an offset")
+    return -int(match.group(2)) if match.group(1) == "minus" else int(match.group(2))
+
+
 def lock_table(path):
     """Lock ranges by corner from the recorded lock-range table: [(source mV, lowest MHz, highest MHz)].
 
@@ -1127,10 +1135,10 @@ class Datasheet:
     def idle_table(self, run, values):
         rows = []
         for corner, figures in values.items():
-            for key in sorted(figures):
-                match = re.match(r"^idle_(\d+)_(minus\d+mv|plus\d+mv|0mv)_woke$", key)
-                if not match:
-                    continue
+            cases = [match for match in map(re.compile(r"^idle_(\d+)_(minus\d+mv|plus\d+mv|0mv)_woke$").match, figures)
+                     if match]
+            for match in sorted(cases, key=lambda case: (int(case.group(1)), signed_millivolts(case.group(2)))):
+                key = match.group(0)
                 stem = key[:-len("_woke")]
                 free = f"{int(match.group(1)) / 10:.1f}"
                 offset = match.group(2).replace("minus", "-").replace("plus", "+").replace("mv", "")
@@ -1153,8 +1161,8 @@ class Datasheet:
                  "Note that with the slicer's offset within a few mV of zero about half the idle decisions are 1, "
                  "so a 16-bit match can come by chance once in 65,536 bits, about 7.6 times a second at 500 kb/s. "
                  "A 1 ms run cannot show that rate. After a long idle the first preamble bit carries the ring's "
-                 "drift, so a sender that adds bits of 1010 ahead of the preamble keeps the 16 matched bits clear "
-                 "of it.", "")
+                 "drift, and at 39.5 MHz with -20 mV of offset it is the only bit decided wrong, so a sender that "
+                 "puts 1010 ahead of the preamble keeps it out of the 16 matched bits.", "")
         self.say(*markdown_table(["Corner", "Free-running (MHz)", "Offset (mV)", "False wakes", "Woke",
                                   "First bit (mV)", "Worst bit (mV)"], rows), "")
 

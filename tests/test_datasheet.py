@@ -371,3 +371,10 @@ def test_error_points_need_the_bit_count():
         datasheet.error_points({"errors_51dbm": 0})
     with pytest.raises(datasheet.DatasheetError, match="errors_"):
         datasheet.error_points({"bits": 1000})
+
+
+def test_offsets_keep_their_sign_and_order():
+    names = ["plus20mv", "0mv", "minus20mv"]
+    assert sorted(names, key=datasheet.signed_millivolts) == ["minus20mv", "0mv", "plus20mv"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.signed_millivolts("20")

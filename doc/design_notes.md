@@ -333,10 +333,12 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   with the noise estimate, parameters from the blocks with the ILRO extracted). At 36.2
   MHz, about the largest drift measured with the held code (1.21 MHz), the same bit
   keeps 16.2 mV at -20 mV of offset and every case wakes. The settle phase that gives
-  the first bit 40 mV runs only after reset. This is open in `signoff/pending`. The
-  choices are a longer preamble from the sender (the match ignores what comes before
-  its 16 bits), a match that leaves out the first preamble bit (twice the false-wake
-  rate), or a tighter drift budget.
+  the first bit 40 mV runs only after reset. Only the first bit is wrong there: the
+  next 1 keeps 2.9 to 11.5 mV and the rest more (the recorded 39.5 MHz decks run again
+  at every corner and read bit by bit). This is open in `signoff/pending`. The choices
+  are a longer preamble from the sender (the match ignores what comes before its 16
+  bits), a match that leaves out the first preamble bit (twice the false-wake rate),
+  or a tighter drift budget.
 - In the idle the slicer decides on noise when its offset is within a few mV of zero:
   vctrl - vavg has 1.8 to 3.8 mV rms over the second half of the idle, and at 0 mV of
   offset 46 to 52 % of the idle decisions were 1. No 1 ms run matched the preamble and
