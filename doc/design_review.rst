@@ -192,11 +192,12 @@ first reading and D11 to D14 from the second.
        use ngspice's sparse solver with device bypass in place of KLU, the trim
        seeds skip the held-code runs that only the corners judge, the trim search
        runs four transients instead of five, and the step bench is a quarter shorter.
-     - The CI time in the README and ``doc/run_times.md``: 96 minutes on 8 cores in
-       the clean-clone run of 195ab2a, with the model, the logic and two more faults
-       added, so the 30-minute aim is not met. The eleven whole-receiver runs need two
-       rounds of 22 to 29 minutes on eight cores, and their time points are bound by
-       the 0.25 ns step (design notes, "Benches and simulator").
+     - The CI time in the README and ``doc/run_times.md``: 64 minutes on 8 cores in
+       the clean-clone run of 8d6a8aa, with the model, the logic and two more faults
+       added, so the 30-minute aim is not met. Its runs add up to 404 core-minutes,
+       184 of them in the eleven whole-receiver runs (15 to 20 minutes each), whose
+       time points are bound by the 0.25 ns step (design notes, "Benches and
+       simulator").
    * - D11
      - The VCO at ss_cold reached 43.4 MHz at 1.1 V with no margin for its own
        mismatch, and its reference came from separate legs.

@@ -1055,8 +1055,6 @@ class Datasheet:
         except measure.MeasureError as error:
             self.say(self.lack(f"the decoded frame ({error})"), "")
 
-        self.bit_errors(pictures)
-
         layout = self.out / "ilro_layout.png"
         if layout.is_file():
             self.say("![ILRO layout](ilro_layout.png)", "",
@@ -1065,6 +1063,7 @@ class Datasheet:
                      "same drawing, not by this run.", "")
         else:
             self.say(self.lack(f"the layout picture {layout.name} beside the datasheet"), "")
+        self.bit_errors(pictures)
 
     def each_corner(self, read, folder):
         """read(the run folder) at every corner, with each corner it fails at listed as missing."""

@@ -424,7 +424,9 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   an iteration for the receiver's 392 device instances. A whole-receiver run is then
   about 18 CPU-minutes alone and 22 to 29 beside seven others, and rows 1 and 2 need
   eleven of them (five corners, five seeds, one frame), which eight cores finish in two
-  rounds at the earliest: about 45 minutes before any other bench. Tried on the same
+  rounds at the earliest: about 45 minutes before any other bench. (In CI 8d6a8aa, with
+  nothing else on the machine, they took 15 to 20 minutes each and the whole receiver's
+  benches 51 minutes, for 404 core-minutes in all.) Tried on the same
   3 us: `abstol=1e-10` and `vntol=1e-5` (same iterations within 2 %, same time), gear
   integration (55 % slower, more points), a 0.5 ns maximum step (28 % faster, but an
   earlier measurement moved decisions by up to 13 mV and the step bench lost an edge at
