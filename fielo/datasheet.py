@@ -31,6 +31,7 @@ VCO_CONTROL = re.compile(r"^\s*alterparam control=(\S+)\s*$")
 RECORDED_LINE = re.compile(r"^([a-z][a-z0-9_]*) ([a-z][a-z0-9_]*): (.*)$")
 MADE_BY = re.compile(r"^Made by `make ([a-z-]+)`, which ran `[^`]+` in (\d+) minutes on ([0-9-]+)(?: at ([^.]+))?\.$")
 CURVES = "doc/curves.md"
+IDLE_CASE = re.compile(r"^idle_(\d+)_(minus\d+mv|plus\d+mv|0mv)_woke$")
 PICTURE = (6, 4)
 STYLES = ["-", "--", ":", "-.", (0, (5, 1, 1, 1, 1, 1))]
 DPI = 100
@@ -1134,8 +1135,7 @@ class Datasheet:
     def idle_table(self, run, values):
         rows = []
         for corner, figures in values.items():
-            cases = [match for match in map(re.compile(r"^idle_(\d+)_(minus\d+mv|plus\d+mv|0mv)_woke$").match, figures)
-                     if match]
+            cases = [match for match in map(IDLE_CASE.match, figures) if match]
             for match in sorted(cases, key=lambda case: (int(case.group(1)), signed_millivolts(case.group(2)))):
                 key = match.group(0)
                 stem = key[:-len("_woke")]

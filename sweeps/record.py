@@ -128,7 +128,7 @@ def ber_tables(out, corners):
     levels = sorted({int(match.group(1)) for corner in figures.values() for key in corner
                      if (match := ERRORS.match(key))})
     cases = sorted({match.groups() for corner in figures.values() for key in corner if (match := IDLE.match(key))},
-                   key=lambda case: (int(case[0]), OFFSETS.index(case[1]) if case[1] in OFFSETS else 9))
+                   key=lambda case: (int(case[0]), signed_millivolts(case[1])))
 
     def bits(corner):
         count = figures[corner].get("bits")
@@ -163,7 +163,13 @@ def ber_tables(out, corners):
 
 ERRORS = re.compile(r"^errors_(\d+)dbm$")
 IDLE = re.compile(r"^idle_(\d+)_(minus\d+mv|0mv|plus\d+mv)_woke$")
-OFFSETS = ("minus20mv", "0mv", "plus20mv")
+
+
+def signed_millivolts(name):
+    """minus20mv, 0mv, plus20mv as -20, 0, 20."""
+    value = int(re.sub(r"\D", "", name))
+    return -value if name.startswith("minus") else value
+
 
 # sweeps whose figures are also set out as a curve, from each run's own log
 CURVES = {"lock-range": lock_range_table, "ber": ber_tables}
