@@ -153,6 +153,15 @@ def vco_level(fit, frequency, low, high):
     return (low + high) / 2
 
 
+def ripple(t, v, stop, period, width=0.2e-6, step=0.05e-9):
+    """v less its running mean over one period, for width before stop, on a uniform grid of step."""
+    span = int(round(period / step))
+    grid = np.linspace(stop - width - period, stop, int(round((width + period) / step)) + 1)
+    values = measure.sample(t, v, grid)
+    mean = np.convolve(values, np.ones(span + 1) / (span + 1), mode="valid")
+    return values[span // 2:span // 2 + mean.size] - mean
+
+
 def window_mean(t, v, stop, width=0.5e-6):
     return float(measure.period_average(t, v, [stop - width], width)[0])
 

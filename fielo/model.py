@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import baseband, bench, measure, pfd
+from . import baseband, bench, correlator, falsewake, measure, pfd
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "fielo_bb.va"
@@ -43,6 +43,23 @@ BER_SEED = 1
 NOISE_SEED = 7
 NOISE_STEP = 25e-9
 PREAMBLE = (1, 0, 1, 0, 1, 0, 1, 0)
+
+# Idle runs open with IDLE_LEAD of a 35 MHz tone at IDLE_DBM, the operating point that the
+# separation run solves at every corner, and the tone then stops.
+IDLE_LEAD = 4e-6
+IDLE_DBM = -45
+
+# Idle statistics: noise alone with the ring at its own free-running frequency, read once
+# the loop and the average have followed the ring (IDLE_SETTLE), with the slicer's offset
+# swept over the slicer rows' limits.
+IDLE_TIME = 4e-3
+IDLE_SETTLE = 100e-6
+OFFSET_LIMIT = 15e-3
+OFFSET_STEP = 0.25e-3
+PRINTED_OFFSETS = (-15e-3, -10e-3, -5e-3, 0.0, 5e-3, 10e-3, 15e-3)
+RIPPLE_SEED = 11
+
+SQUELCH_FIGURES = ("trip_mv", "release_mv", "idle_peak_mv", "noise_rms_mv")
 
 
 class Corner:
@@ -167,7 +184,13 @@ def transistor_loop(corner, code, fit):
     low = baseband.window_mean(t, vctrl, LOOP_STEP)
     high = baseband.window_mean(t, vctrl, LOOP_STOP)
     drift = high - baseband.window_mean(t, vctrl, LOOP_STOP - 0.5e-6)
-    return high - low, {"loop_vctrl_30_v": low, "loop_vctrl_40_v": high, "loop_drift_40_mv": drift * 1e3}
+    figures = {"loop_vctrl_30_v": low, "loop_vctrl_40_v": high, "loop_drift_40_mv": drift * 1e3}
+
+    # the pump's ripple once locked at each tone, the larger of the two kept for the idle
+    ripples = [baseband.ripple(t, vctrl, LOOP_STEP, 1 / 30e6), baseband.ripple(t, vctrl, LOOP_STOP, 1 / 40e6)]
+    figures["loop_ripple_30_mv"], figures["loop_ripple_40_mv"] = (1e3 * float(np.ptp(wave)) for wave in ripples)
+    ripple = max(ripples, key=np.ptp)
+    return high - low, figures, ripple
 
 
 def card(parameters):
@@ -236,7 +259,7 @@ def blocks(corner):
     figures.update(found)
     gain, found = pump(corner)
     figures.update(found)
-    transistors, found = transistor_loop(corner, code, fit)
+    transistors, found, ripple = transistor_loop(corner, code, fit)
     figures.update(found)
     figures["loop_tone_sep_mv"] = transistors * 1e3
     if not transistors > 0:
@@ -250,17 +273,135 @@ def blocks(corner):
         "vco_v0": fit[0], "vco_f0": fit[1], "vco_k1": fit[2], "vco_k2": fit[3], "vco_k3": fit[4],
         "vco_v_low": fit[6], "vco_v_high": fit[7],
     }
-    return figures, parameters, transistors
+    return figures, parameters, transistors, ripple
+
+
+def squelch(corner):
+    """The squelch bench's thresholds, idle feedthrough and noise at inj, in mV."""
+    found = corner.run("squelch")
+    return dict(zip(SQUELCH_FIGURES, need(found, SQUELCH_FIGURES, "squelch")))
+
+
+def carrier(amplitudes, trip, release):
+    """The squelch's carrier at each decision, from the tone's amplitude at inj there, starting low."""
+    if not trip >= release > 0:
+        raise measure.MeasureError(f"the squelch trips at {trip} and releases at {release}")
+    high, flags = False, []
+    for amplitude in amplitudes:
+        high = amplitude > (release if high else trip)
+        flags.append(int(high))
+    return np.array(flags, int)
+
+
+def offset_name(offset):
+    millivolts = round(offset * 1e3)
+    return f"minus{-millivolts}mv" if millivolts < 0 else f"plus{millivolts}mv" if millivolts else "0mv"
+
+
+def idle_defines(noise_nv, free, idle, frame=()):
+    """model_ber's stimulus: the lead tone, idle with noise alone, then frame at IDLE_DBM."""
+    end = IDLE_LEAD + idle
+    stop = end + len(frame) * baseband.BIT_TIME
+    amplitude = f"{baseband.dbm_to_peak(IDLE_DBM):.6g}"
+    sigma = noise_nv * 1e-9 / np.sqrt(NOISE_STEP)
+    # the tone's frequency is only a phase reference while its amplitude is zero
+    segments = [(IDLE_LEAD, 35e6)] + baseband.bit_segments(frame, idle, idle=free)
+    steps = f"0 {amplitude} {IDLE_LEAD:.9g} {amplitude} {IDLE_LEAD + 1e-9:.9g} 0"
+    if frame:
+        steps += f" {end:.9g} 0 {end + 1e-9:.9g} {amplitude}"
+    return {"FREQ": baseband.frequency_pwl(segments), "AMP": f"PWL({steps})", "STOP": f"{stop:.6g}",
+            "NOISE": f"{sigma:.6g}", "NOISE_STEP": f"{NOISE_STEP:.6g}", "SEED": str(NOISE_SEED)}
+
+
+def idle_chains(differences, ripple, seed=RIPPLE_SEED):
+    """(offset, ripple mixed in, chain) of the idle decisions over the offset sweep.
+
+    The pump's ripple is sampled at a phase that moves from one decision to the next by
+    however far the free-running ring is from a multiple of the bit rate. Where it hardly
+    moves, the ripple adds to the offset, so that sweep runs the ripple's extremes further.
+    Where it moves fast, each decision sees the ripple at another phase, which is drawn at
+    random here.
+    """
+    differences = np.asarray(differences, float)
+    ripple = np.asarray(ripple, float)
+    if differences.size < 2 or ripple.size == 0:
+        raise measure.MeasureError("idle statistics need idle decisions and the pump's ripple")
+
+    def sweep(low, high):
+        return np.arange(np.ceil(low / OFFSET_STEP - 1e-9), np.floor(high / OFFSET_STEP + 1e-9) + 1) * OFFSET_STEP
+
+    chains = [(offset, False, falsewake.chain_of((differences + offset > 0).astype(int)))
+              for offset in sweep(-OFFSET_LIMIT + ripple.min(), OFFSET_LIMIT + ripple.max())]
+    drawn = np.random.default_rng(seed).choice(ripple, size=differences.size)
+    chains += [(offset, True, falsewake.chain_of((differences + drawn + offset > 0).astype(int)))
+               for offset in sweep(-OFFSET_LIMIT, OFFSET_LIMIT)]
+    return chains
+
+
+def false_wakes(chains, squelch_figures):
+    """False wakes a day at the worst pins and at the defaults, each at its worst point of the sweep."""
+    if not falsewake.worst_settings_hold():
+        raise measure.MeasureError("a longer word may take more errors than an 8-bit one, so the shortest word "
+                                   "need not be the worst")
+    passing, margin = falsewake.squelch_pass(*(squelch_figures[name] for name in SQUELCH_FIGURES))
+    default = correlator.Settings()
+    worst, usual = None, None
+    for offset, mixed, chain in chains:
+        settings, match = falsewake.likeliest_word(chain)
+        rate = falsewake.log10_per_day(passing, settings, match)
+        if worst is None or rate > worst[0]:
+            worst = (rate, offset, mixed, chain, settings, match)
+        match = falsewake.match_probability(default, chain)
+        rate = falsewake.log10_per_day(passing, default, match)
+        if usual is None or rate > usual[0]:
+            usual = (rate, offset, mixed, chain, default, match)
+    if worst is None or not np.isfinite(worst[0]) or not np.isfinite(usual[0]):
+        raise measure.MeasureError("no point of the offset sweep gave both levels in a row, so no match can be "
+                                   "counted")
+
+    figures = {"sq_margin_sigma": margin, "sq_pass_per_decision": passing}
+    for name, (rate, offset, mixed, chain, settings, match) in (("worst", worst), ("default", usual)):
+        figures.update({f"fw_{name}_offset_mv": offset * 1e3, f"fw_{name}_ripple_mixed": int(mixed),
+                        f"fw_{name}_p1": chain.ones, f"fw_{name}_corr": chain.correlation,
+                        f"fw_{name}_word": settings.word, f"fw_{name}_match": match,
+                        f"false_wakes_day_{name}": falsewake.plain(rate), f"false_wakes_day_{name}_log10": rate})
+    shortest = correlator.Settings(alternating=0)
+    figures["false_wakes_day_squelch_log10"] = falsewake.log10_per_day(passing, shortest, 1.0)
+    return figures
+
+
+def idle_statistics(corner, parameters, osdi, noise_nv, ripple, squelch_figures):
+    """Idle decisions of the model with its noise, the transistors' ripple and the squelch, and the false wakes."""
+    defines = idle_defines(noise_nv, parameters["ilro_f_free"], IDLE_TIME)
+    model_run(corner, "model_ber", parameters, osdi, defines, "model_idle")
+    t, vctrl, vavg = measure.load(corner.folder / "model_idle" / "model_ber.txt", ["v(vctrl)", "v(vavg)"])
+    start = IDLE_LEAD + IDLE_SETTLE
+    count = int(np.floor((IDLE_TIME - IDLE_SETTLE) / baseband.BIT_TIME + 1e-9))
+    _, differences = baseband.decide(t, vctrl, vavg, start, count)
+
+    figures = {f"sq_{name}": value for name, value in squelch_figures.items()}
+    figures.update({"idle_decisions": count, "idle_spread_mv": float(np.std(differences)) * 1e3,
+                    "idle_corr": float(np.corrcoef(differences[:-1], differences[1:])[0, 1])})
+    chains = idle_chains(differences, ripple)
+    printed = {round(offset * 1e3, 6): chain for offset, mixed, chain in chains if not mixed}
+    for offset in PRINTED_OFFSETS:
+        chain = printed[round(offset * 1e3, 6)]
+        figures[f"idle_p1_{offset_name(offset)}"] = chain.ones
+        figures[f"idle_corr_{offset_name(offset)}"] = chain.correlation
+    figures.update(false_wakes(chains, squelch_figures))
+    return figures
 
 
 def characterise(corner):
-    figures, parameters, transistors = blocks(corner)
+    figures, parameters, transistors, ripple = blocks(corner)
+    squelch_figures = squelch(corner)
     osdi = compile_model(corner.folder / "model_va")
     modelled, found = separation(corner, parameters, osdi)
     figures.update(found)
     figures["model_tone_sep_mv"] = modelled * 1e3
     figures["tone_sep_err_pct"] = 100 * abs(modelled - transistors) / transistors
     figures.update(bit_errors(corner, parameters, osdi, figures["fe_noise_in_nv"]))
+    figures.update(idle_statistics(corner, parameters, osdi, figures["fe_noise_in_nv"], ripple, squelch_figures))
     return figures
 
 
@@ -287,11 +428,16 @@ def report(name, characterise_corner, corner):
         print(f"{name}: {error}", file=sys.stderr)
         return 1
     for key, value in figures.items():
-        if not np.isfinite(value):
+        # a figure given as text is a number written out in full, such as a rate below float's range
+        try:
+            finite = np.isfinite(float(value))
+        except (TypeError, ValueError):
+            finite = False
+        if not finite:
             print(f"{name}: {key} is {value}", file=sys.stderr)
             return 1
     for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+        print(f"{key} = {value}" if isinstance(value, str) else f"{key} = {value:.6g}")
     return 0
 
 

@@ -153,3 +153,14 @@ def test_a_tighter_tolerance_keeps_a_narrow_lock_from_reading_wide():
     assert high - low > 2.5e6
     low, high = baseband.lock_span(t, out, 0.9, 30e6, 4e12, 0.3e-6, tolerance=0.25e6)
     assert low == pytest.approx(34e6, abs=0.3e6) and high == pytest.approx(36e6, abs=0.3e6)
+
+
+def test_ripple_is_taken_about_the_trend():
+    t = np.linspace(0, 1e-6, 20001)
+    v = 0.7 + 0.05 * t / 1e-6 + 0.005 * np.sin(2 * np.pi * 35e6 * t)
+    ripple = baseband.ripple(t, v, 1e-6, 1 / 35e6)
+    assert np.ptp(ripple) == pytest.approx(0.010, rel=0.01)
+    assert abs(np.mean(ripple)) < 1e-4
+    assert ripple.size == pytest.approx(0.2e-6 / 0.05e-9, abs=2)
+    with pytest.raises(measure.MeasureError):
+        baseband.ripple(t, v, 1.1e-6, 1 / 35e6)
