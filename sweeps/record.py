@@ -41,8 +41,12 @@ SWEEPS = {
             "The baseband model with its parameters measured at each corner: bit errors in 4000 random DC-balanced "
             "bits after the preamble against the available input power, and 1 ms of idle with noise alone, after "
             "4 us of a 35 MHz tone and before the preamble and the wake code at -45 dBm. In the idle the ring runs "
-            "free at 30.5, 33.8, 36.2 and 39.5 MHz, and the slicer's offset is set to -20, 0 and +20 mV. The noise "
-            "is an estimate scaled from the front end's .noise.",
+            "free at 30.5, 33.8, 36.2 and 39.5 MHz, and the slicer's offset is set to -20, 0 and +20 mV. The "
+            "decisions go through the correlator's reference model at its default pins (six alternating bits, "
+            "the word 00001111, no errors), and a decision counts only while the squelch's carrier is high, "
+            "which it is while the tone's amplitude at inj (the front end's gain times the source) is above the "
+            "squelch bench's trip, down to its release. The noise is an estimate scaled from the front end's "
+            ".noise.",
             "sweeps/curves.toml", "ber", "tt,ss_cold,ss_hot,ff_cold,ff_hot", "0"),
 }
 
@@ -143,8 +147,8 @@ def ber_tables(out, corners):
             cells.append("failed" if errors is None else f"{errors:.0f}{bits(corner)}")
         lines.append(f"| -{level} dBm | " + " | ".join(cells) + " |")
 
-    lines += ["", "After the idle: whether the wake code matched, the false wakes inside the idle, and the first "
-              "preamble bit's margin (vctrl - vavg plus the offset, on the right side of the threshold).", "",
+    lines += ["", "After the idle: whether the correlator woke on the wake code's last bit, its false wakes, and the "
+              "first preamble bit's margin (vctrl - vavg plus the offset, on the right side of the threshold).", "",
               "| Free-running, offset | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
     for free, offset in cases:
         stem = f"idle_{free}_{offset}"
