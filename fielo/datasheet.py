@@ -1153,15 +1153,17 @@ class Datasheet:
                  "the slicer decides on noise. In these runs a 35 MHz tone stops, 1 ms of noise follows, and the "
                  "preamble and wake code then arrive at -45 dBm. The ring runs free at the ends of its drift budget "
                  "(30.5 and 39.5 MHz) and at 35 +/- 1.2 MHz (about the largest drift measured with the held code), "
-                 "and the slicer's offset is set to -20, 0 and +20 mV. A false wake is a match of the preamble and "
-                 "wake code inside the idle. The margins are the decision's distance from the threshold on the "
-                 "right side, for the first preamble bit and the worst of the 16. Model figures with the noise "
-                 f"estimate, from {run}.", "",
-                 "Note that with the slicer's offset within a few mV of zero about half the idle decisions are 1, "
-                 "so a 16-bit match can come by chance once in 65,536 bits, about 7.6 times a second at 500 kb/s. "
-                 "A 1 ms run cannot show that rate. After a long idle the first preamble bit carries the ring's "
-                 "drift, and at 39.5 MHz with -20 mV of offset it is the only bit decided wrong, so a sender that "
-                 "puts 1010 ahead of the preamble keeps it out of the 16 matched bits.", "")
+                 "and the slicer's offset is set to -20, 0 and +20 mV. The decisions go through the correlator at "
+                 "its default pins, and count only while the squelch's carrier is high. A false wake is a wake "
+                 "anywhere but on the wake code's last bit. The margins are the decision's distance from the "
+                 "threshold on the right side, for the first preamble bit and the worst of the 16. Model figures "
+                 f"with the noise estimate, from {run}.", "",
+                 "Note that in idle about half the decisions are 1 when the slicer's offset is within a few mV of "
+                 "zero, so a 1 ms run cannot show a rate of false wakes. The squelch keeps those decisions from "
+                 "the correlator, and the model bench bounds the rate (rows false_wakes_day_worst and "
+                 "false_wakes_day_default). After a long idle the first preamble bit carries the ring's drift, and "
+                 "at 39.5 MHz with -20 mV of offset it can be decided wrong, which still leaves a run of seven "
+                 "alternating bits.", "")
         self.say(*markdown_table(["Corner", "Free-running (MHz)", "Offset (mV)", "False wakes", "Woke",
                                   "First bit (mV)", "Worst bit (mV)"], rows), "")
 

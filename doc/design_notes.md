@@ -297,6 +297,17 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   parasitics: 1.50 uW at 1.8 V in receive mode (clk_s at 500 kHz, data at most once a
   bit, cnt and sclk still), about a quarter of it in the clk_s tree. That is 0.83 uA
   against the 0.5 uA first budgeted, and row 7 now carries it as its estimate.
+- The frame-aligned correlator's reference model (`fielo/correlator.py`) lets other
+  traffic wake some words with no errors allowed. A code that begins with 10 carries
+  the preamble's alternation two bits further, so its first 00 starts a word inside
+  the code, and that word runs on into the next preamble. For example, 10000111
+  followed by a preamble reads 00011110 exactly. We streamed every ordered pair of the
+  other 69 balanced codes, each behind its preamble, against each of the 35 balanced
+  8-bit words that begin with 0. With no errors allowed 12 words woke at four
+  alternating bits and 10 at seven or eight, and with one error 16 and 10. The wake
+  code 00001111 never woke, at any alternating setting. The rules alone do not make
+  every word safe, so either the datasheet lists the safe words or the rule that
+  starts a word must change. This is not mended here.
 
 ## Model
 
