@@ -111,6 +111,16 @@ def run(name, workdir, header, netlist, temp, vdd, timeout=4800, defines=None, l
     template = ROOT / "benches" / f"{name}.sp"
     if not template.is_file():
         raise BenchError(f"no deck benches/{name}.sp")
+    post_name = post_name or name
+    try:
+        post = importlib.import_module(f"fielo.post.{post_name}")
+    except ModuleNotFoundError as missing:
+        if missing.name != f"fielo.post.{post_name}" or post_name != name:
+            raise
+        post = None
+
+    # a measurement module may fill its deck's stimulus placeholders; the command line wins
+    defines = {**getattr(post, "DEFINES", {}), **(defines or {})}
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{name}.sp"
@@ -133,13 +143,6 @@ def run(name, workdir, header, netlist, temp, vdd, timeout=4800, defines=None, l
         raise BenchError(f"ngspice exited {result.returncode}; see {workdir / (name + '.log')}")
 
     found = figures(log)
-    post_name = post_name or name
-    try:
-        post = importlib.import_module(f"fielo.post.{post_name}")
-    except ModuleNotFoundError as missing:
-        if missing.name != f"fielo.post.{post_name}" or post_name != name:
-            raise
-        post = None
     if post is not None:
         found.update(post.measure(workdir, found))
     return found
