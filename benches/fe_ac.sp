@@ -13,6 +13,8 @@ Xfe vdd_fe 0 rf_in inj ib_fe fielo_fe
 Xilro vdd 0 inj 0 0 0 0 0 ib_ilro ilro_out ilro_cnt fielo_ilro
 * ib_cp and ib_vco parked on the rails
 Xbias vdd 0 ib_fe vdd ib_ilro 0 vref fielo_bias
+* the squelch on inj and the front end's reference, off the front end's own supply
+Xsq vdd 0 inj ib_fe carrier fielo_sq
 
 .control
 op

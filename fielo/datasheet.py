@@ -46,6 +46,7 @@ BLOCKS = [
     ("idd_avg_ua", "RC average and follower", "fielo_avg"),
     ("idd_slicer_ua", "slicer", "fielo_slicer"),
     ("idd_bias_ua", "bias", "fielo_bias"),
+    ("idd_sq_ua", "squelch", "fielo_sq"),
     ("idd_logic_estimate_ua", "logic (estimate)", "fielo_logic"),
 ]
 
@@ -64,6 +65,7 @@ RX_PINS = {
                         "the average"),
     "data": ("output", "the slicer's decision, to fielo_logic"),
     "ilro_cnt": ("output", "the ILRO's output gated by test_en, to fielo_logic's cnt"),
+    "carrier": ("output", "the squelch, high while a tone is present on the front end's output, to fielo_logic"),
 }
 
 LOGIC_PINS = {

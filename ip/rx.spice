@@ -1,6 +1,6 @@
 * Fielo receiver top: instances and estimated wire loads
 
-.subckt fielo_rx vdd vss rf_in t0 t1 t2 t3 test_en clk_s settle data ilro_cnt
+.subckt fielo_rx vdd vss rf_in t0 t1 t2 t3 test_en clk_s settle data ilro_cnt carrier
 
 * signal path
 Xfe     vdd vss rf_in inj ib_fe fielo_fe
@@ -11,6 +11,7 @@ Xlf     vctrl vss fielo_lf
 Xvco    vdd vss vctrl t0 t1 t2 t3 ib_vco vco_out fielo_vco
 Xavg    vdd vss vctrl vavg settle vref fielo_avg
 Xslicer vdd vss vctrl vavg clk_s data fielo_slicer
+Xsq     vdd vss inj ib_fe carrier fielo_sq
 
 * bias
 Xbias   vdd vss ib_fe ib_cp ib_ilro ib_vco vref fielo_bias
@@ -32,5 +33,6 @@ Cw_clk_s    clk_s vss 20f
 Cw_settle   settle vss 20f
 Cw_data     data vss 10f
 Cw_cnt      ilro_cnt vss 10f
+Cw_carrier  carrier vss 10f
 
 .ends fielo_rx

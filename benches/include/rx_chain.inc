@@ -29,7 +29,7 @@ Vtest test_en 0 0
 Vclk clk_src 0 PULSE(0 {vdd} 1u 1n 1n 0.999u 2u)
 Rclk clk_src clk_s 1k
 
-Xrx vdd 0 rf_in t0 t1 t2 t3 test_en clk_s settle data ilro_cnt fielo_rx
+Xrx vdd 0 rf_in t0 t1 t2 t3 test_en clk_s settle data ilro_cnt carrier fielo_rx
 
 * a reset in the control section drops a save command, so the list stays here
 .save v(xrx.ilro_out) v(xrx.vctrl) v(xrx.vavg) v(xrx.vref) v(clk_s) v(data) v(settle) v(wake) i(vdd)
