@@ -14,6 +14,11 @@ DECISIONS_PER_DAY = 500_000 * 86_400
 # many noise sigmas above the idle feedthrough.
 SQUELCH_SIGMAS = 5.0
 
+# Below this correlation from one decision to the next, the squelch's passes are taken as
+# independent: at 5 sigma it raises the chance of a second pass by well under 1 %.
+INDEPENDENT = 1e-3
+BIT_TIME = 2e-6
+
 
 class Chain(NamedTuple):
     """Idle decisions as a two-state Markov chain: p(1), P(1 after 1) and P(1 after 0)."""
@@ -133,11 +138,18 @@ def squelch_pass(trip_mv, release_mv, idle_peak_mv, noise_rms_mv):
     return 0.5 * math.erfc(sigmas / math.sqrt(2)), margin
 
 
+def decision_correlation(pole_hz, bit_time=BIT_TIME):
+    """Correlation of the squelch's envelope noise one decision apart, behind a single pole."""
+    if not pole_hz > 0:
+        raise measure.MeasureError(f"the squelch's envelope pole is {pole_hz} Hz")
+    return math.exp(-2 * math.pi * pole_hz * bit_time)
+
+
 def log10_per_day(pass_probability, settings, match):
     """log10 of the false wakes a day: every decision of the stretch passes the squelch, and the bits match.
 
-    The squelch's decisions are taken as independent from one decision to the next,
-    because its noise decorrelates well within a bit.
+    The squelch's passes are taken as independent from one decision to the next, which
+    holds where its envelope forgets its noise well within a bit (decision_correlation).
     """
     if not 0 < pass_probability <= 1:
         raise ValueError(f"a pass probability of {pass_probability}")

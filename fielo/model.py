@@ -59,7 +59,7 @@ OFFSET_STEP = 0.25e-3
 PRINTED_OFFSETS = (-15e-3, -10e-3, -5e-3, 0.0, 5e-3, 10e-3, 15e-3)
 RIPPLE_SEED = 11
 
-SQUELCH_FIGURES = ("trip_mv", "release_mv", "idle_peak_mv", "noise_rms_mv")
+SQUELCH_FIGURES = ("trip_mv", "release_mv", "idle_peak_mv", "noise_rms_mv", "env_pole_mhz")
 
 
 class Corner:
@@ -277,7 +277,7 @@ def blocks(corner):
 
 
 def squelch(corner):
-    """The squelch bench's thresholds, idle feedthrough and noise at inj, in mV."""
+    """The squelch bench's thresholds, idle feedthrough and noise at inj in mV, and its envelope's pole."""
     found = corner.run("squelch")
     return dict(zip(SQUELCH_FIGURES, need(found, SQUELCH_FIGURES, "squelch")))
 
@@ -343,7 +343,11 @@ def false_wakes(chains, squelch_figures):
     if not falsewake.worst_settings_hold():
         raise measure.MeasureError("a longer word may take more errors than an 8-bit one, so the shortest word "
                                    "need not be the worst")
-    passing, margin = falsewake.squelch_pass(*(squelch_figures[name] for name in SQUELCH_FIGURES))
+    passing, margin = falsewake.squelch_pass(*(squelch_figures[name] for name in SQUELCH_FIGURES[:4]))
+    memory = falsewake.decision_correlation(squelch_figures["env_pole_mhz"] * 1e6)
+    if memory > falsewake.INDEPENDENT:
+        raise measure.MeasureError(f"the squelch's envelope keeps a correlation of {memory:.3g} from one decision "
+                                   "to the next, so its passes are not independent")
     default = correlator.Settings()
     worst, usual = None, None
     for offset, mixed, chain in chains:
@@ -359,7 +363,7 @@ def false_wakes(chains, squelch_figures):
         raise measure.MeasureError("no point of the offset sweep gave both levels in a row, so no match can be "
                                    "counted")
 
-    figures = {"sq_margin_sigma": margin, "sq_pass_per_decision": passing}
+    figures = {"sq_margin_sigma": margin, "sq_pass_per_decision": passing, "sq_decision_corr": memory}
     for name, (rate, offset, mixed, chain, settings, match) in (("worst", worst), ("default", usual)):
         figures.update({f"fw_{name}_offset_mv": offset * 1e3, f"fw_{name}_ripple_mixed": int(mixed),
                         f"fw_{name}_p1": chain.ones, f"fw_{name}_corr": chain.correlation,

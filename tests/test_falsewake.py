@@ -146,3 +146,10 @@ def test_tiny_rates_are_written_out_and_never_as_zero():
     for bad in (math.nan, -math.inf):
         with pytest.raises(ValueError):
             falsewake.plain(bad)
+
+
+def test_decision_correlation_follows_the_pole():
+    assert falsewake.decision_correlation(1.6e6) == pytest.approx(math.exp(-2 * math.pi * 3.2))
+    assert falsewake.decision_correlation(0.1e6) == pytest.approx(math.exp(-2 * math.pi * 0.2))
+    with pytest.raises(measure.MeasureError):
+        falsewake.decision_correlation(0.0)

@@ -32,6 +32,7 @@ def test_chirp_lines_drive_the_model_deck():
 
 
 CASES = Path(__file__).resolve().parent / "cases" / "squelch"
+SQUELCH = {"trip_mv": 60, "release_mv": 45, "idle_peak_mv": 12, "noise_rms_mv": 5, "env_pole_mhz": 1.6}
 
 
 class StandIn:
@@ -47,7 +48,7 @@ class StandIn:
 
 def test_squelch_figures_come_from_its_bench():
     assert model.squelch(StandIn("squelch.log")) == {"trip_mv": 60, "release_mv": 45, "idle_peak_mv": 12,
-                                                     "noise_rms_mv": 5}
+                                                     "noise_rms_mv": 5, "env_pole_mhz": 1.6}
 
 
 def test_a_squelch_bench_that_misses_a_figure_fails():
@@ -97,7 +98,7 @@ def test_idle_chains_sweep_the_offset_and_the_ripple():
 def test_false_wakes_take_each_setting_at_its_own_worst_point():
     coin, biased = falsewake.Chain(0.5, 0.5, 0.5), falsewake.Chain(0.3, 0.3, 0.3)
     figures = model.false_wakes([(0.0, False, coin), (0.001, True, biased)],
-                                {"trip_mv": 60, "release_mv": 45, "idle_peak_mv": 12, "noise_rms_mv": 5})
+                                SQUELCH)
     passing = 2.8665e-7
     assert figures["sq_pass_per_decision"] == pytest.approx(passing, rel=1e-4)
     assert figures["sq_margin_sigma"] == pytest.approx(6.6)
@@ -121,8 +122,15 @@ def test_false_wakes_take_each_setting_at_its_own_worst_point():
 def test_false_wakes_need_decisions_of_both_levels():
     never = falsewake.Chain(0.0, 1.0, 0.0)
     with pytest.raises(measure.MeasureError):
-        model.false_wakes([(0.0, False, never)], {"trip_mv": 60, "release_mv": 45, "idle_peak_mv": 12,
-                                                   "noise_rms_mv": 5})
+        model.false_wakes([(0.0, False, never)], SQUELCH)
+
+
+def test_false_wakes_need_a_squelch_that_forgets_within_a_bit():
+    coin = falsewake.Chain(0.5, 0.5, 0.5)
+    assert model.false_wakes([(0.0, False, coin)], SQUELCH)["sq_decision_corr"] == pytest.approx(math.exp(-20.1),
+                                                                                                 rel=1e-2)
+    with pytest.raises(measure.MeasureError, match="not independent"):
+        model.false_wakes([(0.0, False, coin)], dict(SQUELCH, env_pole_mhz=0.5))
 
 
 def test_report_prints_written_out_figures_and_refuses_broken_ones(capsys):
