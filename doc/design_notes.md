@@ -364,6 +364,33 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   (166 of 4000) and ff_cold (1), at -61 dBm at tt (432), and at -63 dBm at the ss
   corners. Below that the ring is unlocked and the counts are not monotonic with level.
 
+- The false-wake rate is a bound, not a count, because no run can show one wake a day.
+  A wake needs a stretch of N + L decisions (N + 2L when doubled) that are all passed
+  by the squelch, whose bits are N alternating bits ending in 0 followed by a word that
+  passes. The model bench takes p(1) and the correlation of its idle decisions (4 ms of
+  noise alone, the ring at its own free-running frequency) over the slicer offset swept
+  to +/-15 mV, and treats them as a two-state Markov chain. It adds the pump's ripple,
+  measured on the transistor loop locked at 30 and 40 MHz, once as a further offset (the
+  phase at the decisions hardly moves) and once drawn at random for each decision (the
+  phase moves fast). The worst pins are then an 8-bit word, four alternating bits, one
+  allowed error and one copy, with the word that the chain matches most often. The
+  squelch passes a decision only while the amplitude at inj is above its release level,
+  and once carrier is high it stays high only while that holds, so hysteresis makes a
+  pass stick from one decision to the next only as far as the noise itself does. Every
+  decision of the stretch is therefore taken against release, with the noise at 5 sigma
+  below it (the squelch's idle-margin row), which gives 2.9e-7 a decision for any die
+  that meets the row. The envelope's pole (1.1 MHz at tt) forgets the noise within a
+  bit, so the passes are independent (7e-7 correlation one decision apart).
+- With `signoff sim` of `model` at tt on commit 65d17d9 (blocks schematic, ILRO
+  extracted), the idle decisions spread by 1.8 mV rms with a correlation of 0.01 from
+  one to the next. The worst pins gave 1.6e-70 false wakes a day, with the word
+  00000000 at -1.25 mV of offset (p(1) = 0.24), and the defaults gave 6.8e-86. The
+  squelch alone keeps the rate below 1.3e-68 a day at the worst pins, whatever the
+  decisions do. The ripple of the locked transistor loop was 2.2 mV peak to peak,
+  whereas the whole-receiver runs read up to 21.9 mV at tt in a window around each
+  decision of a frame. The idle ripple with the ring itself as the reference was not
+  simulated, and it can change only the decisions' part of the bound.
+
 ## Benches and simulator
 
 - `option temp` given before `reset` is lost, because `reset` restores the deck's
