@@ -39,9 +39,9 @@ signoff sim exited 1
 
 ## Bit errors on the model
 
-The baseband model with its parameters measured at each corner: bit errors in 4000 random DC-balanced bits after the preamble against the available input power, and 1 ms of idle with noise alone, after 4 us of a 35 MHz tone and before the preamble and the wake code at -45 dBm. In the idle the ring runs free at 30.5, 33.8, 36.2 and 39.5 MHz, and the slicer's offset is set to -20, 0 and +20 mV. The noise is an estimate scaled from the front end's .noise.
+The baseband model with its parameters measured at each corner: bit errors in 4000 random DC-balanced bits after the preamble against the available input power, and 1 ms of idle with noise alone, after 4 us of a 35 MHz tone and before the preamble and the wake code at -45 dBm. In the idle the ring runs free at 30.5, 33.8, 36.2 and 39.5 MHz, and the slicer's offset is set to -20, 0 and +20 mV. The decisions go through the correlator's reference model at its default pins (six alternating bits, the word 00001111, no errors), and a decision counts only while the squelch's carrier is high, which it is while the tone's amplitude at inj (the front end's gain times the source) is above the squelch bench's trip, down to its release. The noise is an estimate scaled from the front end's .noise.
 
-Made by `make ber`, which ran `signoff sim sweeps/curves.toml ber --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/sweeps/ber` in 16 minutes on 2026-12-21 at commit edb9a50.
+Made by `make ber`, which ran `signoff sim sweeps/curves.toml ber --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out build/sweeps/ber` in 50 minutes on 2026-12-22 at commit e50d736.
 
 Bit errors at each level:
 
@@ -54,36 +54,36 @@ Bit errors at each level:
 | -53 dBm | 0 of 4000 | 0 of 4000 | 0 of 4000 | 0 of 4000 | 0 of 4000 |
 | -55 dBm | 0 of 4000 | 0 of 4000 | 0 of 4000 | 0 of 4000 | 0 of 4000 |
 | -57 dBm | 0 of 4000 | 0 of 4000 | 0 of 4000 | 0 of 4000 | 0 of 4000 |
-| -59 dBm | 0 of 4000 | 0 of 4000 | 0 of 4000 | 1 of 4000 | 166 of 4000 |
-| -61 dBm | 432 of 4000 | 0 of 4000 | 0 of 4000 | 692 of 4000 | 807 of 4000 |
-| -63 dBm | 1227 of 4000 | 91 of 4000 | 613 of 4000 | 1416 of 4000 | 2222 of 4000 |
-| -65 dBm | 1242 of 4000 | 433 of 4000 | 933 of 4000 | 1090 of 4000 | 889 of 4000 |
+| -59 dBm | 91 of 4000 | 0 of 4000 | 0 of 4000 | 214 of 4000 | 127 of 4000 |
+| -61 dBm | 806 of 4000 | 181 of 4000 | 355 of 4000 | 1084 of 4000 | 594 of 4000 |
+| -63 dBm | 1254 of 4000 | 406 of 4000 | 971 of 4000 | 1046 of 4000 | 1050 of 4000 |
+| -65 dBm | 857 of 4000 | 594 of 4000 | 1687 of 4000 | 967 of 4000 | 1558 of 4000 |
 
-After the idle: whether the wake code matched, the false wakes inside the idle, and the first preamble bit's margin (vctrl - vavg plus the offset, on the right side of the threshold).
+After the idle: whether the correlator woke on the wake code's last bit, its false wakes, and the first preamble bit's margin (vctrl - vavg plus the offset, on the right side of the threshold).
 
 | Free-running, offset | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 30.5 MHz, -20 mV | woke, 0 false, 85.9 mV | woke, 0 false, 109.8 mV | woke, 0 false, 109.4 mV | woke, 0 false, 79.2 mV | woke, 0 false, 88.6 mV |
-| 30.5 MHz, 0 mV | woke, 0 false, 105.9 mV | woke, 0 false, 129.8 mV | woke, 0 false, 129.4 mV | woke, 0 false, 99.2 mV | woke, 0 false, 108.6 mV |
-| 30.5 MHz, +20 mV | woke, 0 false, 125.9 mV | woke, 0 false, 149.8 mV | woke, 0 false, 149.4 mV | woke, 0 false, 119.2 mV | woke, 0 false, 128.6 mV |
-| 33.8 MHz, -20 mV | woke, 0 false, 46.8 mV | woke, 0 false, 64.2 mV | woke, 0 false, 63.2 mV | woke, 0 false, 42.2 mV | woke, 0 false, 47.5 mV |
-| 33.8 MHz, 0 mV | woke, 0 false, 66.8 mV | woke, 0 false, 84.2 mV | woke, 0 false, 83.2 mV | woke, 0 false, 62.2 mV | woke, 0 false, 67.5 mV |
-| 33.8 MHz, +20 mV | woke, 0 false, 86.8 mV | woke, 0 false, 104.2 mV | woke, 0 false, 103.2 mV | woke, 0 false, 82.2 mV | woke, 0 false, 87.5 mV |
-| 36.2 MHz, -20 mV | woke, 0 false, 20.4 mV | woke, 0 false, 32.3 mV | woke, 0 false, 31.3 mV | woke, 0 false, 16.2 mV | woke, 0 false, 20.4 mV |
-| 36.2 MHz, 0 mV | woke, 0 false, 40.4 mV | woke, 0 false, 52.3 mV | woke, 0 false, 51.3 mV | woke, 0 false, 36.2 mV | woke, 0 false, 40.4 mV |
-| 36.2 MHz, +20 mV | woke, 0 false, 60.4 mV | woke, 0 false, 72.3 mV | woke, 0 false, 71.3 mV | woke, 0 false, 56.2 mV | woke, 0 false, 60.4 mV |
-| 39.5 MHz, -20 mV | missed, 0 false, -14.4 mV | missed, 0 false, -12.3 mV | missed, 0 false, -12.7 mV | missed, 0 false, -15.9 mV | missed, 0 false, -14.7 mV |
-| 39.5 MHz, 0 mV | woke, 0 false, 5.6 mV | woke, 0 false, 7.7 mV | woke, 0 false, 7.3 mV | woke, 0 false, 4.1 mV | woke, 0 false, 5.3 mV |
-| 39.5 MHz, +20 mV | woke, 0 false, 25.6 mV | woke, 0 false, 27.7 mV | woke, 0 false, 27.3 mV | woke, 0 false, 24.1 mV | woke, 0 false, 25.3 mV |
+| 30.5 MHz, -20 mV | woke, 0 false, 86.1 mV | woke, 0 false, 109.9 mV | woke, 0 false, 109.5 mV | woke, 0 false, 78.9 mV | woke, 0 false, 88.8 mV |
+| 30.5 MHz, 0 mV | woke, 0 false, 106.1 mV | woke, 0 false, 129.9 mV | woke, 0 false, 129.5 mV | woke, 0 false, 98.9 mV | woke, 0 false, 108.8 mV |
+| 30.5 MHz, +20 mV | woke, 0 false, 126.1 mV | woke, 0 false, 149.9 mV | woke, 0 false, 149.5 mV | woke, 0 false, 118.9 mV | woke, 0 false, 128.8 mV |
+| 33.8 MHz, -20 mV | woke, 0 false, 46.1 mV | woke, 0 false, 64.3 mV | woke, 0 false, 63.3 mV | woke, 0 false, 41.9 mV | woke, 0 false, 47.7 mV |
+| 33.8 MHz, 0 mV | woke, 0 false, 66.1 mV | woke, 0 false, 84.3 mV | woke, 0 false, 83.3 mV | woke, 0 false, 61.9 mV | woke, 0 false, 67.7 mV |
+| 33.8 MHz, +20 mV | woke, 0 false, 86.1 mV | woke, 0 false, 104.3 mV | woke, 0 false, 103.3 mV | woke, 0 false, 81.9 mV | woke, 0 false, 87.7 mV |
+| 36.2 MHz, -20 mV | woke, 0 false, 20.1 mV | woke, 0 false, 32.3 mV | woke, 0 false, 31.4 mV | woke, 0 false, 17.1 mV | woke, 0 false, 19.4 mV |
+| 36.2 MHz, 0 mV | woke, 0 false, 40.1 mV | woke, 0 false, 52.3 mV | woke, 0 false, 51.4 mV | woke, 0 false, 37.1 mV | woke, 0 false, 39.4 mV |
+| 36.2 MHz, +20 mV | woke, 0 false, 60.1 mV | woke, 0 false, 72.3 mV | woke, 0 false, 71.4 mV | woke, 0 false, 57.1 mV | woke, 0 false, 59.4 mV |
+| 39.5 MHz, -20 mV | woke, 0 false, -14.7 mV | woke, 0 false, -12.2 mV | woke, 0 false, -12.6 mV | woke, 0 false, -15.1 mV | woke, 0 false, -15.1 mV |
+| 39.5 MHz, 0 mV | woke, 0 false, 5.3 mV | woke, 0 false, 7.8 mV | woke, 0 false, 7.4 mV | woke, 0 false, 4.9 mV | woke, 0 false, 4.9 mV |
+| 39.5 MHz, +20 mV | woke, 0 false, 25.3 mV | woke, 0 false, 27.8 mV | woke, 0 false, 27.4 mV | woke, 0 false, 24.9 mV | woke, 0 false, 24.9 mV |
 
 Every figure each run printed in its own log:
 
 ```
-ber tt: trim_code=7, ilro_free_mhz=34.5586, fe_noise_in_nv=6.42563, bits=4000, idle_305_idle_spread_mv=2.42545, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=85.9042, idle_305_minus20mv_frame_margin_mv=31.0556, idle_305_minus20mv_idle_ones_pct=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=105.904, idle_305_0mv_frame_margin_mv=22.2399, idle_305_0mv_idle_ones_pct=45.6175, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=125.904, idle_305_plus20mv_frame_margin_mv=2.23995, idle_305_plus20mv_idle_ones_pct=99.004, idle_338_idle_spread_mv=2.21802, idle_338_minus20mv_false_wakes=0, idle_338_minus20mv_woke=1, idle_338_minus20mv_first_margin_mv=46.7623, idle_338_minus20mv_frame_margin_mv=29.1314, idle_338_minus20mv_idle_ones_pct=0, idle_338_0mv_false_wakes=0, idle_338_0mv_woke=1, idle_338_0mv_first_margin_mv=66.7623, idle_338_0mv_frame_margin_mv=26.507, idle_338_0mv_idle_ones_pct=47.2112, idle_338_plus20mv_false_wakes=0, idle_338_plus20mv_woke=1, idle_338_plus20mv_first_margin_mv=86.7623, idle_338_plus20mv_frame_margin_mv=6.50705, idle_338_plus20mv_idle_ones_pct=100, idle_362_idle_spread_mv=2.11411, idle_362_minus20mv_false_wakes=0, idle_362_minus20mv_woke=1, idle_362_minus20mv_first_margin_mv=20.3834, idle_362_minus20mv_frame_margin_mv=20.3834, idle_362_minus20mv_idle_ones_pct=0, idle_362_0mv_false_wakes=0, idle_362_0mv_woke=1, idle_362_0mv_first_margin_mv=40.3834, idle_362_0mv_frame_margin_mv=29.382, idle_362_0mv_idle_ones_pct=48.8048, idle_362_plus20mv_false_wakes=0, idle_362_plus20mv_woke=1, idle_362_plus20mv_first_margin_mv=60.3834, idle_362_plus20mv_frame_margin_mv=9.38202, idle_362_plus20mv_idle_ones_pct=100, idle_395_idle_spread_mv=2.00173, idle_395_minus20mv_false_wakes=0, idle_395_minus20mv_woke=0, idle_395_minus20mv_first_margin_mv=-14.4273, idle_395_minus20mv_frame_margin_mv=-14.4273, idle_395_minus20mv_idle_ones_pct=0.996016, idle_395_0mv_false_wakes=0, idle_395_0mv_woke=1, idle_395_0mv_first_margin_mv=5.5727, idle_395_0mv_frame_margin_mv=5.5727, idle_395_0mv_idle_ones_pct=49.8008, idle_395_plus20mv_false_wakes=0, idle_395_plus20mv_woke=1, idle_395_plus20mv_first_margin_mv=25.5727, idle_395_plus20mv_frame_margin_mv=13.1752, idle_395_plus20mv_idle_ones_pct=100, idle_false_wakes=0, idle_wakes_missed=1, noise_sigma_uv=40.6393, errors_45dbm=0, margin_45dbm_mv=23.3737, errors_47dbm=0, margin_47dbm_mv=23.3237, errors_49dbm=0, margin_49dbm_mv=23.2564, errors_51dbm=0, margin_51dbm_mv=23.1661, errors_53dbm=0, margin_53dbm_mv=23.0507, errors_55dbm=0, margin_55dbm_mv=22.9206, errors_57dbm=0, margin_57dbm_mv=22.7321, errors_59dbm=0, margin_59dbm_mv=21.4975, errors_61dbm=432, margin_61dbm_mv=-31.4051, errors_63dbm=1227, margin_63dbm_mv=-41.5568, errors_65dbm=1242, margin_65dbm_mv=-29.6903
-ber ss_cold: trim_code=10, ilro_free_mhz=35.9968, fe_noise_in_nv=6.2555, bits=4000, idle_305_idle_spread_mv=3.13271, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=109.785, idle_305_minus20mv_frame_margin_mv=41.9296, idle_305_minus20mv_idle_ones_pct=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=129.785, idle_305_0mv_frame_margin_mv=27.1448, idle_305_0mv_idle_ones_pct=48.008, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=149.785, idle_305_plus20mv_frame_margin_mv=7.14478, idle_305_plus20mv_idle_ones_pct=98.8048, idle_338_idle_spread_mv=2.89312, idle_338_minus20mv_false_wakes=0, idle_338_minus20mv_woke=1, idle_338_minus20mv_first_margin_mv=64.2075, idle_338_minus20mv_frame_margin_mv=39.6935, idle_338_minus20mv_idle_ones_pct=0, idle_338_0mv_false_wakes=0, idle_338_0mv_woke=1, idle_338_0mv_first_margin_mv=84.2075, idle_338_0mv_frame_margin_mv=32.107, idle_338_0mv_idle_ones_pct=48.2072, idle_338_plus20mv_false_wakes=0, idle_338_plus20mv_woke=1, idle_338_plus20mv_first_margin_mv=104.208, idle_338_plus20mv_frame_margin_mv=12.107, idle_338_plus20mv_idle_ones_pct=100, idle_362_idle_spread_mv=2.78224, idle_362_minus20mv_false_wakes=0, idle_362_minus20mv_woke=1, idle_362_minus20mv_first_margin_mv=32.2536, idle_362_minus20mv_frame_margin_mv=32.2536, idle_362_minus20mv_idle_ones_pct=0.199203, idle_362_0mv_false_wakes=0, idle_362_0mv_woke=1, idle_362_0mv_first_margin_mv=52.2536, idle_362_0mv_frame_margin_mv=35.5857, idle_362_0mv_idle_ones_pct=51.7928, idle_362_plus20mv_false_wakes=0, idle_362_plus20mv_woke=1, idle_362_plus20mv_first_margin_mv=72.2536, idle_362_plus20mv_frame_margin_mv=15.5857, idle_362_plus20mv_idle_ones_pct=100, idle_395_idle_spread_mv=2.7247, idle_395_minus20mv_false_wakes=0, idle_395_minus20mv_woke=0, idle_395_minus20mv_first_margin_mv=-12.3064, idle_395_minus20mv_frame_margin_mv=-12.3064, idle_395_minus20mv_idle_ones_pct=1.19522, idle_395_0mv_false_wakes=0, idle_395_0mv_woke=1, idle_395_0mv_first_margin_mv=7.69357, idle_395_0mv_frame_margin_mv=7.69357, idle_395_0mv_idle_ones_pct=51.992, idle_395_plus20mv_false_wakes=0, idle_395_plus20mv_woke=1, idle_395_plus20mv_first_margin_mv=27.6936, idle_395_plus20mv_frame_margin_mv=20.4369, idle_395_plus20mv_idle_ones_pct=100, idle_false_wakes=0, idle_wakes_missed=1, noise_sigma_uv=39.5633, errors_45dbm=0, margin_45dbm_mv=28.5236, errors_47dbm=0, margin_47dbm_mv=28.4841, errors_49dbm=0, margin_49dbm_mv=28.4341, errors_51dbm=0, margin_51dbm_mv=28.3702, errors_53dbm=0, margin_53dbm_mv=28.2897, errors_55dbm=0, margin_55dbm_mv=28.1937, errors_57dbm=0, margin_57dbm_mv=28.1119, errors_59dbm=0, margin_59dbm_mv=27.7689, errors_61dbm=0, margin_61dbm_mv=27.6916, errors_63dbm=91, margin_63dbm_mv=-22.0895, errors_65dbm=433, margin_65dbm_mv=-39.5686
-ber ss_hot: trim_code=10, ilro_free_mhz=35.1127, fe_noise_in_nv=7.51318, bits=4000, idle_305_idle_spread_mv=3.7817, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=109.409, idle_305_minus20mv_frame_margin_mv=42.1832, idle_305_minus20mv_idle_ones_pct=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=129.409, idle_305_0mv_frame_margin_mv=27.1468, idle_305_0mv_idle_ones_pct=49.004, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=149.409, idle_305_plus20mv_frame_margin_mv=7.14681, idle_305_plus20mv_idle_ones_pct=98.8048, idle_338_idle_spread_mv=3.47204, idle_338_minus20mv_false_wakes=0, idle_338_minus20mv_woke=1, idle_338_minus20mv_first_margin_mv=63.2229, idle_338_minus20mv_frame_margin_mv=39.9155, idle_338_minus20mv_idle_ones_pct=0, idle_338_0mv_false_wakes=0, idle_338_0mv_woke=1, idle_338_0mv_first_margin_mv=83.2229, idle_338_0mv_frame_margin_mv=32.1745, idle_338_0mv_idle_ones_pct=48.4064, idle_338_plus20mv_false_wakes=0, idle_338_plus20mv_woke=1, idle_338_plus20mv_first_margin_mv=103.223, idle_338_plus20mv_frame_margin_mv=12.1745, idle_338_plus20mv_idle_ones_pct=100, idle_362_idle_spread_mv=3.33083, idle_362_minus20mv_false_wakes=0, idle_362_minus20mv_woke=1, idle_362_minus20mv_first_margin_mv=31.3201, idle_362_minus20mv_frame_margin_mv=31.3201, idle_362_minus20mv_idle_ones_pct=0.199203, idle_362_0mv_false_wakes=0, idle_362_0mv_woke=1, idle_362_0mv_first_margin_mv=51.3201, idle_362_0mv_frame_margin_mv=35.6468, idle_362_0mv_idle_ones_pct=50.996, idle_362_plus20mv_false_wakes=0, idle_362_plus20mv_woke=1, idle_362_plus20mv_first_margin_mv=71.3201, idle_362_plus20mv_frame_margin_mv=15.6468, idle_362_plus20mv_idle_ones_pct=100, idle_395_idle_spread_mv=3.21859, idle_395_minus20mv_false_wakes=0, idle_395_minus20mv_woke=0, idle_395_minus20mv_first_margin_mv=-12.7133, idle_395_minus20mv_frame_margin_mv=-12.7133, idle_395_minus20mv_idle_ones_pct=0.996016, idle_395_0mv_false_wakes=0, idle_395_0mv_woke=1, idle_395_0mv_first_margin_mv=7.28673, idle_395_0mv_frame_margin_mv=7.28673, idle_395_0mv_idle_ones_pct=51.7928, idle_395_plus20mv_false_wakes=0, idle_395_plus20mv_woke=1, idle_395_plus20mv_first_margin_mv=27.2867, idle_395_plus20mv_frame_margin_mv=20.4394, idle_395_plus20mv_idle_ones_pct=100, idle_false_wakes=0, idle_wakes_missed=1, noise_sigma_uv=47.5175, errors_45dbm=0, margin_45dbm_mv=28.4916, errors_47dbm=0, margin_47dbm_mv=28.4319, errors_49dbm=0, margin_49dbm_mv=28.3536, errors_51dbm=0, margin_51dbm_mv=28.2508, errors_53dbm=0, margin_53dbm_mv=28.1174, errors_55dbm=0, margin_55dbm_mv=27.955, errors_57dbm=0, margin_57dbm_mv=27.742, errors_59dbm=0, margin_59dbm_mv=27.2065, errors_61dbm=0, margin_61dbm_mv=26.8013, errors_63dbm=613, margin_63dbm_mv=-52.7943, errors_65dbm=933, margin_65dbm_mv=-31.1686
-ber ff_cold: trim_code=4, ilro_free_mhz=34.5691, fe_noise_in_nv=5.83223, bits=4000, idle_305_idle_spread_mv=2.13082, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=79.1883, idle_305_minus20mv_frame_margin_mv=27.865, idle_305_minus20mv_idle_ones_pct=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=99.1883, idle_305_0mv_frame_margin_mv=20.8364, idle_305_0mv_idle_ones_pct=47.2112, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=119.188, idle_305_plus20mv_frame_margin_mv=0.836427, idle_305_plus20mv_idle_ones_pct=99.004, idle_338_idle_spread_mv=1.95555, idle_338_minus20mv_false_wakes=0, idle_338_minus20mv_woke=1, idle_338_minus20mv_first_margin_mv=42.1558, idle_338_minus20mv_frame_margin_mv=26.045, idle_338_minus20mv_idle_ones_pct=0, idle_338_0mv_false_wakes=0, idle_338_0mv_woke=1, idle_338_0mv_first_margin_mv=62.1558, idle_338_0mv_frame_margin_mv=24.8779, idle_338_0mv_idle_ones_pct=48.4064, idle_338_plus20mv_false_wakes=0, idle_338_plus20mv_woke=1, idle_338_plus20mv_first_margin_mv=82.1558, idle_338_plus20mv_frame_margin_mv=4.87787, idle_338_plus20mv_idle_ones_pct=100, idle_362_idle_spread_mv=1.92325, idle_362_minus20mv_false_wakes=0, idle_362_minus20mv_woke=1, idle_362_minus20mv_first_margin_mv=16.2098, idle_362_minus20mv_frame_margin_mv=16.2098, idle_362_minus20mv_idle_ones_pct=0, idle_362_0mv_false_wakes=0, idle_362_0mv_woke=1, idle_362_0mv_first_margin_mv=36.2098, idle_362_0mv_frame_margin_mv=27.6844, idle_362_0mv_idle_ones_pct=50.3984, idle_362_plus20mv_false_wakes=0, idle_362_plus20mv_woke=1, idle_362_plus20mv_first_margin_mv=56.2098, idle_362_plus20mv_frame_margin_mv=7.68436, idle_362_plus20mv_idle_ones_pct=100, idle_395_idle_spread_mv=1.83499, idle_395_minus20mv_false_wakes=0, idle_395_minus20mv_woke=0, idle_395_minus20mv_first_margin_mv=-15.8851, idle_395_minus20mv_frame_margin_mv=-15.8851, idle_395_minus20mv_idle_ones_pct=0.996016, idle_395_0mv_false_wakes=0, idle_395_0mv_woke=1, idle_395_0mv_first_margin_mv=4.11493, idle_395_0mv_frame_margin_mv=4.11493, idle_395_0mv_idle_ones_pct=51.5936, idle_395_plus20mv_false_wakes=0, idle_395_plus20mv_woke=1, idle_395_plus20mv_first_margin_mv=24.1149, idle_395_plus20mv_frame_margin_mv=11.1875, idle_395_plus20mv_idle_ones_pct=100, idle_false_wakes=0, idle_wakes_missed=1, noise_sigma_uv=36.8863, errors_45dbm=0, margin_45dbm_mv=21.9324, errors_47dbm=0, margin_47dbm_mv=21.8855, errors_49dbm=0, margin_49dbm_mv=21.8209, errors_51dbm=0, margin_51dbm_mv=21.7325, errors_53dbm=0, margin_53dbm_mv=21.617, errors_55dbm=0, margin_55dbm_mv=21.4856, errors_57dbm=0, margin_57dbm_mv=21.2723, errors_59dbm=1, margin_59dbm_mv=-38.6816, errors_61dbm=692, margin_61dbm_mv=-42.3314, errors_63dbm=1416, margin_63dbm_mv=-45.3441, errors_65dbm=1090, margin_65dbm_mv=-30.5232
-ber ff_hot: trim_code=4, ilro_free_mhz=34.6976, fe_noise_in_nv=7.06742, bits=4000, idle_305_idle_spread_mv=2.89858, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=88.6373, idle_305_minus20mv_frame_margin_mv=32.6748, idle_305_minus20mv_idle_ones_pct=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=108.637, idle_305_0mv_frame_margin_mv=22.861, idle_305_0mv_idle_ones_pct=45.8167, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=128.637, idle_305_plus20mv_frame_margin_mv=2.86102, idle_305_plus20mv_idle_ones_pct=99.004, idle_338_idle_spread_mv=2.64791, idle_338_minus20mv_false_wakes=0, idle_338_minus20mv_woke=1, idle_338_minus20mv_first_margin_mv=47.5379, idle_338_minus20mv_frame_margin_mv=30.6585, idle_338_minus20mv_idle_ones_pct=0, idle_338_0mv_false_wakes=0, idle_338_0mv_woke=1, idle_338_0mv_first_margin_mv=67.5379, idle_338_0mv_frame_margin_mv=27.3362, idle_338_0mv_idle_ones_pct=46.2151, idle_338_plus20mv_false_wakes=0, idle_338_plus20mv_woke=1, idle_338_plus20mv_first_margin_mv=87.5379, idle_338_plus20mv_frame_margin_mv=7.3362, idle_338_plus20mv_idle_ones_pct=100, idle_362_idle_spread_mv=2.52572, idle_362_minus20mv_false_wakes=0, idle_362_minus20mv_woke=1, idle_362_minus20mv_first_margin_mv=20.3987, idle_362_minus20mv_frame_margin_mv=20.3987, idle_362_minus20mv_idle_ones_pct=0, idle_362_0mv_false_wakes=0, idle_362_0mv_woke=1, idle_362_0mv_first_margin_mv=40.3987, idle_362_0mv_frame_margin_mv=30.2888, idle_362_0mv_idle_ones_pct=49.6016, idle_362_plus20mv_false_wakes=0, idle_362_plus20mv_woke=1, idle_362_plus20mv_first_margin_mv=60.3987, idle_362_plus20mv_frame_margin_mv=10.2888, idle_362_plus20mv_idle_ones_pct=100, idle_395_idle_spread_mv=2.39997, idle_395_minus20mv_false_wakes=0, idle_395_minus20mv_woke=0, idle_395_minus20mv_first_margin_mv=-14.673, idle_395_minus20mv_frame_margin_mv=-14.673, idle_395_minus20mv_idle_ones_pct=0.996016, idle_395_0mv_false_wakes=0, idle_395_0mv_woke=1, idle_395_0mv_first_margin_mv=5.327, idle_395_0mv_frame_margin_mv=5.327, idle_395_0mv_idle_ones_pct=49.8008, idle_395_plus20mv_false_wakes=0, idle_395_plus20mv_woke=1, idle_395_plus20mv_first_margin_mv=25.327, idle_395_plus20mv_frame_margin_mv=14.1025, idle_395_plus20mv_idle_ones_pct=100, idle_false_wakes=0, idle_wakes_missed=1, noise_sigma_uv=44.6983, errors_45dbm=0, margin_45dbm_mv=24.0188, errors_47dbm=0, margin_47dbm_mv=23.9634, errors_49dbm=0, margin_49dbm_mv=23.8966, errors_51dbm=0, margin_51dbm_mv=23.7651, errors_53dbm=0, margin_53dbm_mv=23.5926, errors_55dbm=0, margin_55dbm_mv=23.4, errors_57dbm=0, margin_57dbm_mv=22.8602, errors_59dbm=166, margin_59dbm_mv=-61.5964, errors_61dbm=807, margin_61dbm_mv=-60.8085, errors_63dbm=2222, margin_63dbm_mv=-43.072, errors_65dbm=889, margin_65dbm_mv=-34.9298
+ber tt: trim_code=7, ilro_free_mhz=34.5586, fe_noise_in_nv=6.4184, bits=4000, sq_trip_mv=99.619, sq_release_mv=60.1143, sq_idle_peak_mv=18.0888, sq_noise_rms_mv=5.634, sq_env_pole_mhz=1.12535, idle_305_idle_spread_mv=2.05486, idle_305_idle_counted=2, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=86.1226, idle_305_minus20mv_frame_margin_mv=31.0844, idle_305_minus20mv_idle_ones_pct=0, idle_305_minus20mv_failed_words=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=106.123, idle_305_0mv_frame_margin_mv=22.2264, idle_305_0mv_idle_ones_pct=47.2112, idle_305_0mv_failed_words=0, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=126.123, idle_305_plus20mv_frame_margin_mv=2.22641, idle_305_plus20mv_idle_ones_pct=99.004, idle_305_plus20mv_failed_words=0, idle_338_idle_spread_mv=1.84728, idle_338_idle_counted=2, idle_338_minus20mv_false_wakes=0, idle_338_minus20mv_woke=1, idle_338_minus20mv_first_margin_mv=46.1255, idle_338_minus20mv_frame_margin_mv=29.1208, idle_338_minus20mv_idle_ones_pct=0, idle_338_minus20mv_failed_words=0, idle_338_0mv_false_wakes=0, idle_338_0mv_woke=1, idle_338_0mv_first_margin_mv=66.1255, idle_338_0mv_frame_margin_mv=26.5684, idle_338_0mv_idle_ones_pct=48.4064, idle_338_0mv_failed_words=0, idle_338_plus20mv_false_wakes=0, idle_338_plus20mv_woke=1, idle_338_plus20mv_first_margin_mv=86.1255, idle_338_plus20mv_frame_margin_mv=6.56837, idle_338_plus20mv_idle_ones_pct=100, idle_338_plus20mv_failed_words=0, idle_362_idle_spread_mv=1.74139, idle_362_idle_counted=2, idle_362_minus20mv_false_wakes=0, idle_362_minus20mv_woke=1, idle_362_minus20mv_first_margin_mv=20.0944, idle_362_minus20mv_frame_margin_mv=20.0944, idle_362_minus20mv_idle_ones_pct=0, idle_362_minus20mv_failed_words=0, idle_362_0mv_false_wakes=0, idle_362_0mv_woke=1, idle_362_0mv_first_margin_mv=40.0944, idle_362_0mv_frame_margin_mv=29.4124, idle_362_0mv_idle_ones_pct=50.7968, idle_362_0mv_failed_words=0, idle_362_plus20mv_false_wakes=0, idle_362_plus20mv_woke=1, idle_362_plus20mv_first_margin_mv=60.0944, idle_362_plus20mv_frame_margin_mv=9.41241, idle_362_plus20mv_idle_ones_pct=100, idle_362_plus20mv_failed_words=0, idle_395_idle_spread_mv=1.64755, idle_395_idle_counted=2, idle_395_minus20mv_false_wakes=0, idle_395_minus20mv_woke=1, idle_395_minus20mv_first_margin_mv=-14.6615, idle_395_minus20mv_frame_margin_mv=-14.6615, idle_395_minus20mv_idle_ones_pct=0.996016, idle_395_minus20mv_failed_words=0, idle_395_0mv_false_wakes=0, idle_395_0mv_woke=1, idle_395_0mv_first_margin_mv=5.33846, idle_395_0mv_frame_margin_mv=5.33846, idle_395_0mv_idle_ones_pct=50.1992, idle_395_0mv_failed_words=0, idle_395_plus20mv_false_wakes=0, idle_395_plus20mv_woke=1, idle_395_plus20mv_first_margin_mv=25.3385, idle_395_plus20mv_frame_margin_mv=13.1984, idle_395_plus20mv_idle_ones_pct=100, idle_395_plus20mv_failed_words=0, idle_false_wakes=0, idle_wakes_missed=0, noise_sigma_uv=40.5935, errors_45dbm=0, margin_45dbm_mv=23.3739, errors_47dbm=0, margin_47dbm_mv=23.3225, errors_49dbm=0, margin_49dbm_mv=23.2533, errors_51dbm=0, margin_51dbm_mv=23.1633, errors_53dbm=0, margin_53dbm_mv=23.0556, errors_55dbm=0, margin_55dbm_mv=22.9595, errors_57dbm=0, margin_57dbm_mv=22.6719, errors_59dbm=91, margin_59dbm_mv=-31.5746, errors_61dbm=806, margin_61dbm_mv=-48.1557, errors_63dbm=1254, margin_63dbm_mv=-31.1914, errors_65dbm=857, margin_65dbm_mv=-23.9373
+ber ss_cold: trim_code=10, ilro_free_mhz=35.9968, fe_noise_in_nv=6.25257, bits=4000, sq_trip_mv=103.757, sq_release_mv=47.4522, sq_idle_peak_mv=20.2325, sq_noise_rms_mv=5.29762, sq_env_pole_mhz=0.897881, idle_305_idle_spread_mv=2.62243, idle_305_idle_counted=2, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=109.894, idle_305_minus20mv_frame_margin_mv=41.9486, idle_305_minus20mv_idle_ones_pct=0, idle_305_minus20mv_failed_words=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=129.894, idle_305_0mv_frame_margin_mv=27.1412, idle_305_0mv_idle_ones_pct=45.6175, idle_305_0mv_failed_words=0, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=149.894, idle_305_plus20mv_frame_margin_mv=7.14122, idle_305_plus20mv_idle_ones_pct=98.8048, idle_305_plus20mv_failed_words=0, idle_338_idle_spread_mv=2.39223, idle_338_idle_counted=2, idle_338_minus20mv_false_wakes=0, idle_338_minus20mv_woke=1, idle_338_minus20mv_first_margin_mv=64.304, idle_338_minus20mv_frame_margin_mv=39.7091, idle_338_minus20mv_idle_ones_pct=0, idle_338_minus20mv_failed_words=0, idle_338_0mv_false_wakes=0, idle_338_0mv_woke=1, idle_338_0mv_first_margin_mv=84.304, idle_338_0mv_frame_margin_mv=32.1008, idle_338_0mv_idle_ones_pct=46.4143, idle_338_0mv_failed_words=0, idle_338_plus20mv_false_wakes=0, idle_338_plus20mv_woke=1, idle_338_plus20mv_first_margin_mv=104.304, idle_338_plus20mv_frame_margin_mv=12.1008, idle_338_plus20mv_idle_ones_pct=100, idle_338_plus20mv_failed_words=0, idle_362_idle_spread_mv=2.26813, idle_362_idle_counted=2, idle_362_minus20mv_false_wakes=0, idle_362_minus20mv_woke=1, idle_362_minus20mv_first_margin_mv=32.3461, idle_362_minus20mv_frame_margin_mv=32.3461, idle_362_minus20mv_idle_ones_pct=0.199203, idle_362_minus20mv_failed_words=0, idle_362_0mv_false_wakes=0, idle_362_0mv_woke=1, idle_362_0mv_first_margin_mv=52.3461, idle_362_0mv_frame_margin_mv=35.5773, idle_362_0mv_idle_ones_pct=48.4064, idle_362_0mv_failed_words=0, idle_362_plus20mv_false_wakes=0, idle_362_plus20mv_woke=1, idle_362_plus20mv_first_margin_mv=72.3461, idle_362_plus20mv_frame_margin_mv=15.5773, idle_362_plus20mv_idle_ones_pct=100, idle_362_plus20mv_failed_words=0, idle_395_idle_spread_mv=2.16726, idle_395_idle_counted=2, idle_395_minus20mv_false_wakes=0, idle_395_minus20mv_woke=1, idle_395_minus20mv_first_margin_mv=-12.2071, idle_395_minus20mv_frame_margin_mv=-12.2071, idle_395_minus20mv_idle_ones_pct=1.19522, idle_395_minus20mv_failed_words=0, idle_395_0mv_false_wakes=0, idle_395_0mv_woke=1, idle_395_0mv_first_margin_mv=7.79286, idle_395_0mv_frame_margin_mv=7.79286, idle_395_0mv_idle_ones_pct=48.4064, idle_395_0mv_failed_words=0, idle_395_plus20mv_false_wakes=0, idle_395_plus20mv_woke=1, idle_395_plus20mv_first_margin_mv=27.7929, idle_395_plus20mv_frame_margin_mv=20.4245, idle_395_plus20mv_idle_ones_pct=100, idle_395_plus20mv_failed_words=0, idle_false_wakes=0, idle_wakes_missed=0, noise_sigma_uv=39.5447, errors_45dbm=0, margin_45dbm_mv=28.5268, errors_47dbm=0, margin_47dbm_mv=28.4878, errors_49dbm=0, margin_49dbm_mv=28.4378, errors_51dbm=0, margin_51dbm_mv=28.3741, errors_53dbm=0, margin_53dbm_mv=28.2986, errors_55dbm=0, margin_55dbm_mv=28.2254, errors_57dbm=0, margin_57dbm_mv=28.0833, errors_59dbm=0, margin_59dbm_mv=27.8907, errors_61dbm=181, margin_61dbm_mv=-34.1924, errors_63dbm=406, margin_63dbm_mv=-38.2514, errors_65dbm=594, margin_65dbm_mv=-24.9934
+ber ss_hot: trim_code=10, ilro_free_mhz=35.1127, fe_noise_in_nv=7.50908, bits=4000, sq_trip_mv=117.73, sq_release_mv=81.12, sq_idle_peak_mv=19.464, sq_noise_rms_mv=6.33933, sq_env_pole_mhz=0.88439, idle_305_idle_spread_mv=3.15896, idle_305_idle_counted=2, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=109.54, idle_305_minus20mv_frame_margin_mv=42.2112, idle_305_minus20mv_idle_ones_pct=0, idle_305_minus20mv_failed_words=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=129.54, idle_305_0mv_frame_margin_mv=27.1422, idle_305_0mv_idle_ones_pct=49.6016, idle_305_0mv_failed_words=0, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=149.54, idle_305_plus20mv_frame_margin_mv=7.14224, idle_305_plus20mv_idle_ones_pct=98.8048, idle_305_plus20mv_failed_words=0, idle_338_idle_spread_mv=2.86342, idle_338_idle_counted=2, idle_338_minus20mv_false_wakes=0, idle_338_minus20mv_woke=1, idle_338_minus20mv_first_margin_mv=63.3287, idle_338_minus20mv_frame_margin_mv=39.9384, idle_338_minus20mv_idle_ones_pct=0, idle_338_minus20mv_failed_words=0, idle_338_0mv_false_wakes=0, idle_338_0mv_woke=1, idle_338_0mv_first_margin_mv=83.3287, idle_338_0mv_frame_margin_mv=32.1669, idle_338_0mv_idle_ones_pct=48.6056, idle_338_0mv_failed_words=0, idle_338_plus20mv_false_wakes=0, idle_338_plus20mv_woke=1, idle_338_plus20mv_first_margin_mv=103.329, idle_338_plus20mv_frame_margin_mv=12.1669, idle_338_plus20mv_idle_ones_pct=100, idle_338_plus20mv_failed_words=0, idle_362_idle_spread_mv=2.70923, idle_362_idle_counted=2, idle_362_minus20mv_false_wakes=0, idle_362_minus20mv_woke=1, idle_362_minus20mv_first_margin_mv=31.4123, idle_362_minus20mv_frame_margin_mv=31.4123, idle_362_minus20mv_idle_ones_pct=0.199203, idle_362_minus20mv_failed_words=0, idle_362_0mv_false_wakes=0, idle_362_0mv_woke=1, idle_362_0mv_first_margin_mv=51.4123, idle_362_0mv_frame_margin_mv=35.6369, idle_362_0mv_idle_ones_pct=51.5936, idle_362_0mv_failed_words=0, idle_362_plus20mv_false_wakes=0, idle_362_plus20mv_woke=1, idle_362_plus20mv_first_margin_mv=71.4123, idle_362_plus20mv_frame_margin_mv=15.6369, idle_362_plus20mv_idle_ones_pct=100, idle_362_plus20mv_failed_words=0, idle_395_idle_spread_mv=2.5905, idle_395_idle_counted=2, idle_395_minus20mv_false_wakes=0, idle_395_minus20mv_woke=1, idle_395_minus20mv_first_margin_mv=-12.6337, idle_395_minus20mv_frame_margin_mv=-12.6337, idle_395_minus20mv_idle_ones_pct=0.996016, idle_395_minus20mv_failed_words=0, idle_395_0mv_false_wakes=0, idle_395_0mv_woke=1, idle_395_0mv_first_margin_mv=7.36635, idle_395_0mv_frame_margin_mv=7.36635, idle_395_0mv_idle_ones_pct=50, idle_395_0mv_failed_words=0, idle_395_plus20mv_false_wakes=0, idle_395_plus20mv_woke=1, idle_395_plus20mv_first_margin_mv=27.3663, idle_395_plus20mv_frame_margin_mv=20.4265, idle_395_plus20mv_idle_ones_pct=100, idle_395_plus20mv_failed_words=0, idle_false_wakes=0, idle_wakes_missed=0, noise_sigma_uv=47.4916, errors_45dbm=0, margin_45dbm_mv=28.4935, errors_47dbm=0, margin_47dbm_mv=28.4328, errors_49dbm=0, margin_49dbm_mv=28.3531, errors_51dbm=0, margin_51dbm_mv=28.2485, errors_53dbm=0, margin_53dbm_mv=28.1186, errors_55dbm=0, margin_55dbm_mv=27.9851, errors_57dbm=0, margin_57dbm_mv=27.6461, errors_59dbm=0, margin_59dbm_mv=27.2366, errors_61dbm=355, margin_61dbm_mv=-57.2568, errors_63dbm=971, margin_63dbm_mv=-36.2076, errors_65dbm=1687, margin_65dbm_mv=-24.163
+ber ff_cold: trim_code=4, ilro_free_mhz=34.5691, fe_noise_in_nv=5.8178, bits=4000, sq_trip_mv=95.265, sq_release_mv=72.8142, sq_idle_peak_mv=19.1458, sq_noise_rms_mv=5.26996, sq_env_pole_mhz=1.45646, idle_305_idle_spread_mv=1.82851, idle_305_idle_counted=2, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=78.9285, idle_305_minus20mv_frame_margin_mv=27.8683, idle_305_minus20mv_idle_ones_pct=0, idle_305_minus20mv_failed_words=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=98.9285, idle_305_0mv_frame_margin_mv=20.869, idle_305_0mv_idle_ones_pct=46.4143, idle_305_0mv_failed_words=0, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=118.929, idle_305_plus20mv_frame_margin_mv=0.869006, idle_305_plus20mv_idle_ones_pct=99.004, idle_305_plus20mv_failed_words=0, idle_338_idle_spread_mv=1.68286, idle_338_idle_counted=2, idle_338_minus20mv_false_wakes=0, idle_338_minus20mv_woke=1, idle_338_minus20mv_first_margin_mv=41.8967, idle_338_minus20mv_frame_margin_mv=26.0455, idle_338_minus20mv_idle_ones_pct=0, idle_338_minus20mv_failed_words=0, idle_338_0mv_false_wakes=0, idle_338_0mv_woke=1, idle_338_0mv_first_margin_mv=61.8967, idle_338_0mv_frame_margin_mv=24.9072, idle_338_0mv_idle_ones_pct=46.8127, idle_338_0mv_failed_words=0, idle_338_plus20mv_false_wakes=0, idle_338_plus20mv_woke=1, idle_338_plus20mv_first_margin_mv=81.8967, idle_338_plus20mv_frame_margin_mv=4.90722, idle_338_plus20mv_idle_ones_pct=100, idle_338_plus20mv_failed_words=0, idle_362_idle_spread_mv=1.60552, idle_362_idle_counted=2, idle_362_minus20mv_false_wakes=0, idle_362_minus20mv_woke=1, idle_362_minus20mv_first_margin_mv=17.14, idle_362_minus20mv_frame_margin_mv=17.14, idle_362_minus20mv_idle_ones_pct=0, idle_362_minus20mv_failed_words=0, idle_362_0mv_false_wakes=0, idle_362_0mv_woke=1, idle_362_0mv_first_margin_mv=37.14, idle_362_0mv_frame_margin_mv=27.6061, idle_362_0mv_idle_ones_pct=48.8048, idle_362_0mv_failed_words=0, idle_362_plus20mv_false_wakes=0, idle_362_plus20mv_woke=1, idle_362_plus20mv_first_margin_mv=57.14, idle_362_plus20mv_frame_margin_mv=7.60608, idle_362_plus20mv_idle_ones_pct=100, idle_362_plus20mv_failed_words=0, idle_395_idle_spread_mv=1.5236, idle_395_idle_counted=2, idle_395_minus20mv_false_wakes=0, idle_395_minus20mv_woke=1, idle_395_minus20mv_first_margin_mv=-15.0948, idle_395_minus20mv_frame_margin_mv=-15.0948, idle_395_minus20mv_idle_ones_pct=0.996016, idle_395_minus20mv_failed_words=0, idle_395_0mv_false_wakes=0, idle_395_0mv_woke=1, idle_395_0mv_first_margin_mv=4.90518, idle_395_0mv_frame_margin_mv=4.90518, idle_395_0mv_idle_ones_pct=50.1992, idle_395_0mv_failed_words=0, idle_395_plus20mv_false_wakes=0, idle_395_plus20mv_woke=1, idle_395_plus20mv_first_margin_mv=24.9052, idle_395_plus20mv_frame_margin_mv=11.1192, idle_395_plus20mv_idle_ones_pct=100, idle_395_plus20mv_failed_words=0, idle_false_wakes=0, idle_wakes_missed=0, noise_sigma_uv=36.795, errors_45dbm=0, margin_45dbm_mv=21.9318, errors_47dbm=0, margin_47dbm_mv=21.8833, errors_49dbm=0, margin_49dbm_mv=21.8162, errors_51dbm=0, margin_51dbm_mv=21.7262, errors_53dbm=0, margin_53dbm_mv=21.6174, errors_55dbm=0, margin_55dbm_mv=21.5141, errors_57dbm=0, margin_57dbm_mv=21.1973, errors_59dbm=214, margin_59dbm_mv=-36.7599, errors_61dbm=1084, margin_61dbm_mv=-46.551, errors_63dbm=1046, margin_63dbm_mv=-33.1335, errors_65dbm=967, margin_65dbm_mv=-25.2555
+ber ff_hot: trim_code=4, ilro_free_mhz=34.6976, fe_noise_in_nv=7.05141, bits=4000, sq_trip_mv=110.586, sq_release_mv=94.1106, sq_idle_peak_mv=17.1117, sq_noise_rms_mv=6.05592, sq_env_pole_mhz=1.42616, idle_305_idle_spread_mv=2.49831, idle_305_idle_counted=2, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=88.8116, idle_305_minus20mv_frame_margin_mv=32.707, idle_305_minus20mv_idle_ones_pct=0, idle_305_minus20mv_failed_words=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=108.812, idle_305_0mv_frame_margin_mv=22.8511, idle_305_0mv_idle_ones_pct=47.6096, idle_305_0mv_failed_words=0, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=128.812, idle_305_plus20mv_frame_margin_mv=2.85111, idle_305_plus20mv_idle_ones_pct=99.004, idle_305_plus20mv_failed_words=0, idle_338_idle_spread_mv=2.28646, idle_338_idle_counted=2, idle_338_minus20mv_false_wakes=0, idle_338_minus20mv_woke=1, idle_338_minus20mv_first_margin_mv=47.7222, idle_338_minus20mv_frame_margin_mv=30.6854, idle_338_minus20mv_idle_ones_pct=0, idle_338_minus20mv_failed_words=0, idle_338_0mv_false_wakes=0, idle_338_0mv_woke=1, idle_338_0mv_first_margin_mv=67.7222, idle_338_0mv_frame_margin_mv=27.321, idle_338_0mv_idle_ones_pct=47.8088, idle_338_0mv_failed_words=0, idle_338_plus20mv_false_wakes=0, idle_338_plus20mv_woke=1, idle_338_plus20mv_first_margin_mv=87.7222, idle_338_plus20mv_frame_margin_mv=7.321, idle_338_plus20mv_idle_ones_pct=100, idle_338_plus20mv_failed_words=0, idle_362_idle_spread_mv=2.18557, idle_362_idle_counted=2, idle_362_minus20mv_false_wakes=0, idle_362_minus20mv_woke=1, idle_362_minus20mv_first_margin_mv=19.3813, idle_362_minus20mv_frame_margin_mv=19.3813, idle_362_minus20mv_idle_ones_pct=0, idle_362_minus20mv_failed_words=0, idle_362_0mv_false_wakes=0, idle_362_0mv_woke=1, idle_362_0mv_first_margin_mv=39.3813, idle_362_0mv_frame_margin_mv=30.3817, idle_362_0mv_idle_ones_pct=49.4024, idle_362_0mv_failed_words=0, idle_362_plus20mv_false_wakes=0, idle_362_plus20mv_woke=1, idle_362_plus20mv_first_margin_mv=59.3813, idle_362_plus20mv_frame_margin_mv=10.3817, idle_362_plus20mv_idle_ones_pct=100, idle_362_plus20mv_failed_words=0, idle_395_idle_spread_mv=2.02371, idle_395_idle_counted=2, idle_395_minus20mv_false_wakes=0, idle_395_minus20mv_woke=1, idle_395_minus20mv_first_margin_mv=-15.0737, idle_395_minus20mv_frame_margin_mv=-15.0737, idle_395_minus20mv_idle_ones_pct=0.996016, idle_395_minus20mv_failed_words=0, idle_395_0mv_false_wakes=0, idle_395_0mv_woke=1, idle_395_0mv_first_margin_mv=4.92625, idle_395_0mv_frame_margin_mv=4.92625, idle_395_0mv_idle_ones_pct=50.5976, idle_395_0mv_failed_words=0, idle_395_plus20mv_false_wakes=0, idle_395_plus20mv_woke=1, idle_395_plus20mv_first_margin_mv=24.9263, idle_395_plus20mv_frame_margin_mv=14.1413, idle_395_plus20mv_idle_ones_pct=100, idle_395_plus20mv_failed_words=0, idle_false_wakes=0, idle_wakes_missed=0, noise_sigma_uv=44.597, errors_45dbm=0, margin_45dbm_mv=24.0318, errors_47dbm=0, margin_47dbm_mv=23.9828, errors_49dbm=0, margin_49dbm_mv=23.8855, errors_51dbm=0, margin_51dbm_mv=23.7507, errors_53dbm=0, margin_53dbm_mv=23.5883, errors_55dbm=0, margin_55dbm_mv=23.3349, errors_57dbm=0, margin_57dbm_mv=22.7268, errors_59dbm=127, margin_59dbm_mv=-44.2436, errors_61dbm=594, margin_61dbm_mv=-54.6299, errors_63dbm=1050, margin_63dbm_mv=-36.4863, errors_65dbm=1558, margin_65dbm_mv=-28.3412
 ```
 
 Rows as signoff printed them:
@@ -91,21 +91,19 @@ Rows as signoff printed them:
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Model with the noise estimate: bit errors in 4000 random DC-balanced bits after the preamble at -45 dBm | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Model with the noise estimate: matches of the preamble and wake code inside 1 ms of idle, summed over the ring free-running at 30.5, 33.8, 36.2 and 39.5 MHz and the slicer offset at -20, 0 and +20 mV | at most 0 | 0 | wakes | tt | 0 | 0 | met on the schematic |
-| Model with the noise estimate: wake frames at -45 dBm missed after 1 ms of idle, over the same twelve cases | at most 0 | 1 | frames | tt | 1 | 1 | missed on the schematic |
+| Model with the noise estimate: wakes of the correlator's reference at its default pins anywhere but on the wake code's last bit, over 1 ms of idle and the frame after it, with decisions counted only while the squelch's carrier is high; summed over the ring free-running at 30.5, 33.8, 36.2 and 39.5 MHz and the slicer offset at -20, 0 and +20 mV | at most 0 | 0 | wakes | tt | 0 | 0 | met on the schematic |
+| Model with the noise estimate: wake frames at -45 dBm after 1 ms of idle on which the correlator's reference, behind the squelch, did not wake on the wake code's last bit, over the same twelve cases | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
 
 Figures and verdicts as printed:
 
 ```
-ber tt: trim_code=7, ilro_free_mhz=34.559, fe_noise_in_nv=6.4256, bits=4000, idle_305_idle_spread_mv=2.4255, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=85.904, idle_305_minus20mv_frame_margin_mv=31.056, idle_305_minus20mv_idle_ones_pct=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=105.9, idle_305_0mv_frame_margin_mv=22.24, idle_305_0mv_idle_ones_pct=45.617, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=125.9, idle_305_plus20mv_frame_margin_mv=2.2399, idle_305_plus20mv_idle_ones_pct=99.004, idle_338_idle_spread_mv=2.218, idle_338_minus20mv_false_wakes=0, idle_338_minus20mv_woke=1, idle_338_minus20mv_first_margin_mv=46.762, idle_338_minus20mv_frame_margin_mv=29.131, idle_338_minus20mv_idle_ones_pct=0, idle_338_0mv_false_wakes=0, idle_338_0mv_woke=1, idle_338_0mv_first_margin_mv=66.762, idle_338_0mv_frame_margin_mv=26.507 and 63 more
-ber ss_cold: trim_code=10, ilro_free_mhz=35.997, fe_noise_in_nv=6.2555, bits=4000, idle_305_idle_spread_mv=3.1327, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=109.78, idle_305_minus20mv_frame_margin_mv=41.93, idle_305_minus20mv_idle_ones_pct=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=129.78, idle_305_0mv_frame_margin_mv=27.145, idle_305_0mv_idle_ones_pct=48.008, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=149.78, idle_305_plus20mv_frame_margin_mv=7.1448, idle_305_plus20mv_idle_ones_pct=98.805, idle_338_idle_spread_mv=2.8931, idle_338_minus20mv_false_wakes=0, idle_338_minus20mv_woke=1, idle_338_minus20mv_first_margin_mv=64.207, idle_338_minus20mv_frame_margin_mv=39.694, idle_338_minus20mv_idle_ones_pct=0, idle_338_0mv_false_wakes=0, idle_338_0mv_woke=1, idle_338_0mv_first_margin_mv=84.207, idle_338_0mv_frame_margin_mv=32.107 and 63 more
-ber ss_hot: trim_code=10, ilro_free_mhz=35.113, fe_noise_in_nv=7.5132, bits=4000, idle_305_idle_spread_mv=3.7817, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=109.41, idle_305_minus20mv_frame_margin_mv=42.183, idle_305_minus20mv_idle_ones_pct=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=129.41, idle_305_0mv_frame_margin_mv=27.147, idle_305_0mv_idle_ones_pct=49.004, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=149.41, idle_305_plus20mv_frame_margin_mv=7.1468, idle_305_plus20mv_idle_ones_pct=98.805, idle_338_idle_spread_mv=3.472, idle_338_minus20mv_false_wakes=0, idle_338_minus20mv_woke=1, idle_338_minus20mv_first_margin_mv=63.223, idle_338_minus20mv_frame_margin_mv=39.916, idle_338_minus20mv_idle_ones_pct=0, idle_338_0mv_false_wakes=0, idle_338_0mv_woke=1, idle_338_0mv_first_margin_mv=83.223, idle_338_0mv_frame_margin_mv=32.175 and 63 more
-ber ff_cold: trim_code=4, ilro_free_mhz=34.569, fe_noise_in_nv=5.8322, bits=4000, idle_305_idle_spread_mv=2.1308, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=79.188, idle_305_minus20mv_frame_margin_mv=27.865, idle_305_minus20mv_idle_ones_pct=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=99.188, idle_305_0mv_frame_margin_mv=20.836, idle_305_0mv_idle_ones_pct=47.211, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=119.19, idle_305_plus20mv_frame_margin_mv=0.83643, idle_305_plus20mv_idle_ones_pct=99.004, idle_338_idle_spread_mv=1.9555, idle_338_minus20mv_false_wakes=0, idle_338_minus20mv_woke=1, idle_338_minus20mv_first_margin_mv=42.156, idle_338_minus20mv_frame_margin_mv=26.045, idle_338_minus20mv_idle_ones_pct=0, idle_338_0mv_false_wakes=0, idle_338_0mv_woke=1, idle_338_0mv_first_margin_mv=62.156, idle_338_0mv_frame_margin_mv=24.878 and 63 more
-ber ff_hot: trim_code=4, ilro_free_mhz=34.698, fe_noise_in_nv=7.0674, bits=4000, idle_305_idle_spread_mv=2.8986, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=88.637, idle_305_minus20mv_frame_margin_mv=32.675, idle_305_minus20mv_idle_ones_pct=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=108.64, idle_305_0mv_frame_margin_mv=22.861, idle_305_0mv_idle_ones_pct=45.817, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=128.64, idle_305_plus20mv_frame_margin_mv=2.861, idle_305_plus20mv_idle_ones_pct=99.004, idle_338_idle_spread_mv=2.6479, idle_338_minus20mv_false_wakes=0, idle_338_minus20mv_woke=1, idle_338_minus20mv_first_margin_mv=47.538, idle_338_minus20mv_frame_margin_mv=30.659, idle_338_minus20mv_idle_ones_pct=0, idle_338_0mv_false_wakes=0, idle_338_0mv_woke=1, idle_338_0mv_first_margin_mv=67.538, idle_338_0mv_frame_margin_mv=27.336 and 63 more
+ber tt: trim_code=7, ilro_free_mhz=34.559, fe_noise_in_nv=6.4184, bits=4000, sq_trip_mv=99.619, sq_release_mv=60.114, sq_idle_peak_mv=18.089, sq_noise_rms_mv=5.634, sq_env_pole_mhz=1.1254, idle_305_idle_spread_mv=2.0549, idle_305_idle_counted=2, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=86.123, idle_305_minus20mv_frame_margin_mv=31.084, idle_305_minus20mv_idle_ones_pct=0, idle_305_minus20mv_failed_words=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=106.12, idle_305_0mv_frame_margin_mv=22.226, idle_305_0mv_idle_ones_pct=47.211, idle_305_0mv_failed_words=0, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=126.12, idle_305_plus20mv_frame_margin_mv=2.2264, idle_305_plus20mv_idle_ones_pct=99.004, idle_305_plus20mv_failed_words=0, idle_338_idle_spread_mv=1.8473 and 84 more
+ber ss_cold: trim_code=10, ilro_free_mhz=35.997, fe_noise_in_nv=6.2526, bits=4000, sq_trip_mv=103.76, sq_release_mv=47.452, sq_idle_peak_mv=20.233, sq_noise_rms_mv=5.2976, sq_env_pole_mhz=0.89788, idle_305_idle_spread_mv=2.6224, idle_305_idle_counted=2, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=109.89, idle_305_minus20mv_frame_margin_mv=41.949, idle_305_minus20mv_idle_ones_pct=0, idle_305_minus20mv_failed_words=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=129.89, idle_305_0mv_frame_margin_mv=27.141, idle_305_0mv_idle_ones_pct=45.617, idle_305_0mv_failed_words=0, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=149.89, idle_305_plus20mv_frame_margin_mv=7.1412, idle_305_plus20mv_idle_ones_pct=98.805, idle_305_plus20mv_failed_words=0, idle_338_idle_spread_mv=2.3922 and 84 more
+ber ss_hot: trim_code=10, ilro_free_mhz=35.113, fe_noise_in_nv=7.5091, bits=4000, sq_trip_mv=117.73, sq_release_mv=81.12, sq_idle_peak_mv=19.464, sq_noise_rms_mv=6.3393, sq_env_pole_mhz=0.88439, idle_305_idle_spread_mv=3.159, idle_305_idle_counted=2, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=109.54, idle_305_minus20mv_frame_margin_mv=42.211, idle_305_minus20mv_idle_ones_pct=0, idle_305_minus20mv_failed_words=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=129.54, idle_305_0mv_frame_margin_mv=27.142, idle_305_0mv_idle_ones_pct=49.602, idle_305_0mv_failed_words=0, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=149.54, idle_305_plus20mv_frame_margin_mv=7.1422, idle_305_plus20mv_idle_ones_pct=98.805, idle_305_plus20mv_failed_words=0, idle_338_idle_spread_mv=2.8634 and 84 more
+ber ff_cold: trim_code=4, ilro_free_mhz=34.569, fe_noise_in_nv=5.8178, bits=4000, sq_trip_mv=95.265, sq_release_mv=72.814, sq_idle_peak_mv=19.146, sq_noise_rms_mv=5.27, sq_env_pole_mhz=1.4565, idle_305_idle_spread_mv=1.8285, idle_305_idle_counted=2, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=78.928, idle_305_minus20mv_frame_margin_mv=27.868, idle_305_minus20mv_idle_ones_pct=0, idle_305_minus20mv_failed_words=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=98.928, idle_305_0mv_frame_margin_mv=20.869, idle_305_0mv_idle_ones_pct=46.414, idle_305_0mv_failed_words=0, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=118.93, idle_305_plus20mv_frame_margin_mv=0.86901, idle_305_plus20mv_idle_ones_pct=99.004, idle_305_plus20mv_failed_words=0, idle_338_idle_spread_mv=1.6829 and 84 more
+ber ff_hot: trim_code=4, ilro_free_mhz=34.698, fe_noise_in_nv=7.0514, bits=4000, sq_trip_mv=110.59, sq_release_mv=94.111, sq_idle_peak_mv=17.112, sq_noise_rms_mv=6.0559, sq_env_pole_mhz=1.4262, idle_305_idle_spread_mv=2.4983, idle_305_idle_counted=2, idle_305_minus20mv_false_wakes=0, idle_305_minus20mv_woke=1, idle_305_minus20mv_first_margin_mv=88.812, idle_305_minus20mv_frame_margin_mv=32.707, idle_305_minus20mv_idle_ones_pct=0, idle_305_minus20mv_failed_words=0, idle_305_0mv_false_wakes=0, idle_305_0mv_woke=1, idle_305_0mv_first_margin_mv=108.81, idle_305_0mv_frame_margin_mv=22.851, idle_305_0mv_idle_ones_pct=47.61, idle_305_0mv_failed_words=0, idle_305_plus20mv_false_wakes=0, idle_305_plus20mv_woke=1, idle_305_plus20mv_first_margin_mv=128.81, idle_305_plus20mv_frame_margin_mv=2.8511, idle_305_plus20mv_idle_ones_pct=99.004, idle_305_plus20mv_failed_words=0, idle_338_idle_spread_mv=2.2865 and 84 more
 row model_errors_45dbm, met on the schematic: 0 bits (at most 0) at tt; 5 values from 0 to 0
 row idle_false_wakes, met on the schematic: 0 wakes (at most 0) at tt; 5 values from 0 to 0
-row idle_wake, missed on the schematic: 1 frames (at most 0) at tt; 5 values from 1 to 1, 5 outside
-Not a sign-off. Schematic of fielo_fe, fielo_pfd, fielo_cp, fielo_lf, fielo_vco and 1 more; runs in build/sweeps/ber/spec
-
-signoff sim exited 1
+row idle_wake, met on the schematic: 0 frames (at most 0) at tt; 5 values from 0 to 0
+Not a sign-off. Schematic of fielo_fe, fielo_pfd, fielo_cp, fielo_lf, fielo_vco and 2 more; runs in build/sweeps/ber/spec
 ```
