@@ -350,6 +350,11 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   are a longer preamble from the sender (the match ignores what comes before its 16
   bits), a match that leaves out the first preamble bit (twice the false-wake rate),
   or a tighter drift budget.
+  The frame-aligned correlator mends it, because at its default it starts the word
+  after six alternating bits, and a preamble that lost its first bit still holds seven.
+  With the correlator's reference at its default pins behind the squelch, all twelve
+  cases woke at all five corners (`make ber` on commit e50d736), although the first bit
+  at 39.5 MHz and -20 mV is still decided 0 (-12.2 to -15.1 mV).
 - In the idle the slicer decides on noise when its offset is within a few mV of zero:
   vctrl - vavg has 1.8 to 3.8 mV rms over the second half of the idle, and at 0 mV of
   offset 46 to 52 % of the idle decisions were 1. No 1 ms run matched the preamble and
@@ -357,12 +362,21 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   7.6 times a second at 500 kb/s. At -20 and +20 mV every idle decision was 0 or 1
   respectively, so none can match. The wake-word correlator planned for later is the
   remedy, as the architecture already says.
+  The squelch now keeps those decisions from the correlator. In the same runs behind
+  the squelch, only the two decisions during the 35 MHz lead counted, and no case woke
+  before its frame.
 - The bit-error sweep shows no errors in 4000 bits from -45 down to -57 dBm at every
   corner, with the decision margin almost unchanged (21 to 28 mV), because the noise
   estimate is small beside the loop's own ripple and intersymbol memory. Errors start
   where the injected tone no longer locks the ring to both tones: at -59 dBm at ff_hot
   (166 of 4000) and ff_cold (1), at -61 dBm at tt (432), and at -63 dBm at the ss
   corners. Below that the ring is unlocked and the counts are not monotonic with level.
+- Since the squelch loads inj, the model bench's front-end gain at tt fell from 41.81
+  to 40.41 dB at 30 MHz and from 40.95 to 39.34 dB at 40 MHz (`signoff sim` of `model`
+  at tt before and after the merge), and the errors start about 2 dB higher. In
+  `make ber` on commit e50d736 the first errors came at -59 dBm at tt (91 of 4000),
+  ff_cold (214) and ff_hot (127), and at -61 dBm at the ss corners (181 and 355).
+  Every corner still decoded every bit from -45 to -57 dBm.
 
 - The false-wake rate is a bound, not a count, because no run can show one wake a day.
   A wake needs a stretch of N + L decisions (N + 2L when doubled) that are all passed
