@@ -568,3 +568,74 @@ A picture is in `doc/ilro_layout.png`.
   range below the free-running frequency is under 5.0 MHz there, with the trim code
   (1100) that turns on the most tail legs of any corner. Not mended in this issue; it is
   listed in `signoff/pending` with its reason.
+
+## Squelch
+
+The squelch (`ip/fielo_sq.spice`) tells the logic when a tone is on the front end's output
+`inj`. An NMOS follower in weak inversion, its gate coupled to inj through 200 fF and held
+at vdd through 60 kohm, rectifies: a tone of amplitude A at its gate lifts its source `env`
+by about Ut ln I0(A/nUt) over 1 pF. A matched follower with no input and 4/7 of the
+current gives `thr`, about Ut ln 1.75 above env in idle. A preamplifier with 0.8 Mohm poly
+loads (a gain of about 5) drives a small latch with 1.1:1 cross-coupling, and an inverter
+gives `carrier`. The comparison is v(env) - v(thr), negative in idle and rising with the
+tone. All its currents mirror the front end's reference diode from `ib_fe`; it draws
+1.6 uA at tt.
+
+Its bench (`squelch`, with the front end, the ILRO extracted and free-running at code 1000,
+and the bias) reads the comparison through a 0.1 us moving average, the preamplifier's
+own bandwidth:
+
+| figure | read as |
+|---|---|
+| idle value | largest comparison over 0.2 to 0.9 us of idle |
+| signal value | smallest comparison over the last 0.4 us of -51 dBm at 40 MHz, and then at 30 MHz |
+| release, trip | comparison where carrier falls on a 3 us ramp down, and rises on one up |
+| idle noise | a tone of 5 sigma of the noise added to the idle input, through the ramp's curve of comparison against amplitude |
+| signal noise | 5 sigma of the envelope's noise beside a tone: the density at the tone over twice env's noise bandwidth (pi/2 times its pole), through that curve's slope |
+| idle margin | release - idle value - idle noise |
+| signal margin | signal value - trip - signal noise |
+
+The noise comes from `.noise` at the rectifier's gate in the same deck, referred to inj by
+the gate's gain, and is an estimate. The trip and release are read on ramps, so they
+include about 3 mV of the comparator's delay, which counts against both margins.
+
+Failures met while designing it (scratch runs of the squelch bench and of the cell alone,
+schematic with the ILRO extracted, before commit 3b39b4a):
+
+- A regular PMOS diode as the latch's load needs about 1.1 V at 0.15 uA at ss_cold (4/4),
+  which left the NMOS pair on env without headroom (its drain at 0.70 V at tt in the first
+  operating point). The loads are low-threshold PMOS, 0.62 V at ss_cold.
+- A single 1/1 PMOS on ib_fe, meant as one eighth of the 8/1 reference diode, gave
+  0.545 uA instead of 0.25 uA, because its width differs from the reference's 4 um
+  fingers. The bias is now one 4/1 finger stacked four high (0.252 uA).
+- The first comparator was the latch alone on env and thr. It took 0.8 us to answer a
+  -51 dBm tone, on a 12 mV/us ramp it tripped at +20 mV and released at -20 mV against a
+  static hysteresis of about +/-6 mV, and at ss_cold carrier stayed high through a 0.6 us gap between two tones.
+  Its low-threshold loads also match poorly: 4.4 mV sigma at 2/2 over 40 seeds, against
+  0.94 mV for an 8/2 NMOS. The preamplifier now sits ahead of the latch, with poly loads
+  (0.17 mV sigma on their 200 mV drop), and divides the latch's offset and hysteresis by
+  its gain.
+- With 2 pF on env the rectifier settled in about 0.2 us (C Ut / I) and the squelch took
+  0.43 us to answer a 150 mV step. env now has 1 pF, with 8 mV of ripple at 30 MHz, and
+  carrier rises 0.13 to 0.25 us after a -51 dBm tone starts.
+- A replica at a quarter of the current put thr 47 mV above env at tt, where Ut ln 4 is
+  36 mV (env's sink sits at a higher drain voltage than the diode), and the trip near
+  150 mV at inj, against 146 mV for -51 dBm at 40 MHz at ss_hot. At half the current the
+  smallest margin was the signal's at ss_hot (9.6 mV), and at two thirds the idle one at
+  tt and ss_cold (1 to 3 mV, on an earlier version of the bench); 4/7 gives 11.4 to 35.2 mV at the five corners.
+- With the noise counted as a 5 sigma tone taken from the -51 dBm signal (about 30 mV of
+  150 mV at inj) the signal margin at ss_hot was -4 mV. That counts the noise of the whole
+  band as one coherent tone, while env averages the envelope over its own pole (0.9 to
+  1.5 MHz). Beside a tone the bench now counts the envelope's noise (2.6 to 3.5 mV for
+  5 sigma); in idle it keeps the 5 sigma tone. This changed the estimate, not the circuit.
+- The ILRO's feedthrough at inj is a dip of 20 to 27 mV, about 3 ns long, once a ring
+  cycle, not a sine. The NMOS rectifier follows positive peaks and hardly sees it: the
+  idle comparison at tt was -14.7 mV with the free-running ring and -14.8 mV with the
+  cell alone on an ideal source (replica at two thirds of the current).
+- A `.save` card empties ngspice's noise analysis ("no data saved for Noise analysis"),
+  so the bench gives its list to a `save` command after `.noise`. `meas` does not take a
+  noise plot, so the densities are read from the spectrum plot (`setplot previous`).
+- Loading inj with the squelch lowers the front end's gain by about 1.5 dB: the smallest
+  gain at 40 MHz went from 40.4 (ff_hot) to 38.7 dB (ss_hot), against 34 dB, and the loop's
+  phase margin from 77.7 to 77.6 degrees (`signoff sim` of `fe_ac` and `fe_loop` at the
+  five corners, commit f5d255c).
