@@ -119,10 +119,12 @@ def run(name, workdir, header, netlist, temp, vdd, timeout=4800, defines=None, l
             raise
         post = None
 
-    # a measurement module may fill its deck's stimulus placeholders; the command line wins
-    defines = {**getattr(post, "DEFINES", {}), **(defines or {})}
+    # A measurement module may fill its deck's placeholders, from constants or from a run of its
+    # own before the deck's (prepare); the command line wins
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    prepared = post.prepare(workdir, header, netlist, temp, vdd) if hasattr(post, "prepare") else {}
+    defines = {**getattr(post, "DEFINES", {}), **prepared, **(defines or {})}
     deck = workdir / f"{name}.sp"
     deck.write_text(compose(template.read_text(), header, netlist, temp, vdd, defines=defines, lines=lines,
                             meter_dir=workdir))

@@ -171,3 +171,35 @@ def figures(t, v_in, env, thr, carrier, supply, vdd, noise_rms, noise_density, e
         "idle_carrier_us": 1e6 * idle_high * (IDLE[1] - IDLE[0]),
         "idd_ua": 1e6 * idle_current,
     }
+
+
+# Whole receiver in idle: the noise estimate from IDLE_RUN[0], then a -51 dBm tone at 40 MHz
+# that ramps away, which shows the release threshold in the same run
+IDLE_RUN = (10e-6, 50e-6)
+IDLE_LEVEL = ((0.0, 0.0), (IDLE_RUN[1], 0.0), (IDLE_RUN[1] + 1e-9, 1.0), (51e-6, 1.0), (54e-6, 0.0),
+              (54.5e-6, 0.0))
+IDLE_STOP = IDLE_LEVEL[-1][0]
+
+
+def idle_run(t, env, thr, carrier, vdd):
+    """Release threshold above the largest comparison value in idle, and the time carrier was high."""
+    t = np.asarray(t, float)
+    if t.size < 100 or t[-1] < IDLE_STOP - 10e-9:
+        raise measure.MeasureError(f"the waveform ends at {t[-1]:g} s, before {IDLE_STOP:g} s")
+    diff = smooth(t, np.asarray(env, float) - np.asarray(thr, float))
+    start, stop = IDLE_RUN[0], IDLE_RUN[1] - SMOOTH
+    idle = window(t, start, stop)
+    idle_value = diff[idle].max()
+    high = measure.period_average(t, np.asarray(carrier) > vdd / 2, [start], stop - start)[0] * (stop - start)
+
+    rises = edges(t, carrier, vdd, IDLE_RUN[1], 51e-6, True)
+    falls = edges(t, carrier, vdd, 51e-6, IDLE_STOP, False)
+    if rises.size == 0 or falls.size == 0:
+        raise measure.MeasureError(f"the closing tone gave {rises.size} trips and {falls.size} releases")
+    release_value = np.interp(falls[-1], t, diff)
+    return {
+        "idle_margin_mv": 1e3 * (release_value - idle_value),
+        "release_diff_mv": 1e3 * release_value,
+        "idle_diff_mv": 1e3 * idle_value,
+        "carrier_high_us": 1e6 * high,
+    }

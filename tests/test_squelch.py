@@ -107,3 +107,53 @@ def test_the_deck_takes_its_stimulus_from_the_measurement():
                          defines=post.DEFINES)
     assert "@" not in deck
     assert f"tran 0.1n {squelch.STOP:.9g} 0 1n" in deck
+
+
+def idle_wave(idle_peak=-0.012, release=-0.004):
+    """Idle at -20 mV with one excursion to idle_peak, then a tone that trips and a ramp down."""
+    t = np.arange(0, squelch.IDLE_STOP, 2e-9)
+    times, values = zip(*squelch.IDLE_LEVEL)
+    diff = -0.02 + 0.05 * np.interp(t, times, values)
+    diff += (idle_peak + 0.02) * np.exp(-(((t - 30e-6) / 0.5e-6) ** 2))
+    carrier = np.zeros_like(t)
+    state = False
+    for index, value in enumerate(diff):
+        state = value > 0.004 or (state and value > release)
+        carrier[index] = VDD * state
+    return t, 1.0 + diff, np.full_like(t, 1.0), carrier
+
+
+def test_idle_run_known_margin_and_time_high():
+    found = squelch.idle_run(*idle_wave(), VDD)
+    assert found["idle_diff_mv"] == pytest.approx(-12, abs=0.2)
+    assert found["release_diff_mv"] == pytest.approx(-4, abs=0.2)
+    assert found["idle_margin_mv"] == pytest.approx(8, abs=0.3)
+    assert found["carrier_high_us"] == 0
+    found = squelch.idle_run(*idle_wave(idle_peak=0.01), VDD)
+    assert found["idle_margin_mv"] < 0 and found["carrier_high_us"] > 0.2
+
+
+def test_idle_run_without_a_release_fails():
+    t, env, thr, carrier = idle_wave()
+    with pytest.raises(measure.MeasureError):
+        squelch.idle_run(t, env, thr, np.where(t > squelch.IDLE_RUN[1], VDD, 0.0), VDD)
+    short = t < squelch.IDLE_STOP - 1e-6
+    with pytest.raises(measure.MeasureError):
+        squelch.idle_run(t[short], env[short], thr[short], carrier[short], VDD)
+
+
+def test_the_idle_deck_takes_its_stimulus_and_noise(tmp_path):
+    from pathlib import Path
+
+    from fielo import bench
+    from fielo.post import rx_idle
+
+    root = Path(__file__).resolve().parent.parent
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(path.read_text() for path in sorted((root / "ip").glob("fielo_*.spice"))))
+    defines = {**rx_idle.DEFINES, "NOISE": "1.5e-4"}
+    deck = bench.compose((root / "benches" / "rx_idle.sp").read_text(), "h", str(cells), 85, 1.62, root=root,
+                         defines=defines, meter_dir=tmp_path)
+    assert "@" not in deck
+    assert "trrandom(2 2.5e-09 0 {noise_on*1.5e-4/50} 0)" in deck
+    assert "idd_sq_ua" in deck
