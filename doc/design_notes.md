@@ -639,3 +639,10 @@ schematic with the ILRO extracted, before commit 3b39b4a):
   gain at 40 MHz went from 40.4 (ff_hot) to 38.7 dB (ss_hot), against 34 dB, and the loop's
   phase margin from 77.7 to 77.6 degrees (`signoff sim` of `fe_ac` and `fe_loop` at the
   five corners, commit f5d255c).
+- The whole receiver in idle (`rx_idle` at ss_hot, 40 us after settle with the front
+  end's noise as a seeded source, 3 dB above the `.noise` density as the model sizes it)
+  kept carrier low throughout, with the release threshold 12.7 mV above the largest
+  comparison (-19.8 against -7.2 mV; `signoff sim`, commit b4eea7e, ILRO extracted). The
+  comparison's 0.1 us average moved by 0.9 mV rms there, so 5 sigma of it (4.6 mV) is more
+  than the squelch bench's idle noise term at ss_hot (3.3 mV). The bench's idle margin at
+  ss_hot (14.8 mV) still holds with the larger figure.
