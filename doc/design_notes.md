@@ -393,17 +393,24 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   pass stick from one decision to the next only as far as the noise itself does. Every
   decision of the stretch is therefore taken against release, with the noise at 5 sigma
   below it (the squelch's idle-margin row), which gives 2.9e-7 a decision for any die
-  that meets the row. The envelope's pole (1.1 MHz at tt) forgets the noise within a
-  bit, so the passes are independent (7e-7 correlation one decision apart).
-- With `signoff sim` of `model` at tt on commit 65d17d9 (blocks schematic, ILRO
-  extracted), the idle decisions spread by 1.8 mV rms with a correlation of 0.01 from
-  one to the next. The worst pins gave 1.6e-70 false wakes a day, with the word
-  00000000 at -1.25 mV of offset (p(1) = 0.24), and the defaults gave 6.8e-86. The
-  squelch alone keeps the rate below 1.3e-68 a day at the worst pins, whatever the
-  decisions do. The ripple of the locked transistor loop was 2.2 mV peak to peak,
-  whereas the whole-receiver runs read up to 21.9 mV at tt in a window around each
-  decision of a frame. The idle ripple with the ring itself as the reference was not
-  simulated, and it can change only the decisions' part of the bound.
+  that meets the row. The envelope's pole (0.88 to 1.46 MHz over the corners) forgets
+  the noise within a bit, so the passes are independent (a correlation of at most
+  1.5e-5 one decision apart).
+- With `signoff sim` of `model` at the five corners on commit 5b7feb3 (blocks
+  schematic, ILRO extracted), the idle decisions spread by 1.7 to 2.8 mV rms with a
+  correlation of -0.004 to 0.014 from one to the next. The worst pins gave 1.6e-70 to
+  1.8e-70 false wakes a day, each time with the word 00000000 and 1.25 to 2.75 mV of
+  negative offset (p(1) = 0.19 to 0.24), and the defaults gave 6.8e-86 to 6.9e-86. The
+  rates hardly move between corners, because every corner's squelch holds more than the
+  row's 5 sigma between the idle feedthrough and release (5.1 at ss_cold to 12.7 at
+  ff_hot), so the bound takes 5 sigma everywhere. The squelch alone keeps the rate below
+  1.3e-68 a day at the worst pins, whatever the decisions do. The ripple of the locked
+  transistor loop was 1.6 to 6.7 mV peak to peak, whereas the whole-receiver runs read
+  up to 21.9 mV at tt in a window around each decision of a frame. The idle ripple with
+  the ring itself as the reference was not simulated, and it can change only the
+  decisions' part of the bound. The extra runs (the squelch bench and 4 ms of model
+  idle) add about a minute to each model run, which took about 6.4 minutes here with
+  two runs at a time.
 
 ## Benches and simulator
 
