@@ -24,14 +24,25 @@ Rvco_source csrc 0 29k
 * pump, loop filter and average
 Xcp vdd 0 up dn settle ib_cp vctrl fielo_cp
 Xlf vctrl 0 fielo_lf
-Xavg vdd 0 vctrl vavg settle vref fielo_avg
+Xavg vdd 0 vctrl vavg settle vref 0 fielo_avg
 
 * second average on its own input for the follower's loop gain in settle mode
 Vac acin vref dc 0 ac 1
 Rac acin acvctrl 1k
-Xavg_ac vdd 0 acvctrl acvavg settle vref fielo_avg
+Xavg_ac vdd 0 acvctrl acvavg settle vref 0 fielo_avg
 
-.save v(vctrl) v(vavg) v(vref) v(settle) v(acvctrl) v(acvavg) i(vdd)
+* Third average for the hold: it tracks an input at vref, is held from 20 us for 128 us (a
+* doubled 32-bit word), and its input steps 150 mV away 1 us into the hold, so the switch
+* leaks with the largest voltage a word puts across it.
+Ehin hin_mid 0 vref 0 1
+Vhstep hin_src hin_mid PWL(0 0 21u 0 21.1u 0.15)
+Rhin hin_src hin 100k
+Xlf_hold hin 0 fielo_lf
+Vhold hold_src 0 PWL(0 0 20u 0 20.001u {vdd} 148u {vdd} 148.001u 0)
+Rhold hold_src hold 1k
+Xavg_hold vdd 0 hin hout settle vref hold fielo_avg
+
+.save v(vctrl) v(vavg) v(vref) v(settle) v(acvctrl) v(acvavg) v(hin) v(hout) v(hold) i(vdd)
 
 .control
 set wr_singlescale
@@ -49,7 +60,7 @@ let unity_mhz = unity_hz/1e6
 echo "follower_unity_mhz = $&unity_mhz"
 echo "follower_pm_deg = $&pm"
 
-tran 2n 9u 0 10n
+tran 2n 149u 0 10n
 meas tran vctrl_end find v(vctrl) at=7.99u
 meas tran vref_end find v(vref) at=7.99u
 meas tran vavg_end find v(vavg) at=7.99u
@@ -68,6 +79,22 @@ echo "hold_err_mv = $&hold"
 echo "preset_err_mv = $&preset"
 echo "release_rise_mv = $&released"
 echo "idd_settle_ua = $&idd_ua"
+
+* hold: the step as the switch opens, and the drift over the 128 us that follow
+meas tran hout_track find v(hout) at=19.99u
+meas tran hout_held find v(hout) at=20.1u
+meas tran hout_end find v(hout) at=147.9u
+meas tran hin_end find v(hin) at=147.9u
+let hold_step = 1000*(hout_held - hout_track)
+let hold_drift = 1000*(hout_end - hout_held)
+let hold_across = 1000*(hin_end - hout_end)
+echo "hold_step_signed_mv = $&hold_step"
+echo "hold_drift_signed_mv = $&hold_drift"
+echo "hold_across_mv = $&hold_across"
+let hold_step = abs(hold_step)
+let hold_drift = abs(hold_drift)
+echo "hold_step_mv = $&hold_step"
+echo "hold_drift_mv = $&hold_drift"
 wrdata settle.txt v(vctrl) v(vavg) v(vref)
 .endc
 .end

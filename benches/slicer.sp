@@ -13,7 +13,7 @@ Xlf vctrl 0 fielo_lf
 * vavg side: the average's resistor and capacitor from a quiet source, settle low
 Vavg avg_src 0 {cm}
 Vsettle settle 0 0
-Xavg vdd 0 avg_src vavg settle avg_src fielo_avg
+Xavg vdd 0 avg_src vavg settle avg_src 0 fielo_avg
 
 * clock at the bit rate, rising 1 us into each 2 us bit, through 1 kohm with 1 ns edges
 Vclk clk_src 0 PULSE(0 {vdd} 1u 1n 1n 0.999u 2u)

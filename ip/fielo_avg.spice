@@ -1,11 +1,21 @@
-* fielo_avg: RC average of vctrl, held and preset while settle is high
-.subckt fielo_avg vdd vss in out settle vref
+* fielo_avg: RC average of vctrl, preset while settle is high and held while hold is high
+.subckt fielo_avg vdd vss in out settle vref hold
 
 * averaging resistor, about 1 Mohm in four segments
 Xr1 in  ra  vss sky130_fd_pr__res_high_po w=0.35 l=248 $ narrowest poly keeps the length down
 Xr2 ra  rb  vss sky130_fd_pr__res_high_po w=0.35 l=248
 Xr3 rb  rc  vss sky130_fd_pr__res_high_po w=0.35 l=248
-Xr4 rc  out vss sky130_fd_pr__res_high_po w=0.35 l=248
+Xr4 rc  rd  vss sky130_fd_pr__res_high_po w=0.35 l=248
+
+* Hold switch: opens the resistor from the preamble's end to the word's end, so the
+* threshold keeps the preamble's mean over runs of equal bits. A transmission gate,
+* because near 0.9 V at ss_cold neither device alone conducts well. Both devices are
+* small, so their channel charge (about 0.3 fC each, of opposite sign) moves the 10 pF
+* by well under 0.1 mV, and it is still under 10 % of the 1 Mohm when barely on.
+Xhn rd holdb out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhp rd hold  out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhip holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhin holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * 10 pF
 Xc1 out vss sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3

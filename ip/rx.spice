@@ -1,6 +1,6 @@
 * Fielo receiver top: instances and estimated wire loads
 
-.subckt fielo_rx vdd vss rf_in t0 t1 t2 t3 test_en clk_s settle data ilro_cnt
+.subckt fielo_rx vdd vss rf_in t0 t1 t2 t3 test_en clk_s settle data ilro_cnt hold
 
 * signal path
 Xfe     vdd vss rf_in inj ib_fe fielo_fe
@@ -9,7 +9,7 @@ Xpfd    vdd vss ilro_out vco_out up dn fielo_pfd
 Xcp     vdd vss up dn settle ib_cp vctrl fielo_cp
 Xlf     vctrl vss fielo_lf
 Xvco    vdd vss vctrl t0 t1 t2 t3 ib_vco vco_out fielo_vco
-Xavg    vdd vss vctrl vavg settle vref fielo_avg
+Xavg    vdd vss vctrl vavg settle vref hold fielo_avg
 Xslicer vdd vss vctrl vavg clk_s data fielo_slicer
 
 * bias
@@ -30,6 +30,7 @@ Cw_ib_ilro  ib_ilro vss 20f
 Cw_ib_vco   ib_vco vss 20f
 Cw_clk_s    clk_s vss 20f
 Cw_settle   settle vss 20f
+Cw_hold     hold vss 20f
 Cw_data     data vss 10f
 Cw_cnt      ilro_cnt vss 10f
 
