@@ -10,6 +10,6 @@ meas tran idd_avg avg i(vdd) from=10u to=34u
 @SUPPLY from=10u to=34u@
 let idd_analog_ua = -idd_avg * 1e6
 echo "idd_analog_ua = $&idd_analog_ua"
-wrdata rx_short.txt v(xrx.vctrl) v(xrx.vavg) v(xrx.vref) v(clk_s) v(data) v(settle) v(wake)
+wrdata rx_short.txt v(xrx.vctrl) v(xrx.vavg) v(xrx.vref) v(clk_s) v(data) v(settle) v(hold) v(carrier) v(wake)
 .endc
 .end

@@ -9,10 +9,11 @@ import sys
 from pathlib import Path
 
 from . import supply
-from .stimulus import expand_fsk
+from .stimulus import expand_fsk, wake_pins
 
 ROOT = Path.cwd()
 INCLUDE = re.compile(r"^\*@include\s+(\S+)\s*$")
+DEFAULTED = re.compile(r"@([A-Z][A-Z0-9_]*)=([^@\s]*)@")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^(Error|ERROR)\b|failed!$|simulation\(s\) aborted|doAnalyses: TRAN:\s+Timestep too small"
                    r"|Transient op started")
@@ -45,10 +46,17 @@ def expand(text, root=ROOT, depth=0):
 def compose(template, header, netlist, temp, vdd, root=ROOT, defines=None, lines=(), meter_dir=None):
     """The deck as ngspice runs it; defines fill @NAME@ and lines go in ahead of .control."""
     body = expand(template, root)
-    for key, value in (defines or {}).items():
-        if f"@{key}@" not in body:
+    defines = dict(defines or {})
+    # the correlator's pins: the register defaults unless the run sets WAKE ('word=HEX length=N ...')
+    if "@WAKE_PINS@" in body:
+        body = body.replace("@WAKE_PINS@", wake_pins(defines.pop("WAKE", "")))
+    for key, value in defines.items():
+        with_default = re.compile(rf"@{key}=[^@\s]*@")
+        if f"@{key}@" not in body and not with_default.search(body):
             raise BenchError(f"the deck has no placeholder @{key}@")
-        body = body.replace(f"@{key}@", value)
+        body = with_default.sub(lambda _: value, body.replace(f"@{key}@", value))
+    # '@NAME=VALUE@' keeps its VALUE where the run gives no NAME
+    body = DEFAULTED.sub(lambda match: match.group(2), body)
     title, _, rest = body.partition("\n")
     if lines:
         control = re.search(r"^\.control\b", rest, re.MULTILINE | re.IGNORECASE)

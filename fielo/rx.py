@@ -29,8 +29,9 @@ def local_ripple(t, vctrl, edge, half_window=RIPPLE_WINDOW / 2):
 def measure_frame(path, frame, vdd, figures):
     """Figures of a whole-receiver run that sent the preamble and then frame."""
     sent = [int(bit) for bit in PREAMBLE + frame]
-    t, vctrl, vavg, vref, clock, data, settle, wake = measure.load(
-        path, ["v(xrx.vctrl)", "v(xrx.vavg)", "v(xrx.vref)", "v(clk_s)", "v(data)", "v(settle)", "v(wake)"])
+    t, vctrl, vavg, vref, clock, data, settle, hold, carrier, wake = measure.load(
+        path, ["v(xrx.vctrl)", "v(xrx.vavg)", "v(xrx.vref)", "v(clk_s)", "v(data)", "v(settle)", "v(hold)",
+               "v(carrier)", "v(wake)"])
     threshold = vdd / 2
     rising = measure.crossings(t, clock, threshold)
     falling = measure.crossings(t, clock, threshold, rising=False)
@@ -47,12 +48,14 @@ def measure_frame(path, frame, vdd, figures):
         if after.size == 0:
             break
         bit = int(measure.sample(t, data, [after[0] - 10e-9])[0] > threshold)
+        passed = int(measure.sample(t, carrier, [edge])[0] > threshold)
+        held = int(measure.sample(t, hold, [edge])[0] > threshold)
         difference = 1e3 * float(measure.sample(t, vctrl - vavg, [edge])[0])
         mean, ripple = local_ripple(t, vctrl, edge)
         index = k - first
         label = "idle" if index < 0 else f"sent {sent[index]}" if index < len(sent) else "after"
         lines.append(f"edge {k:2d} at {edge * 1e6:6.2f} us  vctrl-vavg {difference:+7.1f} mV  ripple {ripple:5.1f} mV"
-                     f"  {label:7s} decided {bit}")
+                     f"  {label:7s} decided {bit}  carrier {passed}  hold {held}")
         if 0 <= index < len(sent):
             decided.append(bit)
             sign = 1 if sent[index] else -1
@@ -60,6 +63,12 @@ def measure_frame(path, frame, vdd, figures):
             margins.append((sign * difference, ripple, sign * (mean - average) - ripple / 2))
 
     release = measure.crossings(t, settle, threshold, rising=False)
+    # the squelch must open within the first bit and stay shut before the tone
+    carrier_rise = measure.crossings(t, carrier, threshold)
+    carrier_rise = carrier_rise[carrier_rise > FIRST_BIT - 0.5 * BIT_TIME]
+    before = t < FIRST_BIT
+    hold_rise = measure.crossings(t, hold, threshold)
+    hold_fall = measure.crossings(t, hold, threshold, rising=False)
     found = {
         "bits_correct": measure.bits_correct(sent, decided),
         "bits_sent": len(sent),
@@ -68,6 +77,10 @@ def measure_frame(path, frame, vdd, figures):
         "margin_min_mv": min(margin for margin, _, _ in margins),
         "ripple_max_mv": max(ripple for _, ripple, _ in margins),
         "margin_net_min_mv": min(net for _, _, net in margins),
+        "carrier_delay_us": float(carrier_rise[0] - FIRST_BIT) * 1e6 if carrier_rise.size else -1.0,
+        "carrier_idle_high": int(np.any(carrier[before] > threshold)),
+        "hold_rise_us": float(hold_rise[0]) * 1e6 if hold_rise.size else -1.0,
+        "hold_fall_us": float(hold_fall[0]) * 1e6 if hold_fall.size else -1.0,
     }
     if release.size:
         # the hold must have brought vctrl to vref, and the follower vavg to vctrl

@@ -45,3 +45,29 @@ def expand_fsk(text):
         return " ".join(f"{t:.9g} {phase:.12g}" for t, phase in points)
 
     return re.sub(r"@FSK\s+([^@]*)@", replace, text)
+
+
+# The correlator's register defaults: the specification's 8-bit code 00001111, no allowed
+# error, six alternating bits, single word
+WAKE_DEFAULTS = {"word": "0000000F", "length": "0", "errors": "0", "alternating": "2", "doubled": "0"}
+WAKE_WIDTHS = {"word": 32, "length": 2, "errors": 2, "alternating": 3, "doubled": 1}
+
+
+def wake_pins(setting=""):
+    """Tie nodes for the correlator's setting pins, MSB first, from 'word=HEX length=N ...'."""
+    fields = dict(WAKE_DEFAULTS)
+    for item in setting.split():
+        key, equals, value = item.partition("=")
+        if not equals or key not in fields:
+            raise MeasureError(f"unknown wake setting {item!r}")
+        fields[key] = value
+    pins = []
+    for key, width in WAKE_WIDTHS.items():
+        try:
+            value = int(fields[key], 16 if key == "word" else 10)
+        except ValueError:
+            raise MeasureError(f"wake setting {key} is not a number: {fields[key]!r}") from None
+        if not 0 <= value < 1 << width:
+            raise MeasureError(f"wake setting {key}={fields[key]} does not fit {width} bits")
+        pins += ["code_one" if value >> bit & 1 else "code_zero" for bit in reversed(range(width))]
+    return " ".join(pins)

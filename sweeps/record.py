@@ -30,6 +30,14 @@ SWEEPS = {
     "frames": ("doc/frames.md", "Frames",
                "The preamble and each frame from the operating point, at -45 dBm. Only 00001111 is the wake code.",
                "sweeps/frames.toml", "frame_00001111 frame_11110000 frame_01100110", "tt,ss_hot,ff_cold", "0"),
+    "frames-step": ("doc/frames.md", "Time step",
+                    "The wake code at ff_cold with the whole-receiver benches' 0.25 ns maximum step and with 0.125 ns, "
+                    "so that the decisions' spread against the step can be read run against run.",
+                    "sweeps/frames.toml", "frame_00001111 frame_00001111_fine", "ff_cold", "0"),
+    "words": ("doc/frames.md", "Long words",
+              "The preamble and a 32-bit word that holds runs of eight equal bits (00FF35CA, sent MSB first), with "
+              "the correlator set to that word and the average held from the preamble's end to the word's end.",
+              "sweeps/words.toml", "word_32", "tt,ff_cold", "0"),
     "lock-range": ("doc/curves.md", "Lock range against amplitude",
                    "The lowest and highest tone frequency the ILRO holds lock to, with the trim code held at each "
                    "corner, against the source amplitude behind 5 kohm. Each amplitude has its own 5.5 us upward "

@@ -35,6 +35,24 @@ def test_defines_and_lines_go_into_the_run_copy_only(tmp_path):
         bench.compose("title\nR1 a 0 1k\n", "h", "n", 27, 1.8, root=tmp_path, lines=[".ic v(a)=0"])
 
 
+def test_placeholder_defaults_and_wake_pins(tmp_path):
+    template = "title\n.control\ntran 0.1n @STOP=42.5u@ 0 @STEP=0.25n@\n.endc\na [@WAKE_PINS@] b\n"
+    deck = bench.compose(template, "h", "n", 27, 1.8, root=tmp_path, defines={"STEP": "0.125n"})
+    assert "tran 0.1n 42.5u 0 0.125n" in deck
+    pins = deck.split("a [")[1].split("]")[0].split()
+    # word 0000000F, length 0, errors 0, alternating 2, doubled 0
+    assert len(pins) == 40 and pins[28:32] == ["code_one"] * 4 and pins[:28] == ["code_zero"] * 28
+    assert pins[32:36] == ["code_zero"] * 4 and pins[36:] == ["code_zero", "code_one", "code_zero", "code_zero"]
+    deck = bench.compose(template, "h", "n", 27, 1.8, root=tmp_path,
+                         defines={"WAKE": "word=80000000 length=3 doubled=1"})
+    pins = deck.split("a [")[1].split("]")[0].split()
+    assert pins[0] == "code_one" and pins[1:32] == ["code_zero"] * 31 and pins[32:34] == ["code_one"] * 2
+    assert pins[-1] == "code_one"
+    for bad in ("word=1FFFFFFFF", "length=4", "lenght=1", "errors=x"):
+        with pytest.raises(measure.MeasureError):
+            bench.compose(template, "h", "n", 27, 1.8, root=tmp_path, defines={"WAKE": bad})
+
+
 def test_figures_keep_the_last_value_and_refuse_errors():
     assert bench.figures("a_b = 1.5\nnoise\na_b = 2\n") == {"a_b": 2.0}
     with pytest.raises(bench.BenchError):
@@ -69,13 +87,16 @@ def write_rx(path, sent, decided, wake_high=True):
     for k, bit in enumerate([0] * 5 + list(sent)):
         level[(t >= 2e-6 * k) & (t < 2e-6 * (k + 1))] = 1.0 if bit else -1.0
     settle = np.where(t < 7e-6, 1.8, 0.0)
+    # the squelch opens 0.4 us into the first sent bit; hold spans sent bits 6 to 9
+    carrier = np.where(t >= 10.4e-6, 1.8, 0.0)
+    hold = np.where((t >= 23e-6) & (t < 31e-6), 1.8, 0.0)
     wake = np.where(t > t[-1] - 1e-6, 1.8 if wake_high else 0.0, 0.0)
     # the clock edge is interpolated half a 5 ns step early
     vctrl = 0.8 + 0.05 * level + 0.005 * np.sin(2 * np.pi * 30e6 * (t - 1e-6 + 2.5e-9))
     vavg = np.full_like(t, 0.8)
     vref = np.full_like(t, 0.74)
-    columns = np.column_stack([t, vctrl, vavg, vref, clock, data, settle, wake])
-    header = "time v(xrx.vctrl) v(xrx.vavg) v(xrx.vref) v(clk_s) v(data) v(settle) v(wake)"
+    columns = np.column_stack([t, vctrl, vavg, vref, clock, data, settle, hold, carrier, wake])
+    header = "time v(xrx.vctrl) v(xrx.vavg) v(xrx.vref) v(clk_s) v(data) v(settle) v(hold) v(carrier) v(wake)"
     np.savetxt(path, columns, header=header, comments="")
 
 
@@ -94,6 +115,10 @@ def test_rx_frame_known_answer(tmp_path):
     # linear interpolation of the ripple on a 5 ns grid is good to about 0.5 mV
     assert found["settle_vctrl_vref_mv"] == pytest.approx(750 + ripple_before_release - 740, abs=1.0)
     assert found["settle_vavg_vctrl_mv"] == pytest.approx(50.0, abs=0.2)
+    assert found["carrier_delay_us"] == pytest.approx(0.4, abs=0.01)
+    assert found["carrier_idle_high"] == 0
+    assert found["hold_rise_us"] == pytest.approx(23.0, abs=0.01)
+    assert found["hold_fall_us"] == pytest.approx(31.0, abs=0.01)
 
 
 def test_rx_frame_counts_wrong_bits(tmp_path):

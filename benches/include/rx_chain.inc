@@ -29,20 +29,20 @@ Vtest test_en 0 0
 Vclk clk_src 0 PULSE(0 {vdd} 1u 1n 1n 0.999u 2u)
 Rclk clk_src clk_s 1k
 
-Xrx vdd 0 rf_in t0 t1 t2 t3 test_en clk_s settle data ilro_cnt fielo_rx
+Xrx vdd 0 rf_in t0 t1 t2 t3 test_en clk_s settle data ilro_cnt hold carrier fielo_rx
 
 * a reset in the control section drops a save command, so the list stays here
-.save v(xrx.ilro_out) v(xrx.vctrl) v(xrx.vavg) v(xrx.vref) v(clk_s) v(data) v(settle) v(wake) i(vdd)
+.save v(xrx.ilro_out) v(xrx.vctrl) v(xrx.vavg) v(xrx.vref) v(clk_s) v(data) v(settle) v(hold) v(carrier) v(wake) i(vdd)
 * each block's devices on vdd, for its share of the current
 @SUPPLY_SAVE@
 
-* wake logic in d_cosim
+* wake logic in d_cosim, its setting pins tied by the bench driver
 Vrst rst_src 0 PWL(0 0 50n 0 51n {vdd})
-abridge_in [rst_src clk_s data] [rst_d clk_d data_d] to_logic
+abridge_in [rst_src clk_s data carrier] [rst_d clk_d data_d carrier_d] to_logic
 ahigh code_one logic_one
 alow code_zero logic_zero
-awake [rst_d clk_d data_d code_zero code_zero code_zero code_zero code_one code_one code_one code_one] [settle_d wake_d] wake_logic
-abridge_out [settle_d wake_d] [settle wake] to_analog
+awake [rst_d clk_d data_d carrier_d code_zero @WAKE_PINS@] [settle_d hold_d wake_d] wake_logic
+abridge_out [settle_d hold_d wake_d] [settle hold wake] to_analog
 .model to_logic adc_bridge in_low={0.35*vdd} in_high={0.65*vdd}
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model logic_one d_pullup
