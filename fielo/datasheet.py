@@ -1176,13 +1176,21 @@ class Datasheet:
         self.say("")
 
 
+def shown_folder(build):
+    """The run folder as the run's own clone names it, never a path of the machine that made it."""
+    parts = Path(build).parts
+    if "build" in parts:
+        return str(Path(*parts[len(parts) - 1 - parts[::-1].index("build"):]))
+    return Path(build).name
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("build", help="a finished signoff run folder, such as build/signoff/fielo")
     parser.add_argument("--run", required=True, help='the run\'s name, such as "CI 2b7ccc2"')
     parser.add_argument("--out", default="doc", help="folder for datasheet.md and datasheet/*.png")
     args = parser.parse_args(argv)
-    command = f'python3 -m fielo.datasheet {args.build} --run "{args.run}" --out {args.out}'
+    command = f'python3 -m fielo.datasheet {shown_folder(args.build)} --run "{args.run}" --out {args.out}'
     sheet = Datasheet(args.build, args.run, args.out)
     try:
         sheet.write(command)

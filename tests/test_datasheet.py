@@ -378,3 +378,9 @@ def test_offsets_keep_their_sign_and_order():
     assert sorted(names, key=datasheet.signed_millivolts) == ["minus20mv", "0mv", "plus20mv"]
     with pytest.raises(datasheet.DatasheetError):
         datasheet.signed_millivolts("20")
+
+
+def test_the_command_names_the_run_folder_not_the_machine():
+    assert datasheet.shown_folder("/work/ci-check/build/signoff/fielo") == "build/signoff/fielo"
+    assert datasheet.shown_folder("build/signoff/fielo") == "build/signoff/fielo"
+    assert datasheet.shown_folder("/tmp/run/fielo") == "fielo"
