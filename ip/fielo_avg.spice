@@ -9,11 +9,11 @@ Xr4 rc  rd  vss sky130_fd_pr__res_high_po w=0.35 l=248
 
 * Hold switch: opens the resistor from the preamble's end to the word's end, so the
 * threshold keeps the preamble's mean over runs of equal bits. A transmission gate,
-* because near 0.9 V at ss_cold neither device alone conducts well. Both devices are
-* small, so their channel charge (about 0.3 fC each, of opposite sign) moves the 10 pF
-* by well under 0.1 mV, and it is still under 10 % of the 1 Mohm when barely on.
-Xhn rd holdb out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhp rd hold  out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* because near 0.9 V at ss_cold neither device alone conducts well. At 4 um the pair is
+* still about 70 kohm there (7 % of the 1 Mohm), and its channel charge, of opposite
+* sign in the two devices, moves the 10 pF by a fraction of a millivolt.
+Xhn rd holdb out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xhp rd hold  out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xhip holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhin holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

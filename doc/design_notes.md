@@ -271,6 +271,13 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   now takes about 26 s.
 - At ff_cold and ff_hot the decisions turn from 0 to 1 more than once near the offset
   (five and three turns), so the offset there (7.8 mV) is read at the last turn.
+- The held threshold's transmission gate was first 1/0.15 um a side. A DC scan of the
+  pair at ss, 0 C and 1.62 V gave 190 kohm at 0.9 V, where both devices are near
+  threshold, which would have lengthened the average's time constant by a fifth. At
+  4/0.15 um it is 69 kohm there. The `settle` bench then gave a step of at most
+  0.46 mV as the gate opens (ff_hot) and a drift of at most 0.18 mV over a 128 us hold
+  with the input 140 to 158 mV away (ff_cold), against 2 mV for each (schematic,
+  `signoff sim` at the five corners).
 
 ## Logic
 
