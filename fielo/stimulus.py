@@ -50,7 +50,8 @@ def expand_fsk(text):
 # The correlator's register defaults: the specification's 8-bit code 00001111, no allowed
 # error, six alternating bits, single word
 WAKE_DEFAULTS = {"word": "0000000F", "length": "0", "errors": "0", "alternating": "2", "doubled": "0"}
-WAKE_WIDTHS = {"word": 32, "length": 2, "errors": 2, "alternating": 3, "doubled": 1}
+# in the order of the d_cosim wrapper's ports after rst_n, clk_s, data, carrier and clear
+WAKE_WIDTHS = {"length": 2, "errors": 2, "alternating": 3, "doubled": 1, "word": 32}
 
 
 def wake_pins(setting=""):

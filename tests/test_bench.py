@@ -40,14 +40,14 @@ def test_placeholder_defaults_and_wake_pins(tmp_path):
     deck = bench.compose(template, "h", "n", 27, 1.8, root=tmp_path, defines={"STEP": "0.125n"})
     assert "tran 0.1n 42.5u 0 0.125n" in deck
     pins = deck.split("a [")[1].split("]")[0].split()
-    # word 0000000F, length 0, errors 0, alternating 2, doubled 0
-    assert len(pins) == 40 and pins[28:32] == ["code_one"] * 4 and pins[:28] == ["code_zero"] * 28
-    assert pins[32:36] == ["code_zero"] * 4 and pins[36:] == ["code_zero", "code_one", "code_zero", "code_zero"]
+    # length 0, errors 0, alternating 2, doubled 0, then word 0000000F
+    assert len(pins) == 40 and pins[:8] == ["code_zero"] * 5 + ["code_one"] + ["code_zero"] * 2
+    assert pins[8:36] == ["code_zero"] * 28 and pins[36:] == ["code_one"] * 4
     deck = bench.compose(template, "h", "n", 27, 1.8, root=tmp_path,
                          defines={"WAKE": "word=80000000 length=3 doubled=1"})
     pins = deck.split("a [")[1].split("]")[0].split()
-    assert pins[0] == "code_one" and pins[1:32] == ["code_zero"] * 31 and pins[32:34] == ["code_one"] * 2
-    assert pins[-1] == "code_one"
+    assert pins[:2] == ["code_one"] * 2 and pins[7] == "code_one"
+    assert pins[8] == "code_one" and pins[9:] == ["code_zero"] * 31
     for bad in ("word=1FFFFFFFF", "length=4", "lenght=1", "errors=x"):
         with pytest.raises(measure.MeasureError):
             bench.compose(template, "h", "n", 27, 1.8, root=tmp_path, defines={"WAKE": bad})
