@@ -362,6 +362,14 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
 
 ## Benches and simulator
 
+- The correlator's d_cosim wrapper first took all 45 inputs as one vector, and in
+  rx_short at tt (commit 70d9c07's circuits with the correlator's first cut) settle, hold
+  and wake never rose, so vctrl was never parked and 6 of 12 bits were right. ngspice's
+  Verilator shim sets an input bit with `1 << (msb - index)` on an int, which is wrong
+  for a port wider than 32 bits. The wrapper now takes the controls in a 13-bit vector
+  and the word as two 16-bit ports; Verilator keeps their declaration order, which the
+  bench driver's pin list follows. A logic-only deck then gave settle falling at 7 us,
+  hold from 22 to 42 us and wake at 42 us for the wake frame.
 - `option temp` given before `reset` is lost, because `reset` restores the deck's
   own `.temp`. The trim search sets the temperature after each `reset`.
 - Vectors made with `let` do not survive a new transient plot, so the search keeps
