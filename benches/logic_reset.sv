@@ -9,46 +9,66 @@ module logic_reset;
     localparam realtime RELEASE = 50.0;
     localparam realtime ILRO_PERIOD = 1000.0 / 35.0;
     localparam realtime SCLK_PERIOD = 1000.0;
-    localparam logic [7:0] WAKE_CODE = 8'b0000_1111;
+    localparam logic [31:0] WORD = 32'h0000_000F;
 
     // everything floats or is unknown at power-up
-    logic       rst_n = 1'bx;
-    logic       clk_s = 1'bx;
-    logic       data = 1'bx;
-    logic [7:0] wake_code = 8'bx;
-    logic       cnt = 1'bx;
-    logic       test_en = 1'bz;
-    logic       gate = 1'bz;
-    logic       sclk = 1'bz;
-    wire        settle;
-    wire        wake;
-    wire        sdo;
+    logic        rst_n = 1'bx;
+    logic        clk_s = 1'bx;
+    logic        data = 1'bx;
+    logic        carrier = 1'bx;
+    logic        clear = 1'bx;
+    logic [31:0] word = 32'bx;
+    logic [1:0]  length = 2'bx;
+    logic [1:0]  errors = 2'bx;
+    logic [2:0]  alternating = 3'bx;
+    logic        doubled = 1'bx;
+    logic        cnt = 1'bx;
+    logic        test_en = 1'bz;
+    logic        gate = 1'bz;
+    logic        sclk = 1'bz;
+    wire         settle;
+    wire         hold;
+    wire         wake;
+    wire         sdo;
 
     fielo_logic dut (
-        .rst_n     (rst_n),
-        .clk_s     (clk_s),
-        .data      (data),
-        .wake_code (wake_code),
-        .settle    (settle),
-        .wake      (wake),
-        .cnt       (cnt),
-        .test_en   (test_en),
-        .gate      (gate),
-        .sclk      (sclk),
-        .sdo       (sdo)
+        .rst_n       (rst_n),
+        .clk_s       (clk_s),
+        .data        (data),
+        .carrier     (carrier),
+        .clear       (clear),
+        .word        (word),
+        .length      (length),
+        .errors      (errors),
+        .alternating (alternating),
+        .doubled     (doubled),
+        .settle      (settle),
+        .hold        (hold),
+        .wake        (wake),
+        .cnt         (cnt),
+        .test_en     (test_en),
+        .gate        (gate),
+        .sclk        (sclk),
+        .sdo         (sdo)
     );
 
-    // settle, wake, sdo: seen unknown at any sample since reset
-    logic [2:0] unknown = 3'b000;
+    // settle, hold, wake, sdo and the detector's and readout's state: seen unknown at any
+    // sample since reset
+    localparam int WATCHED = 8;
+    logic [WATCHED-1:0] unknown = '0;
     int samples = 0;
 
-    // Icarus 13 reports a concatenation of known nets as unknown, so each output is tested alone
+    // Icarus 13 reports a concatenation of known nets as unknown, so each one is tested alone
     task automatic sample(input string where);
-        logic [2:0] now;
-        now = {$isunknown(settle), $isunknown(wake), $isunknown(sdo)};
+        logic [WATCHED-1:0] now;
+        now = {$isunknown(settle), $isunknown(hold), $isunknown(wake), $isunknown(sdo),
+               $isunknown(dut.u_wake.state), $isunknown(dut.u_wake.run),
+               $isunknown(dut.u_wake.false_wakes_gray), $isunknown(dut.u_count.false_wakes_sync)};
         samples++;
-        if (now != 3'b000) begin
-            $display("unknown %s: settle %b wake %b sdo %b", where, settle, wake, sdo);
+        if (now != '0) begin
+            $display("unknown %s: settle %b hold %b wake %b sdo %b state %b run %b false wakes %b, %b", where,
+                     settle, hold, wake, sdo, dut.u_wake.state, dut.u_wake.run, dut.u_wake.false_wakes_gray,
+                     dut.u_count.false_wakes_sync);
         end
         unknown |= now;
     endtask
@@ -58,6 +78,10 @@ module logic_reset;
         for (int k = 0; k < bits; k++) begin
             clk_s = 1'b1;
             #(DECISION_DELAY);
+            // the squelch's sample for the next edge, then the decision on this one
+            if (k + 1 >= known_from) begin
+                carrier = 1'b1;
+            end
             if (k >= known_from) begin
                 data = k[0];
             end
@@ -80,19 +104,24 @@ module logic_reset;
         #1;
         sample("in reset");
 
-        // receive mode: clocks known, data unknown until the slicer's first decisions
-        // after settle, wake_code tied, the test pins left floating
+        // receive mode: clocks known, data and carrier unknown until the first decision that
+        // counts (the fifth edge after release), the settings tied, the test pins left floating
         #(BIT - 41);
         clk_s = 1'b0;
         cnt = 1'b0;
-        wake_code = WAKE_CODE;
+        clear = 1'b0;
+        word = WORD;
+        length = 2'd0;
+        errors = 2'd0;
+        alternating = 3'd2;
+        doubled = 1'b0;
         sample("in reset with the clocks known");
         #(RELEASE);
         rst_n = 1'b1;
         #1;
         sample("at release");
         #(BIT - RELEASE - 1);
-        run_bits(12, 6);
+        run_bits(24, 5);
 
         // test mode: a second reset with the gate and the ILRO unknown
         rst_n = 1'b0;
@@ -127,6 +156,7 @@ module logic_reset;
         join
 
         $display("samples = %0d", samples);
+        // outputs and state registers seen unknown
         $display("x_outputs = %0d", $countones(unknown));
         $finish;
     end

@@ -25,8 +25,8 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export TYPICAL_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 # Floorplan
-export DIE_AREA = 0 0 80 80
-export CORE_AREA = 5.52 5.44 74.52 73.44
+export DIE_AREA = 0 0 112 112
+export CORE_AREA = 5.52 5.44 106.26 106.08
 export PLACE_DENSITY = 0.45
 
 # Repair margins

@@ -9,5 +9,11 @@ foreach corner {slow fast} {
   report_checks -path_delay min -corner $corner -format full_clock_expanded
 }
 
+# the false-wake count's crossing and the asynchronous levels, each under its own bound
+foreach corner {slow fast} {
+  report_checks -path_delay max -corner $corner -from [get_clocks clk_s] -to [get_clocks sclk]
+  report_checks -path_delay max -corner $corner -from [get_ports {carrier clear}]
+}
+
 check_setup -verbose
 report_check_types -max_slew -max_capacitance -violators

@@ -5,11 +5,13 @@ module count_cosim (
     output [0:0] out_vec    // {sdo}
 );
     fielo_count counter (
-        .cnt     (in_vec[0]),
-        .rst_n   (in_vec[4]),
-        .test_en (in_vec[3]),
-        .gate    (in_vec[2]),
-        .sclk    (in_vec[1]),
-        .sdo     (out_vec[0])
+        .cnt              (in_vec[0]),
+        .rst_n            (in_vec[4]),
+        .test_en          (in_vec[3]),
+        .gate             (in_vec[2]),
+        .sclk             (in_vec[1]),
+        // the ILRO benches have no detector, so the false-wake count reads zero
+        .false_wakes_gray (8'b0),
+        .sdo              (out_vec[0])
     );
 endmodule
