@@ -297,6 +297,46 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   parasitics: 1.50 uW at 1.8 V in receive mode (clk_s at 500 kHz, data at most once a
   bit, cnt and sclk still), about a quarter of it in the clk_s tree. That is 0.83 uA
   against the 0.5 uA first budgeted, and row 7 now carries it as its estimate.
+- The frame-aligned correlator first started its word at the first repeated 0 after at
+  least N alternating decisions, however long the run. Other traffic then woke it: a code
+  that begins with 1 carries on the preamble's alternation, and its first 00 starts a word
+  two or more bits late, which reads the code's tail and the next preamble's head. For
+  example the word 00011110 woke on the frame 10000111 followed by a preamble, with no
+  error. The traffic case of `logic_tb` failed 7680 checks with that rule (commit 2713262
+  with the rule put back, Icarus), and a scratch Python model of it woke 10 to 13 of the
+  35 words at 1 error, depending on N. Our words begin with 0, so a 1 that lengthens the
+  run past eight bits can only be a preamble followed by another station's word. The
+  detector now lets that word pass (L - 1 more bits, 2L - 1 when doubled) and re-arms
+  with no previous bit. With that rule the 821 100 pair and setting checks pass, and the
+  copy of the detector without the cap wakes at 2 errors exactly on the frames that the
+  stimulus puts 2 bits from the word, so it stays aligned to the frames. The price is
+  that two counted alternating decisions ahead of the preamble (10 before 10101010) make
+  the frame look like such a pair, and it is lost. With the squelch the carrier rises
+  only once the signal is there, so decisions ahead of the preamble should not count.
+- Two allowed errors let other traffic wake the receiver at every length, so the cap
+  stays at one error. The uncapped copy in `logic_tb` woke on 12 other codes for each of
+  the 7 eight-bit words tried (10 500 bursts). For words built from a code and the
+  preamble byte (code + 10101010, then 00001111, then the preamble again for 24 and 32
+  bits) it woke on 2448 bursts at 16 bits and 34 at 24 and at 32.
+- The 45-bit input vector of `wake_cosim` built, but in a scratch ngspice deck settle never
+  rose: the shim that `vlnggen` generates sets and reads a port's bits as `1 << bit`,
+  which fails above bit 31. The inputs are now two vectors of 13 and 32 bits. Verilator
+  lists the narrower one first, so an instance lists the same 45 nodes in the same
+  order, and the deck woke on an 8-bit and a 32-bit word and stayed low with one bit of
+  the 32-bit word flipped.
+- The new logic did not fit the 80 x 80 um die: global placement stopped at 106 %
+  utilisation (4.2k um^2 of cells, half of it flops). The die is now 112 x 112 um, and
+  the routed design area is 5638 um^2 (56 %).
+- Keeping the false-wake count's crossing timed needed clk_s and sclk out of separate
+  asynchronous clock groups, because a clock group cuts the path and an SDC false path
+  outranks a max delay. The crossing has a 20 ns datapath bound and no hold check (18.6
+  ns of slack at the slow corner), and `timing.tcl` reports it with the carrier and clear
+  ports. In receive mode the flow's power report gives 1.56 uW at tt (0.867 uA at 1.8 V,
+  `signoff sim` of `logic_flow`), against 1.50 uW before.
+- With one detector, the traffic case alone kept Icarus busy for over four minutes, about
+  as long on the bench's loop as on the detector. Four copies of the detector now listen
+  beside the top with 5 to 8 alternating bits, so one stream covers the five settings,
+  and `logic_tb` takes under four minutes (3 min 42 s in `signoff sim`, beside the flow).
 
 ## Model
 
