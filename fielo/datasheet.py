@@ -75,14 +75,21 @@ LOGIC_PINS = {
     "rst_n": "reset, active low, asynchronous",
     "clk_s": "bit clock, the same as fielo_rx's",
     "data": "from fielo_rx's data",
-    "wake_code": "the wake code, MSB first after the preamble",
-    "settle": "to fielo_rx's settle, high for the first four clk_s cycles after reset",
-    "wake": "wake line, rises after the preamble and the wake code and stays high until reset",
+    "carrier": "from fielo_rx's carrier, sampled on the rising edge of clk_s with each decision",
+    "clear": "high drops wake; when it falls, settle runs again without a reset (sampled on clk_s)",
+    "word": "the wake word, word[L-1:0] sent MSB first, beginning with 0",
+    "length": "word length L = 8 (length + 1) bits",
+    "errors": "allowed errors per copy of the word, read as at most 1",
+    "alternating": "alternating bits needed before the word, 4 + alternating (5 to 7 read as 8)",
+    "doubled": "the word is sent twice back to back",
+    "settle": "to fielo_rx's settle, high for the first four clk_s cycles after reset or clear",
+    "hold": "to fielo_rx's hold, high from the alternating bits' end to the word's end",
+    "wake": "wake line, rises on the word's last bit and stays high until clear or reset",
     "cnt": "from fielo_rx's ilro_cnt",
     "test_en": "test mode, the same as fielo_rx's",
     "gate": "counter gate from the tester, high for exactly 20 us",
     "sclk": "readout clock from the tester",
-    "sdo": "the 12-bit count, MSB first",
+    "sdo": "the 12-bit count, then the 8-bit false wake-up counter, MSB first",
 }
 
 
@@ -862,8 +869,8 @@ class Datasheet:
         if rows:
             self.say(*markdown_table(["port", "direction", "function"], rows), "")
         self.say("The logic runs from the same supply on sky130hd cells. `data` is shifted in on the falling "
-                 "edge of `clk_s`, half a bit after the slicer's decision, and `wake` stays high until the "
-                 "next reset.", "")
+                 "edge of `clk_s`, half a bit after the slicer's decision, and `wake` stays high until `clear` "
+                 "or the next reset.", "")
 
     def wake_protocol(self, values):
         self.say("## Wake-up protocol", "",

@@ -8,9 +8,9 @@ PREAMBLE = "10101010"
 BIT_TIME = 2e-6
 FIRST_BIT = 10e-6
 # The logic's current in receive mode at tt, an estimate: the OpenROAD flow's power report
-# gave 1.50 uW at 1.8 V (signoff sim of logic_flow on commit 39866e1), and benches share no
-# results, so the figure is carried here
-LOGIC_ESTIMATE_UA = 0.83
+# gave 1.56 uW at 1.8 V for the correlator (signoff sim of logic_flow on commit 2713262), and
+# benches share no results, so the figure is carried here
+LOGIC_ESTIMATE_UA = 0.867
 # two periods of the 30 MHz tone, which hold every pump pulse near a decision
 RIPPLE_WINDOW = 66.7e-9
 
