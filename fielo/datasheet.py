@@ -880,7 +880,9 @@ class Datasheet:
                  "least the set number of alternating bits: words begin with 0, so the preamble's final 0 and "
                  "the word's first bit make the first 00, and that bit must be exact. Exactly that word is "
                  "compared, once, with up to the allowed errors; a word that fails counts as a false wake-up in "
-                 "the counter and the search starts again. A preamble whose first bit was lost after a long "
+                 "the counter and the search starts again. A run of nine or more alternating bits is a preamble "
+                 "followed by another station's word that begins with 1, so the correlator lets that word's "
+                 "bits pass and starts again after them. A preamble whose first bit was lost after a long "
                  "idle still has seven alternating bits. From the end of the alternating bits to the end of the "
                  "word the slicer's average is held, so the threshold stays at the preamble's mean over runs of "
                  "equal bits.", "")
