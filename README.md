@@ -3,7 +3,7 @@
 Fielo is an always-on body-channel wake-up receiver for SKY130. It takes 500 kb/s
 binary FSK on a 35 MHz carrier (a 1 at 40 MHz, a 0 at 30 MHz) at -45 dBm available
 from a 50 ohm source and raises a wake line when it hears the 10101010 preamble
-followed by its wake code. It runs from 1.62 to 1.98 V over 0 to 85 C and uses only
+followed by its wake word. It runs from 1.62 to 1.98 V over 0 to 85 C and uses only
 the 1.8 V devices, `cap_mim_m3_1` and `res_high_po`.
 
 Instead of RF gain, a small front end lifts the tone just far enough to
@@ -16,12 +16,50 @@ Sections II and III.
 
 ```
 rf_in ─ fielo_fe ─ inj ─ fielo_ilro ─ ilro_out ─ fielo_pfd ─ fielo_cp ─ vctrl ─┬─ fielo_vco ─┐
-                          │ t[3:0]          └──────────── vco_out ─────────────┼─────────────┘
-                          └─ cnt (test_en) ─ fielo_count ─ sdo                 ├─ fielo_avg ─ vavg
-                                         fielo_slicer(vctrl, vavg, clk_s) ─ data ─ fielo_wake ─ wake
+                    │     │ t[3:0]          └──────────── vco_out ─────────────┼─────────────┘
+                    │     └─ cnt (test_en) ─ fielo_count ─ sdo                 ├─ fielo_avg ─ vavg (held by hold)
+                    │                    fielo_slicer(vctrl, vavg, clk_s) ─ data ─┐
+                    └─ fielo_sq ─ carrier ──────────────────────────────────────┴─ fielo_wake ─ wake
 fielo_bias: constant-gm currents (front end, pump), one PTAT plus CTAT reference for both ring tails, vref
 settle (from fielo_wake): holds the pump off, holds vctrl at vref and presets vavg through a follower
+hold (from fielo_wake): opens the average's resistor from the preamble's end to the word's end
 ```
+
+## Wake-up protocol
+
+In idle the ring runs free, the loop follows it, the average settles onto vctrl and the
+slicer decides on noise, so about half its idle decisions are 1. Two things keep that
+from waking the SoC. A squelch (`fielo_sq`) compares the envelope of the front end's
+output with a replica's level and raises `carrier` only while a tone is there: in idle
+that node carries a few mV of noise and the ring's own feedthrough, while -51 dBm puts
+over 100 mV on it. The correlator in `fielo_wake` counts a decision only while `carrier`
+was high at its clock edge, and it compares exactly one word a frame.
+
+A frame is at least N alternating bits (the preamble 10101010) followed by the word. The
+word begins with 0, so the preamble's final 0 and the word's first bit make the first
+00, and that is where the word starts. The L bits from there are compared once with the
+programmed word, with up to the allowed errors. A word that fails counts one in an 8-bit
+false wake-up counter and the search starts again. A run of nine or more alternating
+bits is a preamble followed by another station's word that begins with 1, whose bits
+are then let pass. From the N-th alternating bit to the word's last bit `hold` opens the
+average's resistor, so the threshold keeps the preamble's mean across runs of equal
+bits. `wake` stays high until `clear` or a reset; `clear` also runs the settle phase
+again.
+
+| setting | pins | values | default |
+|---|---|---|---|
+| word | `word[31:0]` | word[L-1:0], sent MSB first, beginning with 0 | `0000000F` (00001111, the specification's code) |
+| length L | `length[1:0]` | 8, 16, 24 or 32 bits | 8 |
+| allowed errors | `errors[1:0]` | 0 to 3 per copy, read as at most 1 | 0 |
+| alternating bits N | `alternating[2:0]` | 4 to 8 (4 + value; 5 to 7 read as 8) | 6 |
+| doubled word | `doubled` | the word twice back to back, each copy within the allowed errors | off |
+
+The allowed errors are capped at 1 at every length. Two DC-balanced 8-bit codes differ in
+an even number of bits, so two errors would let another station's code wake an 8-bit
+word, and a longer word may hold a code followed by the preamble byte, so the same holds
+there. The logic testbench shows both: an uncapped copy of the detector at two errors
+wakes on other codes' frames at every length. A preamble that lost its first bit after a
+long idle still has seven alternating bits, so it wakes the receiver at N up to 7.
 
 ## Results
 
@@ -214,7 +252,8 @@ together, which put the trim search back in the middle of its range (0100 at ff,
 | `make flow` | runs `fielo_logic` through the stock OpenROAD flow on sky130hd into `build/flow` and prints its routing violations, setup and hold slack at the slow and fast corners and its power at tt |
 | `make race` | the detector's race check at ff_cold with a 0.05 ns time step, into `doc/pll_race.md` |
 | `make crossings`, `make nodeset`, `make ramp`, `make vco-seeds` | the corner crossings, the runs from vctrl at 0 V and at vdd, the 1 ms supply ramp and the VCO over 30 seeds, each into its section of `doc/crossings.md` |
-| `make frames` | the preamble with frames that hold the longest runs of both polarities at tt, ss_hot and ff_cold, into `doc/frames.md` |
+| `make frames` | the preamble with frames that hold the longest runs of both polarities at tt, ss_hot and ff_cold, and the wake code at ff_cold with half the time step (`make frames-step`), into `doc/frames.md` |
+| `make words` | the preamble and a 32-bit word with runs of eight equal bits at tt and ff_cold, with the correlator set to that word, into `doc/frames.md` |
 | `make lock-range` | the ILRO's lock range against the source amplitude (25 to 300 mV) at the five corners, into `doc/curves.md` |
 | `make ber` | bit errors against input level and the long idle on the model at every corner, into `doc/curves.md` |
 
@@ -232,7 +271,7 @@ stands in `signoff/pending`, which CI prints.
 | path | contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, and the top `fielo_rx` in `ip/rx.spice` |
-| `rtl/` | the wake detector, the test-mode counter and their top `fielo_logic` in SystemVerilog, with the d_cosim wrappers |
+| `rtl/` | the correlator, the test-mode counter and their top `fielo_logic` in SystemVerilog, with the d_cosim wrappers |
 | `benches/` | ngspice decks, and the logic's self-checking testbench and reset test; `benches/include/` holds the trim search and the whole-receiver netlist they share |
 | `fielo/` | the bench driver, the waveform measurements, the logic's and the flow's runners and the datasheet generator (Python) |
 | `flow/` | the OpenROAD flow's configuration and constraints for `fielo_logic` |
@@ -272,7 +311,10 @@ devices, which the driver places in the run's copy of the cell netlist (ngspice'
 
 The driver fails a run whose operating point fell back to a transient one, and keeps
 trtol at 7 where XSPICE instances would lower it. `--define NAME=VALUE` fills a
-deck's `@NAME@` (the frame of `rx_frame`, the ramp of `startup`), and `--line` adds
+deck's `@NAME@` (the frame of `rx_frame`, the ramp of `startup`) or replaces the default
+of an `@NAME=DEFAULT@` (the stop time and maximum step of `rx_frame`), `--define
+'WAKE=word=HEX length=N ...'` sets the correlator's pins, which are otherwise tied to
+their defaults, and `--line` adds
 a netlist line to the run's copy of a deck (the `.ic` of the runs that start from a
 rail).
 
@@ -281,13 +323,15 @@ rail).
 The tester trims each die once at 27 C and 1.8 V and then holds the code. With
 `test_en` high, the ILRO's `cnt` output runs `fielo_count`, which counts its edges
 while the 20 us gate is high (the gate reaches the count domain through two flops) and
-shifts the 12-bit count out on `sdo`, MSB first.
+shifts the 12-bit count out on `sdo`, MSB first, followed by the 8-bit false wake-up
+counter.
 
 1. Raise `test_en` and assert `rst_n` once at power-up.
 2. Set `t[3:0]` (t3 is the MSB), raise the gate for exactly 20 us and lower it while
    `sclk` runs.
 3. The count loads on the third `sclk` edge after the gate falls, which puts its MSB
-   on `sdo`, and the next 11 edges shift out the rest. The frequency is the count divided by 20 us, so one
+   on `sdo`, and the next 11 edges shift out the rest (the next 8 give the false wake-up
+   counter, which a tester that reads 12 bits can ignore). The frequency is the count divided by 20 us, so one
    count is 50 kHz, well inside the trim step of about 1.3 MHz.
 4. The count clears itself when the next gate rises, so no reset is needed between
    codes. The next code can be set and its gate raised as soon as the previous count
