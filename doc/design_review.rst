@@ -230,6 +230,125 @@ first reading and D11 to D14 from the second.
        by ``vco_low``.
      - ``signoff run`` on both configurations (check ``faults``).
 
+Review of the built specification and of the work beyond it
+-----------------------------------------------------------
+
+Once every locked row was met, the receiver was read as a wake-up receiver in an SoC
+(netlists, logic, records, and whole-receiver runs with frames, corners, levels and
+supplies that no bench of the project used), and the plan for the work beyond the
+specification was reviewed once more. D15 to D22 come from the first reading and D23 to
+D27 from the second. D19, D20, D26 and D27 concern the injection and the model's lock
+edges, which later work takes on; they stand below with what covers them today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D15
+     - Any die in idle: the slicer decides on noise (46 to 52 % ones at zero
+       offset on the model), and the sliding 16-bit match would fire about 7.6 times
+       a second.
+     - blocker
+     - A squelch (``fielo_sq``), a carrier detect on the front end's output, passes
+       decisions to the correlator only while a tone is there; the false-wake rate is
+       computed from measured idle statistics and the correlator's combinatorics.
+     - Rows ``squelch_idle_margin`` and ``squelch_signal_margin`` at every corner
+       and over 30 seeds at tt; ``rx_idle`` at ss_hot (rows
+       ``rx_idle_squelch_margin``, ``rx_idle_carrier``); rows
+       ``false_wakes_day_worst`` and ``false_wakes_day_default`` on the model bench at
+       every corner.
+   * - D16
+     - Other traffic forms the wake code across a frame boundary (34 of the 70
+       balanced codes are exposed).
+     - serious
+     - The correlator is frame-aligned: the word starts at the first repeated bit
+       after the alternating bits and is compared once.
+     - ``logic_tb``: every ordered pair of other balanced codes, back to back with
+       their preambles, against each word that begins with 0, at every alternating
+       setting from 4 to 8 and at the largest allowed errors, none waking (row
+       ``logic_bench_failures``).
+   * - D17
+     - After a long idle at the drift limit the first preamble bit is lost and the
+       wake is missed (model, 39.5 MHz, -20 mV of offset).
+     - serious
+     - A preamble that lost its first bit still has seven alternating bits, and the
+       default needs six.
+     - ``make ber``'s long idle (row ``idle_wake``), and ``logic_tb``'s wake frame
+       with its first bit flipped at every setting up to seven bits.
+   * - D18
+     - The average droops about 30 mV over 0000 at ff_cold, so a longer word with
+       runs would fail.
+     - serious
+     - ``hold`` opens the average's resistor from the alternating bits' end to the
+       word's end (a transmission gate in ``fielo_avg``).
+     - Rows ``hold_step`` and ``hold_drift`` (``settle``, at most 2 mV over 128 us);
+       ``make words``: a 32-bit word with runs of eight at tt and ff_cold.
+   * - D19
+     - Transistors lose bits at -56 dBm at tt where the model decodes to -61 dBm;
+       the ring's lower lock edge is weak.
+     - serious
+     - Complementary or second-node injection, and lock edges in the model (later
+       work).
+     - Not covered yet: ``crossing-ilro-lock-30`` stands in ``signoff/pending``.
+   * - D20
+     - At -15 dBm at ss_cold the loop falls to 0 V on every 30 MHz bit.
+     - serious
+     - An injection bounded at high input (later work).
+     - Not covered yet; nothing above -45 dBm runs in CI.
+   * - D21
+     - Decisions move by up to 11 mV with the time step.
+     - minor
+     - Margins are quoted net of half the ripple; one run at ff_cold with a
+       0.125 ns step beside the 0.25 ns one.
+     - ``make frames-step`` (part of ``make frames``, ``doc/frames.md``).
+   * - D22
+     - The datasheet named a folder of the machine that made it.
+     - minor
+     - The generator names the run and the run folder as the clone names it.
+     - ``tests/test_datasheet.py``.
+   * - D23
+     - A match on the preamble's last bits cannot say where the word starts, and a
+       traffic code beginning with 1 carries the alternation on.
+     - serious
+     - The word starts at the first repeated bit (a 0) after at least N alternating
+       bits; a run of nine or more is a preamble followed by another station's word,
+       whose bits are let pass.
+     - ``logic_tb``'s traffic case against a reference that takes the alignment from
+       the stimulus.
+   * - D24
+     - A squelch on vctrl would see up to 40.7 mV of pump ripple, and a short idle
+       check cannot fail.
+     - serious
+     - The squelch is a carrier detect on the front end's output, which carries no
+       pump ripple; its bar is a window at every corner, and the idle run prints a
+       margin.
+     - As D15.
+   * - D25
+     - With two allowed errors 16 of the other 69 codes wake an 8-bit word.
+     - serious
+     - The allowed errors are capped at 1 at every length, because a longer word may
+       hold a code and the preamble byte; the false-wake rows take the worst setting
+       the pins allow.
+     - ``logic_tb`` (an uncapped copy at two errors wakes on traffic at every
+       length); ``false_wakes_day_worst``.
+   * - D26
+     - A 3 dB grid cannot show a 2 dB agreement of sensitivities.
+     - serious
+     - Bisection of both views to 0.5 dB (later work, ``make sensitivity``).
+     - Not covered yet.
+   * - D27
+     - The VCO copies the ring's loading and would drift from a changed ILRO.
+     - serious
+     - Every injection device added to the ring gets its off copy in the VCO
+       (later work).
+     - Not covered yet; the ring's injection is unchanged here, so ``vco_low``,
+       ``vco_high`` and the settle rows hold as before.
+
 Suspected, not shown
 --------------------
 
