@@ -362,10 +362,10 @@ Suspected, not shown
      - ``make ramp`` (``doc/crossings.md``): bias settled at the ramp's end and lock
        0.054 us after it at worst. ``startup`` covers the 10 us ramp in CI.
    * - False wakes in a long idle
-     - ``make ber``: no match of the preamble and wake code in any of the sixty 1 ms
-       idles (row ``idle_false_wakes``). With the offset near 0 mV about half the idle
-       decisions are 1, so random decisions would match once in 65,536 bits, about
-       7.6 times a second, a rate that 1 ms runs cannot show.
+     - Shown (D15). The squelch keeps idle decisions from the correlator, and the
+       model bench computes the false wake-ups a day (rows ``false_wakes_day_worst``
+       and ``false_wakes_day_default``); ``make ber``'s long idle (row
+       ``idle_false_wakes``).
    * - Phase margin of the second front-end stage with a 150 to 250 fF input node
      - ``fe_loop`` reports each stage's margin with the ILRO as its load.
    * - StrongARM input pair near Vtn at the low end of vctrl at ss_cold
