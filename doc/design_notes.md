@@ -701,3 +701,11 @@ schematic with the ILRO extracted, before commit 3b39b4a):
   comparison's 0.1 us average moved by 0.9 mV rms there, so 5 sigma of it (4.6 mV) is more
   than the squelch bench's idle noise term at ss_hot (3.3 mV). The bench's idle margin at
   ss_hot (14.8 mV) still holds with the larger figure.
+- The offset's 3 sigma is counted over 30 seeds at tt only (rows
+  `squelch_idle_margin_mismatch` and `squelch_signal_margin_mismatch`), because 150 seeds
+  at the five corners would cost CI about 65 core-minutes. The corner rows run on nominal
+  devices and do not subtract it. At tt the idle margin's sigma over the seeds was 2.3 mV
+  (mean - 3 sigma 5.44 mV), and 30 seeds run once at ss_cold gave 4.86 mV for the idle
+  margin and 16.0 mV for the signal margin (`signoff sim ... squelch --corner ss_cold`,
+  commit f5d255c). Taking the tt 3 sigma (6.9 mV) from each corner's nominal margins still
+  leaves at least 4.5 mV on the idle side (ff_cold) and 7.5 mV on the signal side (ss_hot).
