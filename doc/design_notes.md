@@ -327,10 +327,10 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   bits) it woke on 2448 bursts at 16 bits and 34 at 24 and at 32.
 - The 45-bit input vector of `wake_cosim` built, but in a scratch ngspice deck settle never
   rose: the shim that `vlnggen` generates sets and reads a port's bits as `1 << bit`,
-  which fails above bit 31. The inputs are now two vectors of 13 and 32 bits. Verilator
-  lists the narrower one first, so an instance lists the same 45 nodes in the same
-  order, and the deck woke on an 8-bit and a 32-bit word and stayed low with one bit of
-  the 32-bit word flipped.
+  which fails above bit 31. The inputs were split into vectors of 13 and 32 bits, and the
+  deck woke on an 8-bit and a 32-bit word and stayed low with one bit of the 32-bit word
+  flipped. Because a 32-bit port still relies on `1 << 31`, the wrapper now takes the
+  controls in 13 bits and the word as two 16-bit ports (section "Benches and simulator").
 - The new logic did not fit the 80 x 80 um die: global placement stopped at 106 %
   utilisation (4.2k um^2 of cells, half of it flops). The die is now 112 x 112 um, and
   the routed design area is 5638 um^2 (56 %).
@@ -344,6 +344,12 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   as long on the bench's loop as on the detector. Four copies of the detector now listen
   beside the top with 5 to 8 alternating bits, so one stream covers the five settings,
   and `logic_tb` takes under four minutes (3 min 42 s in `signoff sim`, beside the flow).
+- The correlator's Python reference (`fielo/correlator.py`), written from the first rule,
+  showed the same hole: streaming every ordered pair of the other 69 balanced codes, each
+  behind its preamble, against each of the 35 balanced 8-bit words that begin with 0, 12
+  words woke with no errors allowed at four alternating bits and 10 at seven or eight.
+  The reference now takes the RTL's rule, a 1 that lengthens the run past eight bits lets
+  the next word pass, and its tests stream the same pairs.
 
 ## Model
 
@@ -386,6 +392,11 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   are a longer preamble from the sender (the match ignores what comes before its 16
   bits), a match that leaves out the first preamble bit (twice the false-wake rate),
   or a tighter drift budget.
+  The frame-aligned correlator mends it, because at its default it starts the word
+  after six alternating bits, and a preamble that lost its first bit still holds seven.
+  With the correlator's reference at its default pins behind the squelch, all twelve
+  cases woke at all five corners (`make ber` on commit e50d736), although the first bit
+  at 39.5 MHz and -20 mV is still decided 0 (-12.2 to -15.1 mV).
 - In the idle the slicer decides on noise when its offset is within a few mV of zero:
   vctrl - vavg has 1.8 to 3.8 mV rms over the second half of the idle, and at 0 mV of
   offset 46 to 52 % of the idle decisions were 1. No 1 ms run matched the preamble and
@@ -393,12 +404,48 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   7.6 times a second at 500 kb/s. At -20 and +20 mV every idle decision was 0 or 1
   respectively, so none can match. The wake-word correlator planned for later is the
   remedy, as the architecture already says.
+  The squelch now keeps those decisions from the correlator. In the same runs behind
+  the squelch, only the two decisions during the 35 MHz lead counted, and no case woke
+  before its frame.
 - The bit-error sweep shows no errors in 4000 bits from -45 down to -57 dBm at every
   corner, with the decision margin almost unchanged (21 to 28 mV), because the noise
   estimate is small beside the loop's own ripple and intersymbol memory. Errors start
   where the injected tone no longer locks the ring to both tones: at -59 dBm at ff_hot
   (166 of 4000) and ff_cold (1), at -61 dBm at tt (432), and at -63 dBm at the ss
   corners. Below that the ring is unlocked and the counts are not monotonic with level.
+- Since the squelch loads inj, the model bench's front-end gain at tt fell from 41.81
+  to 40.41 dB at 30 MHz and from 40.95 to 39.34 dB at 40 MHz (`signoff sim` of `model`
+  at tt before and after the merge), and the errors start about 2 dB higher. In
+  `make ber` on commit e50d736 the first errors came at -59 dBm at tt (91 of 4000),
+  ff_cold (214) and ff_hot (127), and at -61 dBm at the ss corners (181 and 355).
+  Every corner still decoded every bit from -45 to -57 dBm.
+
+- The false-wake rate is a bound, not a count, because no run can show one wake a day.
+  A wake needs a stretch of N + L decisions (N + 2L when doubled) that are all passed
+  by the squelch, whose bits are N alternating bits ending in 0 followed by a word that
+  passes. The model bench takes p(1) and the correlation of its idle decisions (4 ms of
+  noise alone, the ring at its own free-running frequency) over the slicer offset swept
+  to +/-15 mV, and treats them as a two-state Markov chain. It adds the pump's ripple,
+  measured on the transistor loop locked at 30 and 40 MHz, once as a further offset (the
+  phase at the decisions hardly moves) and once drawn at random for each decision (the
+  phase moves fast). The worst pins are then an 8-bit word, four alternating bits, one
+  allowed error and one copy, with the word that the chain matches most often. The
+  squelch passes a decision only while the amplitude at inj is above its release level,
+  and once carrier is high it stays high only while that holds, so hysteresis makes a
+  pass stick from one decision to the next only as far as the noise itself does. Every
+  decision of the stretch is therefore taken against release, with the noise at 5 sigma
+  below it (the squelch's idle-margin row), which gives 2.9e-7 a decision for any die
+  that meets the row. The envelope's pole (1.1 MHz at tt) forgets the noise within a
+  bit, so the passes are independent (7e-7 correlation one decision apart).
+- With `signoff sim` of `model` at tt on commit 65d17d9 (blocks schematic, ILRO
+  extracted), the idle decisions spread by 1.8 mV rms with a correlation of 0.01 from
+  one to the next. The worst pins gave 1.6e-70 false wakes a day, with the word
+  00000000 at -1.25 mV of offset (p(1) = 0.24), and the defaults gave 6.8e-86. The
+  squelch alone keeps the rate below 1.3e-68 a day at the worst pins, whatever the
+  decisions do. The ripple of the locked transistor loop was 2.2 mV peak to peak,
+  whereas the whole-receiver runs read up to 21.9 mV at tt in a window around each
+  decision of a frame. The idle ripple with the ring itself as the reference was not
+  simulated, and it can change only the decisions' part of the bound.
 
 ## Benches and simulator
 
