@@ -52,7 +52,8 @@ def test_coin_flips_match_as_counted_by_hand():
     assert falsewake.match_probability(Settings(), COIN) == pytest.approx(2 ** -14)
     assert falsewake.match_probability(WORST, COIN) == pytest.approx(8 * 2 ** -12)
     assert falsewake.match_probability(Settings(doubled=1), COIN) == pytest.approx(2 ** -22)
-    assert falsewake.match_probability(Settings(doubled=1, errors=1), COIN) == pytest.approx(64 * 2 ** -22)
+    # the first copy has 7 free bits (8 ways within one error), the second 8 (9 ways)
+    assert falsewake.match_probability(Settings(doubled=1, errors=1), COIN) == pytest.approx(72 * 2 ** -22)
     assert falsewake.match_probability(Settings(word=0x8F), COIN) == 0
 
 
