@@ -58,11 +58,20 @@ class Outcome(NamedTuple):
         return min(self.failed, COUNTER_LIMIT)
 
 
-def copy_passes(bits, pattern, allowed):
-    """One copy of the word: the first bit exact, at most `allowed` mismatches in the rest."""
-    if bits[0] != pattern[0]:
+# a preamble is eight alternating bits, so a run that a 1 lengthens past it opens another
+# station's word (ours begin with 0)
+PREAMBLE_BITS = 8
+
+
+def copy_passes(bits, pattern, allowed, first=True):
+    """One copy of the word: at most `allowed` mismatches, and the word's own first bit exact.
+
+    The second copy of a doubled word has no exact bit: its first bit is an ordinary one.
+    """
+    if first and bits[0] != pattern[0]:
         return False
-    return sum(bit != expected for bit, expected in zip(bits[1:], pattern[1:])) <= allowed
+    start = 1 if first else 0
+    return sum(bit != expected for bit, expected in zip(bits[start:], pattern[start:])) <= allowed
 
 
 def detect(stream, settings=Settings()):
@@ -73,7 +82,7 @@ def detect(stream, settings=Settings()):
     """
     pattern = settings.pattern
     size = settings.bits * settings.copies
-    previous, run, word = None, 0, None
+    previous, run, word, skip = None, 0, None, 0
     failed = 0
 
     for index, item in enumerate(stream):
@@ -88,7 +97,14 @@ def detect(stream, settings=Settings()):
         # a decision that does not count re-arms, and cuts a word short
         if not counted:
             failed += word is not None
-            previous, run, word = None, 0, None
+            previous, run, word, skip = None, 0, None, 0
+            continue
+
+        # another station's word passes by, and the search starts again after it
+        if skip:
+            skip -= 1
+            if not skip:
+                previous, run = None, 0
             continue
 
         if word is not None:
@@ -96,7 +112,8 @@ def detect(stream, settings=Settings()):
             if len(word) < size:
                 continue
             copies = [word[start:start + settings.bits] for start in range(0, size, settings.bits)]
-            if all(copy_passes(copy, pattern, settings.allowed) for copy in copies):
+            if all(copy_passes(copy, pattern, settings.allowed, first=number == 0)
+                   for number, copy in enumerate(copies)):
                 return Outcome(index, failed)
             failed += 1
             previous, run, word = None, 0, None
@@ -107,6 +124,9 @@ def detect(stream, settings=Settings()):
             run = 1
         elif bit != previous:
             run += 1
+            if bit == 1 and run > PREAMBLE_BITS:
+                skip = size - 1
+                continue
         elif bit == 0 and run >= settings.run:
             word = [bit]
             continue

@@ -81,10 +81,14 @@ def match_probability(settings, chain):
             following = {}
             for (previous, mismatches), value in states.items():
                 for bit in (0, 1):
-                    # the word starts on a repeated 0, and each copy's first bit is exact
-                    if position == 0 and (bit != expected or (copy == 0 and bit != 0)):
+                    # the word starts on a repeated 0 and its first bit is exact; a second
+                    # copy's first bit is an ordinary one
+                    if position == 0 and copy == 0 and (bit != 0 or bit != expected):
                         continue
-                    count = 0 if position == 0 else mismatches + (bit != expected)
+                    if position == 0:
+                        count = 0 if copy == 0 else int(bit != expected)
+                    else:
+                        count = mismatches + (bit != expected)
                     if count > settings.allowed:
                         continue
                     key = (bit, count)

@@ -54,7 +54,7 @@ def test_a_lost_first_preamble_bit_leaves_a_run_of_seven():
 
 def test_a_short_run_restarts_and_a_repeated_one_never_starts_a_word():
     assert run((1, 0, 1, 0, 1) + WAKE_CODE).wake is None
-    assert run(PREAMBLE + (1,) + (1, 0, 1, 0, 1, 0, 1, 0) + WAKE_CODE).wake == 24
+    assert run((1, 0, 1, 0, 1, 0, 1, 1) + PREAMBLE + WAKE_CODE).wake == 23
 
 
 def test_allowed_errors_wake_and_one_more_does_not():
@@ -77,7 +77,9 @@ def test_doubled_needs_both_copies():
     assert run(PREAMBLE + WAKE_CODE + WAKE_CODE, settings).wake == 23
     assert run(PREAMBLE + WAKE_CODE + (0, 1, 0, 0, 1, 1, 1, 1), settings).wake == 23
     assert run(PREAMBLE + WAKE_CODE + (0, 1, 1, 0, 1, 1, 1, 1), settings) == (None, 1)
-    assert run(PREAMBLE + WAKE_CODE + (1, 0, 0, 0, 1, 1, 1, 1), settings) == (None, 1)
+    # only the word's own first bit is exact; the second copy's first bit is an ordinary one
+    assert run(PREAMBLE + WAKE_CODE + (1, 0, 0, 0, 1, 1, 1, 1), settings).wake == 23
+    assert run(PREAMBLE + WAKE_CODE + (1, 1, 0, 0, 1, 1, 1, 1), settings) == (None, 1)
     assert run(PREAMBLE + WAKE_CODE, settings) == (None, 0)
 
 
@@ -159,11 +161,32 @@ def test_other_balanced_traffic_never_wakes_the_wake_code_at_one_error(alternati
     assert run(bits + list(PREAMBLE + WAKE_CODE), settings).wake == len(bits) + 15
 
 
-def test_traffic_that_continues_the_alternation_can_hold_another_word():
-    # 10000111 carries the preamble's alternation two bits further, so its 00 starts a
-    # word that runs into the next preamble and reads 00011110 exactly
+def test_a_run_past_the_preamble_lets_another_word_pass():
+    # 10000111 carries the preamble's alternation on, and its 00 would start a word that
+    # runs into the next preamble and reads 00011110 exactly; the 1 that makes the run nine
+    # bits long lets that word pass instead
     settings = Settings(word=word_of((0, 0, 0, 1, 1, 1, 1, 0)))
-    assert run(PREAMBLE + (1, 0, 0, 0, 0, 1, 1, 1) + PREAMBLE, settings).wake == 17
+    assert run(PREAMBLE + (1, 0, 0, 0, 0, 1, 1, 1) + PREAMBLE, settings) == (None, 0)
+    # and the search starts again after it, so the next frame is found
+    other = (0, 0, 0, 1, 1, 1, 1, 0)
+    bits = PREAMBLE + (1, 0, 0, 0, 0, 1, 1, 1) + PREAMBLE + other
+    assert run(bits, settings).wake == len(bits) - 1
+    # a doubled word lets 2L - 1 bits pass
+    doubled = Settings(word=word_of(other), doubled=1)
+    bits = PREAMBLE + (1, 0, 0, 0, 0, 1, 1, 1) * 2 + PREAMBLE + other * 2
+    assert run(bits, doubled).wake == len(bits) - 1
+
+
+@pytest.mark.parametrize("alternating", [0, 4])
+def test_other_balanced_traffic_never_wakes_any_word_at_one_error(alternating):
+    words = [code for code in BALANCED if code[0] == 0]
+    assert len(words) == 35
+    for word in words:
+        settings = Settings(word=word_of(word), errors=1, alternating=alternating)
+        traffic = frames_of_every_ordered_pair([code for code in BALANCED if code != word])
+        bits = [bit for code in traffic for bit in PREAMBLE + code]
+        assert run(bits, settings).wake is None, word
+        assert run(bits + list(PREAMBLE + word), settings).wake == len(bits) + 15, word
 
 
 def test_two_errors_would_let_traffic_wake_an_eight_bit_word(monkeypatch):

@@ -271,6 +271,13 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   now takes about 26 s.
 - At ff_cold and ff_hot the decisions turn from 0 to 1 more than once near the offset
   (five and three turns), so the offset there (7.8 mV) is read at the last turn.
+- The held threshold's transmission gate was first 1/0.15 um a side. A DC scan of the
+  pair at ss, 0 C and 1.62 V gave 190 kohm at 0.9 V, where both devices are near
+  threshold, which would have lengthened the average's time constant by a fifth. At
+  4/0.15 um it is 69 kohm there. The `settle` bench then gave a step of at most
+  0.46 mV as the gate opens (ff_hot) and a drift of at most 0.18 mV over a 128 us hold
+  with the input 140 to 158 mV away (ff_cold), against 2 mV for each (schematic,
+  `signoff sim` at the five corners).
 
 ## Logic
 
@@ -297,17 +304,52 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   parasitics: 1.50 uW at 1.8 V in receive mode (clk_s at 500 kHz, data at most once a
   bit, cnt and sclk still), about a quarter of it in the clk_s tree. That is 0.83 uA
   against the 0.5 uA first budgeted, and row 7 now carries it as its estimate.
-- The frame-aligned correlator's reference model (`fielo/correlator.py`) lets other
-  traffic wake some words with no errors allowed. A code that begins with 10 carries
-  the preamble's alternation two bits further, so its first 00 starts a word inside
-  the code, and that word runs on into the next preamble. For example, 10000111
-  followed by a preamble reads 00011110 exactly. We streamed every ordered pair of the
-  other 69 balanced codes, each behind its preamble, against each of the 35 balanced
-  8-bit words that begin with 0. With no errors allowed 12 words woke at four
-  alternating bits and 10 at seven or eight, and with one error 16 and 10. The wake
-  code 00001111 never woke, at any alternating setting. The rules alone do not make
-  every word safe, so either the datasheet lists the safe words or the rule that
-  starts a word must change. This is not mended here.
+- The frame-aligned correlator first started its word at the first repeated 0 after at
+  least N alternating decisions, however long the run. Other traffic then woke it: a code
+  that begins with 1 carries on the preamble's alternation, and its first 00 starts a word
+  two or more bits late, which reads the code's tail and the next preamble's head. For
+  example the word 00011110 woke on the frame 10000111 followed by a preamble, with no
+  error. The traffic case of `logic_tb` failed 7680 checks with that rule (commit 2713262
+  with the rule put back, Icarus), and a scratch Python model of it woke 10 to 13 of the
+  35 words at 1 error, depending on N. Our words begin with 0, so a 1 that lengthens the
+  run past eight bits can only be a preamble followed by another station's word. The
+  detector now lets that word pass (L - 1 more bits, 2L - 1 when doubled) and re-arms
+  with no previous bit. With that rule the 821 100 pair and setting checks pass, and the
+  copy of the detector without the cap wakes at 2 errors exactly on the frames that the
+  stimulus puts 2 bits from the word, so it stays aligned to the frames. The price is
+  that two counted alternating decisions ahead of the preamble (10 before 10101010) make
+  the frame look like such a pair, and it is lost. With the squelch the carrier rises
+  only once the signal is there, so decisions ahead of the preamble should not count.
+- Two allowed errors let other traffic wake the receiver at every length, so the cap
+  stays at one error. The uncapped copy in `logic_tb` woke on 12 other codes for each of
+  the 7 eight-bit words tried (10 500 bursts). For words built from a code and the
+  preamble byte (code + 10101010, then 00001111, then the preamble again for 24 and 32
+  bits) it woke on 2448 bursts at 16 bits and 34 at 24 and at 32.
+- The 45-bit input vector of `wake_cosim` built, but in a scratch ngspice deck settle never
+  rose: the shim that `vlnggen` generates sets and reads a port's bits as `1 << bit`,
+  which fails above bit 31. The inputs were split into vectors of 13 and 32 bits, and the
+  deck woke on an 8-bit and a 32-bit word and stayed low with one bit of the 32-bit word
+  flipped. Because a 32-bit port still relies on `1 << 31`, the wrapper now takes the
+  controls in 13 bits and the word as two 16-bit ports (section "Benches and simulator").
+- The new logic did not fit the 80 x 80 um die: global placement stopped at 106 %
+  utilisation (4.2k um^2 of cells, half of it flops). The die is now 112 x 112 um, and
+  the routed design area is 5638 um^2 (56 %).
+- Keeping the false-wake count's crossing timed needed clk_s and sclk out of separate
+  asynchronous clock groups, because a clock group cuts the path and an SDC false path
+  outranks a max delay. The crossing has a 20 ns datapath bound and no hold check (18.6
+  ns of slack at the slow corner), and `timing.tcl` reports it with the carrier and clear
+  ports. In receive mode the flow's power report gives 1.56 uW at tt (0.867 uA at 1.8 V,
+  `signoff sim` of `logic_flow`), against 1.50 uW before.
+- With one detector, the traffic case alone kept Icarus busy for over four minutes, about
+  as long on the bench's loop as on the detector. Four copies of the detector now listen
+  beside the top with 5 to 8 alternating bits, so one stream covers the five settings,
+  and `logic_tb` takes under four minutes (3 min 42 s in `signoff sim`, beside the flow).
+- The correlator's Python reference (`fielo/correlator.py`), written from the first rule,
+  showed the same hole: streaming every ordered pair of the other 69 balanced codes, each
+  behind its preamble, against each of the 35 balanced 8-bit words that begin with 0, 12
+  words woke with no errors allowed at four alternating bits and 10 at seven or eight.
+  The reference now takes the RTL's rule, a 1 that lengthens the run past eight bits lets
+  the next word pass, and its tests stream the same pairs.
 
 ## Model
 
@@ -414,6 +456,14 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
 
 ## Benches and simulator
 
+- The correlator's d_cosim wrapper first took all 45 inputs as one vector, and in
+  rx_short at tt (commit 70d9c07's circuits with the correlator's first cut) settle, hold
+  and wake never rose, so vctrl was never parked and 6 of 12 bits were right. ngspice's
+  Verilator shim sets an input bit with `1 << (msb - index)` on an int, which is wrong
+  for a port wider than 32 bits. The wrapper now takes the controls in a 13-bit vector
+  and the word as two 16-bit ports; Verilator keeps their declaration order, which the
+  bench driver's pin list follows. A logic-only deck then gave settle falling at 7 us,
+  hold from 22 to 42 us and wake at 42 us for the wake frame.
 - `option temp` given before `reset` is lost, because `reset` restores the deck's
   own `.temp`. The trim search sets the temperature after each `reset`.
 - Vectors made with `let` do not survive a new transient plot, so the search keeps
@@ -705,3 +755,11 @@ schematic with the ILRO extracted, before commit 3b39b4a):
   comparison's 0.1 us average moved by 0.9 mV rms there, so 5 sigma of it (4.6 mV) is more
   than the squelch bench's idle noise term at ss_hot (3.3 mV). The bench's idle margin at
   ss_hot (14.8 mV) still holds with the larger figure.
+- The offset's 3 sigma is counted over 30 seeds at tt only (rows
+  `squelch_idle_margin_mismatch` and `squelch_signal_margin_mismatch`), because 150 seeds
+  at the five corners would cost CI about 65 core-minutes. The corner rows run on nominal
+  devices and do not subtract it. At tt the idle margin's sigma over the seeds was 2.3 mV
+  (mean - 3 sigma 5.44 mV), and 30 seeds run once at ss_cold gave 4.86 mV for the idle
+  margin and 16.0 mV for the signal margin (`signoff sim ... squelch --corner ss_cold`,
+  commit f5d255c). Taking the tt 3 sigma (6.9 mV) from each corner's nominal margins still
+  leaves at least 4.5 mV on the idle side (ff_cold) and 7.5 mV on the signal side (ss_hot).
