@@ -151,10 +151,12 @@ devices).
   `signoff/pending` and not mended.
 - **Bias current.** The bias block draws 8.5 to 9.9 uA against its 8 uA budget, after
   the matched units were added.
-- **Wake after a long idle at the drift limit.** On the model, after 1 ms of idle with
-  the ring free-running at 39.5 MHz and -20 mV of slicer offset, the first preamble bit
-  is decided 0 and the wake is missed at every corner (`make ber`). It is listed in
-  `signoff/pending` and the design notes.
+- **Squelch offset at the corners.** The squelch's margins count its offset at 3 sigma
+  over 30 seeds at tt only; the other corners run on nominal devices (design notes,
+  "Squelch").
+- **Injection, lock edges and strong signals.** The review's findings on the ring's weak
+  lower lock edge, the model's symmetric lock range and the stall at -15 dBm at ss_cold
+  (D19, D20, D26, D27 in `doc/design_review.rst`) are not taken on here.
 
 ## Recorded sweeps
 
@@ -167,7 +169,9 @@ VCO over 30 seeds and the slow ramp ran on commit 2e7baf4, whose circuits are th
 (it changed only the trim search's last step, which finds the same codes). In all of them
 the ILRO is extracted and every other block is its schematic. The frames and rail starts
 ran with the wake detector before its settle-edge fix (design notes, "Logic"), which
-changes nothing for a preamble that starts at 10 us; they were not run again.
+changes nothing for a preamble that starts at 10 us. All of these ran before the squelch,
+the held threshold and the correlator joined the chain, and were not run again on it;
+only the time-step pair and the long words below were.
 
 - **Frames** (`make frames`, `doc/frames.md`): the preamble with 00001111 (the wake
   code), 11110000 and 01100110 at tt, ss_hot and ff_cold. Every frame was decided 16 of
@@ -208,13 +212,26 @@ changes nothing for a preamble that starts at 10 us; they were not run again.
   quenched the ring at 50.2 MHz while it still held lock, so that point is a miss
   (design notes, "ILRO, VCO and bias").
 - **Bit errors on the model** (`make ber`, in `doc/curves.md`): the model with its
-  parameters measured at each corner (blocks on the schematic, ILRO extracted), run on
-  commit edb9a50, with the noise estimate. There were no errors in 4000 random bits from
-  -45 down to -57 dBm at any corner, with a decision margin of 21 to 28 mV throughout.
-  Errors start where the tone no longer locks the ring: at -59 dBm at ff_hot (166 of
-  4000), at -61 dBm at tt and at -63 dBm at the ss corners. After 1 ms of idle no run
-  matched the wake code by chance, and the wake was missed only with the ring at 39.5
-  MHz and -20 mV of slicer offset, at every corner (open item above).
+  parameters measured at each corner (blocks on the schematic, ILRO extracted, the
+  squelch loading the front end), run on commit e50d736, with the noise estimate. There
+  were no errors in 4000 random bits from -45 down to -57 dBm at any corner. Errors
+  start where the tone no longer locks the ring: at -59 dBm at tt and the ff corners and
+  at -61 dBm at the ss corners, about 2 dB earlier than before the squelch, whose load
+  on the front end's output costs about 1.5 dB of gain. In the long idle the decisions
+  pass through the squelch model and the correlator at its default pins. All 60 cases
+  woke on their frame and none woke in the idle, including the ring at 39.5 MHz with
+  -20 mV of offset, where the first preamble bit is still decided 0 and the run of seven
+  alternating bits that is left is enough.
+- **Time step** (`make frames-step`, part of `make frames`, in `doc/frames.md`): the wake
+  code at ff_cold with the 0.25 ns maximum step and with 0.125 ns, on commit 235a5cf
+  (the squelch, held threshold and correlator in the chain, ILRO extracted). Both
+  decided 16 of 16 and raised wake. The smallest margin was 46.5 against 45.0 mV, and
+  net of half the ripple 38.5 against 42.0 mV.
+- **Long words** (`make words`, in `doc/frames.md`): the preamble and the 32-bit word
+  00FF35CA, which holds runs of eight 0s and eight 1s, with the correlator set to it, at
+  tt and ff_cold on commit 235a5cf. Both decided 40 of 40 and raised wake, with the
+  average held from 22 to 90 us. The smallest margin was 28.7 mV at tt (19.2 mV net of
+  half the ripple) and 37.2 mV at ff_cold.
 - **Detector race** (`make race`, `doc/pll_race.md`): the step at ff_cold on the final
   loop, with a 0.05 ns maximum step and with `pll_step`'s own 0.1 ns: vctrl stays within
   21.3 mV of its mean and 3.4 mV averaged over a 40 MHz period after the step, with no
