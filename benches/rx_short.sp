@@ -5,7 +5,7 @@ Vphase phase 0 PWL(@FSK start=10u bit=2u bits=101010100011 f0=30meg f1=40meg@)
 .control
 *@include benches/include/rx_trim.ctl
 
-tran 0.1n 34.5u 0 0.25n
+tran 0.1n 34.5u 0 @STEP=0.25n@
 meas tran idd_avg avg i(vdd) from=10u to=34u
 @SUPPLY from=10u to=34u@
 let idd_analog_ua = -idd_avg * 1e6

@@ -63,10 +63,11 @@ def measure_frame(path, frame, vdd, figures):
             margins.append((sign * difference, ripple, sign * (mean - average) - ripple / 2))
 
     release = measure.crossings(t, settle, threshold, rising=False)
-    # the squelch must open within the first bit and stay shut before the tone
+    # the squelch must open within the first bit and stay shut between settle and the tone
     carrier_rise = measure.crossings(t, carrier, threshold)
     carrier_rise = carrier_rise[carrier_rise > FIRST_BIT - 0.5 * BIT_TIME]
-    before = t < FIRST_BIT
+    # from the end of settle, before which the logic counts no decision
+    before = (t >= release[0] if release.size else t >= 0) & (t < FIRST_BIT)
     hold_rise = measure.crossings(t, hold, threshold)
     hold_fall = measure.crossings(t, hold, threshold, rising=False)
     found = {
