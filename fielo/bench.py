@@ -168,6 +168,8 @@ def main(argv=None):
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--define", action="append", default=[], metavar="NAME=VALUE",
                         help="fill the deck's @NAME@ placeholder, and set FIELO_NAME for its measurement")
+    parser.add_argument("--process-define", action="append", default=[], metavar="PROCESS:NAME=VALUE",
+                        help="as --define, only where the corner's process (SIGNOFF_PROCESS) is PROCESS")
     parser.add_argument("--line", action="append", default=[], metavar="TEXT",
                         help="a netlist line for this run's copy of the deck, such as an .ic")
     parser.add_argument("--post", help="the measurement module under fielo.post, if not the bench's own")
@@ -179,7 +181,15 @@ def main(argv=None):
             parser.error(f"--{key} is not given and its SIGNOFF_ variable is not set")
 
     defines = {}
-    for item in args.define:
+    items = list(args.define)
+    for item in args.process_define:
+        process, colon, define = item.partition(":")
+        key, equals, _ = define.partition("=")
+        if not colon or not process or not equals or not re.fullmatch(r"[A-Z][A-Z0-9_]*", key):
+            parser.error(f"--process-define takes PROCESS:NAME=VALUE with NAME in capitals, not {item!r}")
+        if process == os.environ.get("SIGNOFF_PROCESS"):
+            items.append(define)
+    for item in items:
         key, equals, value = item.partition("=")
         if not equals or not re.fullmatch(r"[A-Z][A-Z0-9_]*", key):
             parser.error(f"--define takes NAME=VALUE with NAME in capitals, not {item!r}")

@@ -164,3 +164,22 @@ def test_lock_cycles_and_time(tmp_path):
     write_lock(tmp_path / "late.txt", 5.5e-6)
     with pytest.raises(measure.MeasureError):
         lock.lock_time(tmp_path / "late.txt", 0.0)
+
+
+def test_a_process_define_applies_at_its_process_only(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_run(name, workdir, header, netlist, temp, vdd, timeout, defines, lines, post_name):
+        seen[name] = dict(defines)
+        return {}
+
+    monkeypatch.setattr(bench, "run", fake_run)
+    common = ["rx_short", "--dir", str(tmp_path), "--header", "h", "--netlist", "n", "--temp", "0", "--vdd", "1.98",
+              "--define", "FRAME=0011", "--process-define", "ff:STEP=0.125n"]
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert bench.main(common) == 0 and seen["rx_short"] == {"FRAME": "0011", "STEP": "0.125n"}
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert bench.main(common) == 0 and seen["rx_short"] == {"FRAME": "0011"}
+    for bad in ("STEP=0.125n", "ff:", ":STEP=1n", "ff:step=1n"):
+        with pytest.raises(SystemExit):
+            bench.main(common[:-1] + [bad])
