@@ -456,6 +456,18 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
 
 ## Benches and simulator
 
+- With the squelch, held threshold and correlator in the chain, rx_short at ff_cold decided
+  11 of 12 in a clean-clone CI run of b7f49a5 (0.25 ns maximum step): 0.93 us after the
+  step to the first 1 of 0011, vctrl fell by 200 mV just before the decision (-77.5 mV).
+  A rerun that wrote the ring's and the VCO's outputs and up and dn showed the ILRO
+  locked at exactly 25 ns throughout, and the VCO lagging it by 1.2 to 0.68 ns. At the
+  0.68 ns edge up rose, dn rose at the same time point as up was reset, and dn was never
+  reset itself, so it stayed high for a whole cycle and the loop slipped. That is the
+  detector's reset race near a whole cycle (review D3, and the pending pulse row at
+  ff_cold), met here because the changed chain moved the loop's phase at that instant.
+  The 0.25 ns step cannot resolve an edge that lands on the reset, which is why
+  `pll_step` already runs at 0.1 ns. rx_short now runs its fast-process corners with a
+  0.125 ns step (`--process-define ff:STEP=0.125n`); the detector itself is unchanged.
 - The correlator's d_cosim wrapper first took all 45 inputs as one vector, and in
   rx_short at tt (commit 70d9c07's circuits with the correlator's first cut) settle, hold
   and wake never rose, so vctrl was never parked and 6 of 12 bits were right. ngspice's
