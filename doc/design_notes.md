@@ -466,8 +466,11 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   detector's reset race near a whole cycle (review D3, and the pending pulse row at
   ff_cold), met here because the changed chain moved the loop's phase at that instant.
   The 0.25 ns step cannot resolve an edge that lands on the reset, which is why
-  `pll_step` already runs at 0.1 ns. rx_short now runs its fast-process corners with a
-  0.125 ns step (`--process-define ff:STEP=0.125n`); the detector itself is unchanged.
+  `pll_step` already runs at 0.1 ns. The same run at ff_cold with a 0.125 ns step decided
+  12 of 12 with no slip, the first 1 at +75.7 mV and the smallest margin 46.5 mV (`signoff
+  sim` on the circuits of b7f49a5, ILRO extracted). rx_short now runs its
+  fast-process corners with a 0.125 ns step (`--process-define ff:STEP=0.125n`); the
+  detector itself is unchanged.
 - The correlator's d_cosim wrapper first took all 45 inputs as one vector, and in
   rx_short at tt (commit 70d9c07's circuits with the correlator's first cut) settle, hold
   and wake never rose, so vctrl was never parked and 6 of 12 bits were right. ngspice's
