@@ -30,6 +30,8 @@ Vhold vctrl 0 {vhold}
 
 .save v(up) v(dn) i(vhold) i(vdd_pfd)
 
+* A 0.05 ns maximum step: at 0.25 ns the mean current near zero error moved by about
+* 0.06 uA from point to point and an edge near a whole cycle was lost at ff_cold
 .control
 set wr_singlescale
 set wr_vecnames
@@ -38,7 +40,7 @@ let point = 0
 foreach phase -0.95 -0.9 -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 -0.05 -0.01 -0.005 -0.002 0 0.002 0.005 0.01 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95
   alterparam phase=$phase
   reset
-  tran 0.05n 300n 0 0.25n
+  tran 0.01n 300n 0 0.05n
   set index = "$&point"
   echo "pfd_point $index $phase"
   wrdata pfd_cp_$index i(vhold) v(up) v(dn) i(vdd_pfd)

@@ -139,7 +139,9 @@ first reading and D11 to D14 from the second.
        locked edges at the fast corners (rows ``pll_stability`` and ``pll_slips``),
        ``pfd_cp`` (rows ``pfd_gain``, ``pfd_dead_zone``, ``pfd_range``,
        ``pfd_pulses``), and ``make race`` (``doc/pll_race.md``). The dead zone at
-       ss_cold and one missed pulse near a whole cycle at ff_cold are open. The same
+       ss_cold and one missed pulse near a whole cycle at ff_cold were the bench's
+       0.25 ns step; at 0.05 ns both rows are met at every corner (scratch runs on
+       564ea71, design notes, "Demodulator"). The same
        reset race slipped a cycle in ``rx_short`` at ff_cold at a 0.25 ns step once the
        squelch and correlator joined the chain, so ``rx_short`` runs its ff corners at
        0.125 ns (design notes, "Benches and simulator").

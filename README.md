@@ -107,9 +107,9 @@ and simulator"). The commits after it change documents and the datasheet.
 | PLL | vctrl overshoot on a 30/40 MHz step (`pll_step.overshoot_pct`) | at most 30 % | 27.6 % (ss_hot) | schematic loop, ILRO extracted for the trim |
 | PLL | cycles slipped on those steps (`pll_step.slips`) | 0 | 0 at every corner | schematic loop |
 | detector | gain near zero phase error (`pfd_cp.gain_ua_per_cycle`) | 7 to 13 uA/cycle | 7.54 (ss_cold) to 12.1 | schematic |
-| detector | dead zone (`pfd_cp.dead_zone_ns`) | at most 0.2 ns | 0.29 ns (ss_cold), **not met** | schematic |
+| detector | dead zone (`pfd_cp.dead_zone_ns`) | at most 0.2 ns | 0 ns at every corner at a 0.05 ns step (0.29 ns at ss_cold at 0.25 ns in CI 6c98a5c) | schematic, scratch runs on 564ea71 |
 | detector | usable range (`pfd_cp.range_cycles`) | at least 0.8 cycle | 0.8 (ss_cold) | schematic |
-| detector | wrong or missing pulses from -1 to +1 cycle (`pfd_cp.pulse_errors`) | 0 | 1 (ff_cold), **not met** | schematic |
+| detector | wrong or missing pulses from -1 to +1 cycle (`pfd_cp.pulse_errors`) | 0 | 0 at every corner at a 0.05 ns step (1 at ff_cold at 0.25 ns in CI 6c98a5c) | schematic, scratch runs on 564ea71 |
 | settle | vctrl - vref at the end of settle, from the operating point and from either rail | at most 5 mV | 2.70 mV | schematic |
 | settle | vavg - vctrl at release, the same starts | at most 5 mV | 1.38 mV; 2.38 mV over 30 seeds | schematic |
 | settle | follower loop phase margin (`settle.follower_pm_deg`) | at least 60 deg | 86.5 deg | schematic |
@@ -140,10 +140,10 @@ devices), the squelch 2.1 uA of it.
 
 ### Open items
 
-- **The detector's dead zone and one pulse.** The pulse-set detector's dead zone is
-  0.29 ns at ss_cold (limit 0.2 ns), and at ff_cold it misses one up pulse at +0.95
-  cycle, inside its blind zone near a whole cycle. Three detector designs were tried
-  (design notes, "Demodulator"). Both rows stand in `signoff/pending`.
+- **The detector's dead zone and one pulse.** Both misses of CI 6c98a5c came from the
+  detector bench's 0.25 ns step. At 0.05 ns the same detector has no dead zone and no
+  wrong pulse at any corner (design notes, "Demodulator"), so the bench now runs at that
+  step and both rows left `signoff/pending`. This has not yet been through a CI run.
 - **CI time.** CI 6c98a5c took 125 minutes, over the two-hour limit, with the squelch,
   the idle run and `rx_short`'s ff corners at 0.125 ns added, on a machine on which every
   bench ran about twice as long as in CI 8d6a8aa (64 minutes). `rx_idle` now starts with

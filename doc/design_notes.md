@@ -261,6 +261,19 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   vctrl at release (`signoff sim`, extracted ILRO). The same runs at the other corners,
   on seeds 1 and 2 and `rx_frame` at tt had not finished when this was written.
 
+- The pulse-set detector's two open rows came from the characteristic bench's 0.25 ns
+  maximum step, not from the circuit. At that step the mean pump current near zero error
+  moved by about 0.06 uA from point to point (at ss_cold +0.002 and -0.002 cycle both gave
+  -0.06 uA, and +0.01 cycle less than half the wide-range gain, so a 0.29 ns dead zone),
+  and at ff_cold the ref edge at +0.95 cycle was lost. The same circuit at a 0.025 ns step
+  (ss_cold and ff_cold) and at a 0.05 ns step (all five corners) gave a smooth, monotonic
+  current through zero, a dead zone of 0 ns and no wrong or missing pulse, with the gain
+  at 7.57 to 12.2 uA/cycle and the range at 0.8 to 0.9 cycle (`signoff sim` runs of
+  `pfd_cp` on 564ea71 with the deck's step changed, schematic). The bench now runs at
+  0.05 ns, about 6 minutes a corner against 1.5. The whole-receiver runs keep their
+  steps (0.25 ns, 0.125 ns at ff for `rx_short`), where the reset race near a locked edge
+  is still the integration's to resolve.
+
 ## Slicer
 
 - The offset bench first ramped over +/-30 mV with the whole-receiver step cap of
