@@ -12,6 +12,13 @@ BIT_TIME = 2e-6
 DECISION = 1e-6
 CHIRP_POINT = re.compile(r"^chirp_point\s+(\d+)\s+(\S+)\s*$")
 
+# The model's ring under a chirp: starting phases averaged, time step, rounds of the
+# edge fit, and the least edge it keeps as a share of the narrower one read
+READING_PHASES = 16
+READING_STEP = 0.1e-9
+READING_ROUNDS = 4
+EDGE_FLOOR = 0.1
+
 
 def dbm_to_peak(dbm, source=50.0):
     """Open-circuit peak voltage of a source that has dbm available into a matched load."""
@@ -75,19 +82,63 @@ def lock_span(t, out, level, start_frequency, rate, start, tolerance=LOCK_TOLERA
     return tone[low], tone[high - 1 + LOCK_WINDOW]
 
 
-def lock_fit(amplitudes, half_ranges):
-    """Half lock range proportional to the injected amplitude, by least squares through zero.
+def adler_chirp(free, below, above, start_frequency, rate, start, stop, phases=READING_PHASES, step=READING_STEP):
+    """(t, out) of the model's ring under a chirp, one column of out for each of phases starting phases.
 
-    Returns (half range at A_ref, A_ref), with A_ref the first amplitude. The ring's
-    span does not follow a steeper law at every corner (at ff_hot it narrowed from
-    100 to 150 mV), so no exponent is fitted.
+    The ring is Adler's as the model has it, pulled down as far as below and up as far
+    as above its free-running frequency.
     """
-    amplitudes = np.asarray(amplitudes, float)
-    half_ranges = np.asarray(half_ranges, float)
-    if amplitudes.size < 2 or np.any(amplitudes <= 0) or np.any(half_ranges <= 0):
-        raise measure.MeasureError("a lock fit needs two or more positive amplitudes and ranges")
-    slope = np.sum(amplitudes * half_ranges) / np.sum(amplitudes ** 2)
-    return float(slope * amplitudes[0]), float(amplitudes[0])
+    t = np.arange(0.0, stop, step)
+    tone = start_frequency + rate * np.maximum(t - start, 0.0)
+    psi = np.arange(phases) / phases
+    ring = np.zeros(phases)
+    cycles = np.empty((t.size, phases))
+    for index, frequency in enumerate(tone):
+        drive = np.sin(2 * np.pi * psi)
+        f_ring = free - drive * np.where(drive > 0, below, above)
+        cycles[index] = ring
+        ring = ring + f_ring * step
+        psi = psi + (f_ring - frequency) * step
+    return t, np.sin(2 * np.pi * cycles)
+
+
+def adler_readings(free, below, above, start_frequency, rate, start, stop, tolerance=LOCK_TOLERANCE):
+    """Mean lower and upper edge that lock_span reads from the model's ring under a chirp."""
+    t, out = adler_chirp(free, below, above, start_frequency, rate, start, stop)
+    found = []
+    for column in out.T:
+        try:
+            found.append(lock_span(t, column, 0.0, start_frequency, rate, start, tolerance))
+        except measure.MeasureError:
+            continue
+    if not found:
+        raise measure.MeasureError(f"the model's ring, {below / 1e6:.2f} MHz below and {above / 1e6:.2f} MHz "
+                                   "above its free-running frequency, never held the chirp")
+    low, high = np.mean(found, axis=0)
+    return float(low), float(high)
+
+
+def edge_fit(free, low, high, start_frequency, rate, start, stop, rounds=READING_ROUNDS):
+    """How far below and above free the model's ring must hold lock to read low and high under the same chirp.
+
+    lock_span reads an upward chirp's edges wide, because the ring is pulled in before
+    the tone reaches its lower edge and lets go after the tone passes its upper one. On
+    the model bench's chirp the model's own ring reads its upper edge about 2 MHz wide
+    and its lower edge about 1 MHz wide, give or take as much again with the beat's
+    phase at the edge. Each round moves the model's edges by what its mean reading over
+    the starting phases missed. Returns (below, above, worst miss of the last reading).
+    """
+    if not low < free < high:
+        raise measure.MeasureError(f"the lock range {low / 1e6:.2f} to {high / 1e6:.2f} MHz does not hold "
+                                   f"the free-running {free / 1e6:.2f} MHz")
+    below, above = free - low, high - free
+    floor = EDGE_FLOOR * min(below, above)
+    for _ in range(rounds):
+        read_low, read_high = adler_readings(free, below, above, start_frequency, rate, start, stop)
+        below = max(below + read_low - low, floor)
+        above = max(above + high - read_high, floor)
+    read_low, read_high = adler_readings(free, below, above, start_frequency, rate, start, stop)
+    return below, above, max(abs(read_low - low), abs(read_high - high))
 
 
 def plateaus(t, out, vctrl, level, step, count, settle, lead=0.0):

@@ -15,6 +15,7 @@ SOURCE = ROOT / "model" / "fielo_bb.va"
 
 # ILRO sweeps: source amplitudes behind 5 kohm, the tone held at 19 MHz and then swept to 57 MHz.
 # At tt the ring held lock over the whole 18 to 58 MHz sweep at 300 mV, so the fit is taken lower.
+# The model takes its lock edges at exactly these two amplitudes.
 AMPLITUDES = (0.1, 0.15)
 CHIRP_START = 19e6
 CHIRP_HOLD = 0.3e-6
@@ -124,17 +125,20 @@ def ring(corner):
     code, free, ratio, waves = ring_runs(corner, chirps)
     level = float(corner.vdd) / 2
     figures = {"trim_code": code, "ilro_free_mhz": free, "ilro_inj_ratio": ratio}
-    injected, half_ranges = [], []
-    for amplitude, (t, out) in zip(AMPLITUDES, waves):
+    parameters = {"ilro_f_free": free * 1e6}
+    for index, (amplitude, (t, out)) in enumerate(zip(AMPLITUDES, waves), 1):
         low, high = baseband.lock_span(t, out, level, CHIRP_START, CHIRP_RATE, CHIRP_HOLD)
+        below, above, miss = baseband.edge_fit(free * 1e6, low, high, CHIRP_START, CHIRP_RATE, CHIRP_HOLD,
+                                               CHIRP_STOP)
         millivolts = round(amplitude * 1e3)
-        figures[f"ilro_lock_low_{millivolts}mv_mhz"] = low / 1e6
-        figures[f"ilro_lock_high_{millivolts}mv_mhz"] = high / 1e6
-        injected.append(amplitude * ratio)
-        half_ranges.append((high - low) / 2)
-    lock_ref, amp_ref = baseband.lock_fit(injected, half_ranges)
-    figures.update({"ilro_lock_ref_mhz": lock_ref / 1e6, "ilro_amp_ref_mv": amp_ref * 1e3})
-    return int(round(code)), figures
+        figures.update({f"ilro_lock_low_{millivolts}mv_mhz": low / 1e6,
+                        f"ilro_lock_high_{millivolts}mv_mhz": high / 1e6,
+                        f"ilro_below_{millivolts}mv_mhz": below / 1e6,
+                        f"ilro_above_{millivolts}mv_mhz": above / 1e6,
+                        f"ilro_fit_miss_{millivolts}mv_mhz": miss / 1e6})
+        parameters.update({f"ilro_amp_{index}": amplitude * ratio, f"ilro_below_{index}": below,
+                           f"ilro_above_{index}": above})
+    return int(round(code)), figures, parameters
 
 
 def oscillator(corner, code):
@@ -253,7 +257,7 @@ def blocks(corner):
     fe = front_end(corner)
     figures.update({"fe_gain_30_db": 20 * np.log10(fe["fe_gain_30"]), "fe_gain_40_db": 20 * np.log10(fe["fe_gain_40"]),
                     "fe_noise_in_nv": fe["fe_noise_in_nv"]})
-    code, found = ring(corner)
+    code, found, ilro = ring(corner)
     figures.update(found)
     fit, found = oscillator(corner, code)
     figures.update(found)
@@ -267,8 +271,7 @@ def blocks(corner):
 
     parameters = {
         "fe_gain_30": fe["fe_gain_30"], "fe_gain_40": fe["fe_gain_40"],
-        "ilro_f_free": figures["ilro_free_mhz"] * 1e6, "ilro_lock_ref": figures["ilro_lock_ref_mhz"] * 1e6,
-        "ilro_amp_ref": figures["ilro_amp_ref_mv"] * 1e-3, "ilro_lock_exp": 1.0,
+        **ilro,
         "cp_gain": gain,
         "vco_v0": fit[0], "vco_f0": fit[1], "vco_k1": fit[2], "vco_k2": fit[3], "vco_k3": fit[4],
         "vco_v_low": fit[6], "vco_v_high": fit[7],

@@ -20,11 +20,15 @@ module fielo_bb(freq, amp, noise_i, noise_q, vctrl, vavg);
     parameter real fe_gain_30 = 60.0 from (0:inf);
     parameter real fe_gain_40 = 60.0 from (0:inf);
 
-    // fielo_ilro with the held trim code
+    // fielo_ilro with the held trim code: how far below and above its free-running
+    // frequency it holds lock, at two injected amplitudes
     parameter real ilro_f_free = 35e6 from (0:inf);
-    parameter real ilro_lock_ref = 10.5e6 from (0:inf);
-    parameter real ilro_amp_ref = 0.15 from (0:inf);
-    parameter real ilro_lock_exp = 1.0 from (0:inf);
+    parameter real ilro_amp_1 = 0.1 from (0:inf);
+    parameter real ilro_amp_2 = 0.15 from (ilro_amp_1:inf);
+    parameter real ilro_below_1 = 4e6 from (0:inf);
+    parameter real ilro_below_2 = 6e6 from (0:inf);
+    parameter real ilro_above_1 = 4e6 from (0:inf);
+    parameter real ilro_above_2 = 6e6 from (0:inf);
 
     // fielo_pfd and fielo_cp, pump current per cycle of phase error
     parameter real cp_gain = 10e-6 from (0:inf);
@@ -52,8 +56,23 @@ module fielo_bb(freq, amp, noise_i, noise_q, vctrl, vavg);
     // residuals near unity against the circuit's current tolerances.
     localparam real scale = 1e-6;
 
-    real f_in, gain, a_inj, n_i, n_q, f_lock, pull, psi, f_ilro;
+    real f_in, gain, a_inj, n_i, n_q, lock_below, lock_above, psi, drive, pull, f_ilro;
     real dv, f_vco, slope, error, i_cp;
+
+    // Half lock range at amplitude a: the power law through the two measured points
+    // between them, and in proportion to a (Adler) outside them
+    analog function real half_range;
+        input a, a1, a2, d1, d2;
+        real a, a1, a2, d1, d2;
+        begin
+            if (a <= a1)
+                half_range = d1 * a / a1;
+            else if (a >= a2)
+                half_range = d2 * a / a2;
+            else
+                half_range = d1 * pow(a / a1, ln(d2 / d1) / ln(a2 / a1));
+        end
+    endfunction
 
     analog begin
         // front end
@@ -63,10 +82,12 @@ module fielo_bb(freq, amp, noise_i, noise_q, vctrl, vavg);
         n_i = gain * V(noise_i);
         n_q = gain * V(noise_q);
 
-        // Adler ring, lock range from the injected amplitude
-        f_lock = ilro_lock_ref * pow(a_inj / ilro_amp_ref, ilro_lock_exp);
+        // Adler ring whose pull down reaches lock_below and whose pull up reaches lock_above
+        lock_below = half_range(a_inj, ilro_amp_1, ilro_amp_2, ilro_below_1, ilro_below_2);
+        lock_above = half_range(a_inj, ilro_amp_1, ilro_amp_2, ilro_above_1, ilro_above_2);
         psi = `M_TWO_PI * V(ilro_phase);
-        pull = (f_lock / a_inj) * ((a_inj + n_i) * sin(psi) - n_q * cos(psi));
+        drive = ((a_inj + n_i) * sin(psi) - n_q * cos(psi)) / a_inj;
+        pull = drive * (drive > 0 ? lock_below : lock_above);
         f_ilro = ilro_f_free - pull;
         I(ilro_phase) <+ scale * (ddt(V(ilro_phase)) - (f_ilro - f_in));
 

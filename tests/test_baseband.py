@@ -51,18 +51,37 @@ def test_lock_span_refuses_a_ring_that_never_locks():
         baseband.lock_span(t, out, 0.9, 20e6, 15e12, 0.3e-6)
 
 
-def test_lock_fit_is_proportional_to_the_amplitude():
-    ref, amp_ref = baseband.lock_fit([0.1, 0.15], [5e6, 7.5e6])
-    assert (ref, amp_ref) == pytest.approx((5e6, 0.1))
-    ref, _ = baseband.lock_fit([0.1, 0.2], [5e6, 8e6])
-    assert ref == pytest.approx((0.1 * 5e6 + 0.2 * 8e6) / (0.1 ** 2 + 0.2 ** 2) * 0.1)
+# the model bench's chirp
+CHIRP = (19e6, 38e6 / 2.4e-6, 0.3e-6, 2.7e-6)
 
 
-def test_lock_fit_needs_two_positive_points():
-    with pytest.raises(measure.MeasureError):
-        baseband.lock_fit([0.1], [5e6])
-    with pytest.raises(measure.MeasureError):
-        baseband.lock_fit([0.1, 0.2], [5e6, 0])
+def test_the_model_ring_locks_only_between_its_own_edges():
+    for tone, locked in ((31.5e6, True), (30.5e6, False), (42.5e6, True), (43.5e6, False)):
+        t, out = baseband.adler_chirp(35e6, 4e6, 8e6, tone, 0.0, 0.0, 3e-6)
+        assert out.shape == (t.size, baseband.READING_PHASES)
+        for column in out.T:
+            edges = measure.crossings(t, column, 0.0)
+            edges = edges[edges > 1.5e-6]
+            ring = (edges.size - 1) / (edges[-1] - edges[0])
+            assert (abs(ring - tone) < 0.05e6) == locked
+
+
+def test_a_fast_chirp_reads_the_edges_wide():
+    low, high = baseband.adler_readings(35e6, 4e6, 8e6, *CHIRP)
+    assert low < 31e6 and high > 43e6 + 1e6
+
+
+def test_edge_fit_takes_back_what_the_chirp_reads_too_wide():
+    low, high = baseband.adler_readings(35e6, 4e6, 8e6, *CHIRP)
+    below, above, miss = baseband.edge_fit(35e6, low, high, *CHIRP)
+    assert below == pytest.approx(4e6, abs=0.5e6)
+    assert above == pytest.approx(8e6, abs=0.3e6)
+    assert miss < 0.5e6
+
+
+def test_edge_fit_needs_a_range_about_the_free_running_frequency():
+    with pytest.raises(measure.MeasureError, match="does not hold"):
+        baseband.edge_fit(35e6, 36e6, 44e6, *CHIRP)
 
 
 def cubic_vco(v):
