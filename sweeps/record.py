@@ -56,6 +56,15 @@ SWEEPS = {
             "squelch bench's trip, down to its release. The noise is an estimate scaled from the front end's "
             ".noise.",
             "sweeps/curves.toml", "ber", "tt,ss_cold,ss_hot,ff_cold,ff_hot", "0"),
+    "sensitivity": ("doc/curves.md", "Sensitivity",
+                    "The lowest available power from 50 ohm at which the preamble and the wake code 00001111 decode "
+                    "with every bit right, with no noise, on the whole receiver (rx_frame with the ILRO extracted, "
+                    "0.125 ns maximum step at the ff corners as in CI's rx_short) and on the model with its "
+                    "parameters measured at the same corner. Each is bisected on a 0.5 dB grid between -45 and "
+                    "-65 dBm, taking -45 dBm to decode and -65 dBm not to, so each level is known to a step and "
+                    "the two agree when they differ by at most 1.5 dB, 2 dB less the grid's step. The model also "
+                    "runs every level of the grid, which shows where a level that fails lies between two that pass.",
+                    "sweeps/curves.toml", "sensitivity", "tt,ss_cold,ff_hot", "0"),
 }
 
 TITLES = {"crossings.md": "Corner crossings and recorded runs", "frames.md": "Frames", "curves.md": "Recorded curves"}
@@ -208,7 +217,44 @@ def receiver_table(benches):
 
 
 # sweeps whose figures are also set out as a curve or a table, from each run's own log
-CURVES = {"lock-range": lock_range_table, "ber": ber_tables,
+def sensitivity_table(out, corners):
+    figures = bench_figures(out, "sensitivity", corners)
+
+    def level(corner, name):
+        value = figures[corner].get(f"{name}_dbm")
+        failed = figures[corner].get(f"{name}_failed_dbm")
+        if value is None:
+            return "failed"
+        return f"{value:.1f} ({failed:.1f} failed)" if failed is not None else f"{value:.1f}"
+
+    def cell(corner, name, text="{:.1f}"):
+        value = figures[corner].get(name)
+        return "failed" if value is None else text.format(value)
+
+    def verdict(corner):
+        gap = figures[corner].get("gap_db")
+        return "failed" if gap is None else f"{gap:.1f} dB, {'met' if gap <= 2 else 'missed'}"
+
+    rows = [("Transistors, lowest level decoded (dBm)", lambda corner: level(corner, "transistors")),
+            ("Model, lowest level decoded (dBm)", lambda corner: level(corner, "model")),
+            ("Model - transistors (dB)", lambda corner: cell(corner, "difference_db", "{:+.1f}")),
+            ("With the grid's step, against 2 dB", verdict),
+            ("Model, every level above this decodes (dBm)", lambda corner: cell(corner, "model_grid_dbm")),
+            ("Transistor runs", lambda corner: cell(corner, "transistor_runs", "{:.0f}")),
+            ("Minutes a transistor run", lambda corner: cell(corner, "transistor_run_minutes"))]
+    lines = ["| | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    lines += [f"| {label} | " + " | ".join(value(corner) for corner in corners) + " |" for label, value in rows]
+
+    runs = ["", "Each run as the bench logged it:", "", "```"]
+    for corner in corners:
+        log = out / "spec" / "sensitivity" / corner / "command.log"
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        found = [line.strip() for line in text.splitlines() if line.startswith(("transistors ", "model "))]
+        runs += [f"{corner}: {line}" for line in found] or [f"{corner}: no runs logged"]
+    return "\n".join(lines + runs + ["```"]) + "\n\n" + figure_lines(out, "sensitivity", corners)
+
+
+CURVES = {"lock-range": lock_range_table, "ber": ber_tables, "sensitivity": sensitivity_table,
           "frames-step": receiver_table(["frame_00001111", "frame_00001111_fine"]),
           "words": receiver_table(["word_32"])}
 
