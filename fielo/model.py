@@ -22,6 +22,11 @@ CHIRP_HOLD = 0.3e-6
 CHIRP_STOP = 2.7e-6
 CHIRP_RATE = 38e6 / (CHIRP_STOP - CHIRP_HOLD)
 
+# One chirp reads the lower edge to about 1 MHz, as the beat's phase there falls (at tt and
+# 100 mV, 29.05 to 32.58 MHz over five starts 0.2 MHz apart), so each amplitude takes the mean
+# of chirps that start this far above CHIRP_START.
+CHIRP_OFFSETS = (0.0, 0.3e6, 0.6e6)
+
 # VCO plateaus, the first one longer for the ring's start
 VCO_LEVELS = tuple(round(0.45 + 0.05 * index, 2) for index in range(13))
 VCO_LEAD = 0.2e-6
@@ -121,13 +126,16 @@ def ring_runs(corner, chirps):
 
 
 def ring(corner):
-    chirps = [(amplitude, CHIRP_START, CHIRP_RATE, CHIRP_STOP) for amplitude in AMPLITUDES]
+    chirps = [(amplitude, CHIRP_START + offset, CHIRP_RATE, CHIRP_STOP)
+              for amplitude in AMPLITUDES for offset in CHIRP_OFFSETS]
     code, free, ratio, waves = ring_runs(corner, chirps)
     level = float(corner.vdd) / 2
+    edges = [baseband.lock_span(t, out, level, start, rate, CHIRP_HOLD)
+             for (_, start, rate, _), (t, out) in zip(chirps, waves)]
     figures = {"trim_code": code, "ilro_free_mhz": free, "ilro_inj_ratio": ratio}
     parameters = {"ilro_f_free": free * 1e6}
-    for index, (amplitude, (t, out)) in enumerate(zip(AMPLITUDES, waves), 1):
-        low, high = baseband.lock_span(t, out, level, CHIRP_START, CHIRP_RATE, CHIRP_HOLD)
+    for index, amplitude in enumerate(AMPLITUDES):
+        low, high = np.mean(edges[index * len(CHIRP_OFFSETS):(index + 1) * len(CHIRP_OFFSETS)], axis=0)
         below, above, miss = baseband.edge_fit(free * 1e6, low, high, CHIRP_START, CHIRP_RATE, CHIRP_HOLD,
                                                CHIRP_STOP)
         millivolts = round(amplitude * 1e3)
@@ -136,8 +144,8 @@ def ring(corner):
                         f"ilro_below_{millivolts}mv_mhz": below / 1e6,
                         f"ilro_above_{millivolts}mv_mhz": above / 1e6,
                         f"ilro_fit_miss_{millivolts}mv_mhz": miss / 1e6})
-        parameters.update({f"ilro_amp_{index}": amplitude * ratio, f"ilro_below_{index}": below,
-                           f"ilro_above_{index}": above})
+        parameters.update({f"ilro_amp_{index + 1}": amplitude * ratio, f"ilro_below_{index + 1}": below,
+                           f"ilro_above_{index + 1}": above})
     return int(round(code)), figures, parameters
 
 

@@ -276,6 +276,7 @@ together, which put the trim search back in the middle of its range (0100 at ff,
 | `make words` | the preamble and a 32-bit word with runs of eight equal bits at tt and ff_cold, with the correlator set to that word, into `doc/frames.md` |
 | `make lock-range` | the ILRO's lock range against the source amplitude (25 to 300 mV) at the five corners, into `doc/curves.md` |
 | `make ber` | bit errors against input level and the long idle on the model at every corner, into `doc/curves.md` |
+| `make sensitivity` | the wake frame's lowest decoding level on the whole receiver and on the model, each bisected to 0.5 dB between -45 and -65 dBm, at tt, ss_cold and ff_hot, into `doc/curves.md` (hours: six or seven whole-receiver runs a corner, one after another) |
 
 The project needs `signoff`, the sign-off tool installed on the design machines, with
 ngspice (with XSPICE and `d_cosim`), Verilator, Icarus Verilog, Yosys, OpenROAD with the
