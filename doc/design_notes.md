@@ -375,11 +375,73 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
 - At ff_hot the first fit of the ring's lock range against amplitude came out with a
   negative exponent, because the 150 mV span measured narrower than the 100 mV one
   where a run slid a cycle. The lock runs are now joined across phase slides that end
-  without a slip, and the lock range is taken in proportion to the amplitude.
-- The tone separation agrees within 0.36 to 3.58 % (ss_cold worst), where most of the
-  error is the cubic's 0.23 MHz misfit over 0.55 to 1.0 V at ss_cold and about 1.7 mV
-  of loop drift still left at 40 MHz (`signoff sim` of `model` at the five corners;
-  the model's parameters from the same run's block decks).
+  without a slip.
+- The model centred a lock range that was symmetric and proportional to the amplitude on
+  the free-running frequency, whereas the ring holds lock much further above that
+  frequency than below it (3.9 MHz below and 9.3 MHz above at tt and 100 mV in
+  `make lock-range`). The model therefore decoded every bit at tt down to -57 dBm
+  (`make ber`), while the whole receiver lost 30 MHz bits at -55 and -56 dBm with the
+  ring beating on them (review D19). The model's ring is now Adler's with a pull that
+  reaches `lock_below` when it pulls the ring down and `lock_above` when it pulls it up.
+  Each is fitted from the model bench's chirps at 100 and 150 mV. Between those
+  amplitudes it follows the power law through the two points, and outside them it grows
+  in proportion to the amplitude.
+- `lock_span` reads an upward chirp's edges wide, because the ring is pulled in before
+  the tone reaches its lower edge and lets go after the tone has passed its upper one.
+  On the model's own ring under the model bench's chirp (15.8 MHz/us), averaged over 16
+  starting phases, the upper edge reads 1.9 to 2.4 MHz high and the lower one 0.7 to
+  1.7 MHz low for half ranges of 3 to 12 MHz. The fit (`baseband.edge_fit`) moves each
+  edge in until the model's ring reads under the same chirp what the transistors read.
+- One chirp reads the lower edge only to a few MHz, since the pull-in depends on the
+  beat's phase as the tone arrives there. At tt and 100 mV, five chirps that started
+  0.2 MHz apart read it from 29.05 to 32.58 MHz (the upper edge from 44.13 to 45.81 MHz).
+  Each amplitude now takes the mean of three chirps, started at 19 MHz and 0.3 and
+  0.6 MHz below it, which makes the model bench about 1.5 minutes longer (4.7 against
+  3.3 minutes at tt here). Starts above 19 MHz failed at ss_cold, where the ring locks
+  to the 150 mV tone from 21 MHz and a later start left no unlocked stretch before the
+  lock. With `signoff sim` of `model` on commit 8825616 (ILRO extracted) the fit came out
+  as below, and both model rows were met:
+
+  | | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | lock read at 100 mV (MHz) | 29.28 to 44.67 | 26.00 to 45.29 | 28.51 to 47.98 |
+  | lock read at 150 mV (MHz) | 25.93 to 45.81 | 20.77 to 47.43 | 26.73 to 44.62 |
+  | model, below and above free at 100 mV (MHz) | 3.86 and 8.02 | 8.76 and 7.15 | 5.26 and 11.36 |
+  | model, below and above free at 150 mV (MHz) | 7.51 and 9.25 | 14.78 and 9.43 | 7.28 and 7.83 |
+  | tone separation, model against transistors | 0.48 % | 3.58 % | 0.46 % |
+  | errors in 1000 bits at -51 dBm | 0 | 0 | 0 |
+  | lowest level of the wake frame, no noise | -57.0 dBm | -60.0 dBm | -56.5 dBm |
+
+  The last row is the model side of `fielo.sensitivity` run alone, bisection and grid
+  alike.
+  At ff_hot the upper edge reads narrower at 150 than at 100 mV, and the model follows
+  that between the two amplitudes.
+- With the front end driving the ring (held code, the squelch and the detector as
+  loads, 4 us of tone at tt), the ring held a 30 MHz tone at -54 dBm and not at -55 dBm,
+  where inj carried 126 mV of swing. The model takes the amplitude at inj as the front
+  end's small-signal gain times the source, and with its edges fitted from the chirps
+  from 5 kohm it reaches the 30 MHz tone (4.56 MHz below free) at about -55.6 dBm. The
+  front end therefore drives the ring up to about 1.5 dB less well than the bench's
+  5 kohm source does at tt.
+- Three chirps still leave about a dB in the model's lowest level. With the three
+  chirps started above 19 MHz (commit e058138) the lower edge at tt and 100 mV read
+  30.28 MHz, the model kept 2.82 MHz below free, and the wake frame's lowest level was
+  -55.0 dBm. With the three started below (commit 8825616) it read 29.28 MHz, 3.86 MHz,
+  and -57.0 dBm.
+- Near its lowest level the receiver does not fail at every level below one point. The
+  model at tt (commit 8825616) decodes the wake frame from -45 down to -57 dBm and then
+  gets 6 to 15 of 16 bits right at every level down to -65 dBm. With the earlier fit it
+  decoded at -60 and -61 dBm at ff_hot, below levels that failed, where the 30 MHz bits
+  beat but the loop still averages them to the right side. The whole receiver at tt
+  lost 2 bits at -55 dBm (in the preamble) and 2 at -56 dBm (in the word), both with
+  about 90 to 105 mV of ripple on vctrl at the 30 MHz bits. A bisection can stop
+  anywhere in such a band, so `make sensitivity` also runs the model over the whole
+  grid.
+- The model is still more sensitive than the transistors at tt. It decodes down to
+  -57 dBm, 1.4 dB below the level at which its ring stops holding the 30 MHz tone, while
+  the whole receiver lost bits at -55 dBm. Part of that is the front end's weaker drive
+  above, and part is the model's loop, which keeps deciding right on a ring that beats
+  a few MHz away from the tone.
 
 - The first long-idle runs started with no tone at all, so the operating point had to
   solve the VCO's fitted curve for the free-running frequency. At ss_cold with the ring
@@ -588,7 +650,8 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   chirp half as fast gave edges within 0.15 MHz of them.
 - The model bench's chirp moves the tone by 3.6 MHz during one lock window, so its low
   edge reads low. At tt and 100 mV it gives 29.05 to 44.29 MHz where the sweep's
-  7.1 MHz/us chirp gives 30.70 to 43.85 MHz. The model's fit is left as it is.
+  7.1 MHz/us chirp gives 30.70 to 43.85 MHz. The model's fit now takes back what its own
+  ring reads too wide under the same chirp (section "Model").
 
 ## ILRO layout
 
