@@ -63,12 +63,20 @@ Xload3 vss n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 Xsink pbias ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpmirror vbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvbias vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as Xinject over 16 squares, 0.25 uA
+Xvbias vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of Xinject's W/L at 0.25 uA, so Xinject rests near 2 uA
 Xrinj vbias ginj vss sky130_fd_pr__res_high_po w=0.35 l=300 $ 300 kohm with 290 fF puts the corner near 1.8 MHz
 Xcinj ginj inj sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ bottom plate on the driven side
+Xsinkp vbiasp ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 0.25 uA
+Xvbiasp vbiasp vbiasp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of Xinjectp's W/L, as on the NMOS side
+Xrinjp vbiasp ginjp vss sky130_fd_pr__res_high_po w=0.35 l=300 $ same corner as Xrinj with Xcinjp
+Xcinjp ginjp inj sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* injection
-Xinject n1 ginj vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion at rest, peaks near 16 uA at 150 mV
+* injection, a push-pull pair on n1
+* Each device alone rectifies the tone. Together their average currents cancel, and the
+* pair pulls n1 up on one half cycle and down on the other. At 1 uA each the ring still
+* locked no lower than 30.5 MHz at 100 mV, so both rest at 2 uA.
+Xinject n1 ginj vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion at rest
+Xinjectp n1 ginjp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same size as Xinject, moderate inversion at 2 uA
 
 * level-restoring buffer
 Xbufp1 buf1 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -150,7 +150,8 @@ mos load3 nfet 2 2 vss n3 vss
 foreach name {tapl_1 tapl_2} {tap $name vss}
 row {tapl_1 -1.2 load1 2 load3 6.5 load2 11 tapl_2 14.2}
 
-# the 16 um injection device is drawn as four 4 um fingers in parallel, beside stage 1
+# the 16 um injection devices are drawn as four 4 um fingers in parallel, beside stage 1,
+# the NMOS under the PMOS
 foreach finger {a b c d} {mos inject_$finger nfet 4 0.5 n1 ginj vss}
 mos n1 nfet 1 0.3 n2 n1 tail
 mos n2 nfet 1 0.3 n3 n2 tail
@@ -164,32 +165,40 @@ mos p1 pfet 1 0.3 n2 n1 vdd
 mos p2 pfet 1 0.3 n3 n2 vdd
 mos p3 pfet 0.42 1 n1 n3 vdd
 mos bufp1 pfet 1 0.15 buf1 n3 vdd
+foreach finger {a b c d} {mos injectp_$finger pfet 4 0.5 n1 ginjp vdd}
 foreach name {tapq_1 tapq_2} {tap $name vdd}
-row {tapq_1 -2 p1 2 p3 6.5 p2 11 bufp1 13.5 tapq_2 15.5} nwell
+row {tapq_1 -7.8 injectp_a -6 injectp_b -4.2 injectp_c -2.4 injectp_d -0.6 p1 2 p3 6.5 p2 11 bufp1 13.5
+     tapq_2 15.5} nwell
 
 # Injection bias, buffer and counter gate
 mos sink nfet 1 2 pbias ib vss
-mos vbias nfet 4 0.5 vbias vbias vss
+mos vbias nfet 2 0.5 vbias vbias vss
+mos sinkp nfet 1 2 vbiasp ib vss
 mos bufn2 nfet 0.5 0.15 out buf1 vss
 mos nandn1 nfet 0.42 0.15 gate out stack
 mos nandn2 nfet 0.42 0.15 stack test_en vss
 mos cntn nfet 0.42 0.15 cnt gate vss
-foreach name {tapn_1 tapn_2 tapn_3} {tap $name vss}
-row {tapn_1 20.2 sink 23 vbias 26 tapn_2 28.2 bufn2 33 nandn1 35.5 nandn2 38 cntn 40.5 tapn_3 42.7}
+foreach name {tapn_0 tapn_1 tapn_2 tapn_3} {tap $name vss}
+row {tapn_0 -7.4 sinkp -5 tapn_1 20.2 sink 23 vbias 26 tapn_2 28.2 bufn2 33 nandn1 35.5 nandn2 38 cntn 40.5
+     tapn_3 42.7}
 
 mos pdiode pfet 1 2 pbias pbias vdd
 mos pmirror pfet 1 2 vbias pbias vdd
+mos vbiasp pfet 2 0.5 vbiasp vbiasp vdd
 mos bufp2 pfet 1 0.15 out buf1 vdd
 mos nandp1 pfet 0.42 0.15 gate out vdd
 mos nandp2 pfet 0.42 0.15 gate test_en vdd
 mos cntp pfet 0.42 0.15 cnt gate vdd
-foreach name {tapp_1 tapp_2 tapp_3} {tap $name vdd}
-row {tapp_1 20.2 pdiode 23 pmirror 26.5 tapp_2 29.2 bufp2 33 nandp1 35.5 nandp2 38 cntp 40.5 tapp_3 42.7} nwell
+foreach name {tapp_0 tapp_1 tapp_2 tapp_3} {tap $name vdd}
+row {tapp_0 -7.4 vbiasp -5 tapp_1 20.2 pdiode 23 pmirror 26.5 tapp_2 29.2 bufp2 33 nandp1 35.5 nandp2 38 cntp 40.5
+     tapp_3 42.7} nwell
 
-# Injection network: 300 kohm as ten 30 um strips in series, and the 12 x 12 um MIM
+# Injection networks: each 300 kohm as ten 30 um strips in series, and a 12 x 12 um MIM
 dict set devices rinj [dict create kind resistor nets {a vbias b ginj}]
 dict set devices cinj [dict create kind mim nets {top ginj bottom inj}]
-row {rinj 4 cinj 20}
+dict set devices rinjp [dict create kind resistor nets {a vbiasp b ginjp}]
+dict set devices cinjp [dict create kind mim nets {top ginjp bottom inj}]
+row {rinjp -6 rinj 4 cinj 20 cinjp 37}
 
 # ---------------------------------------------------------------------------
 # Placement: channel, row, channel, ... from the bottom up
@@ -242,12 +251,12 @@ proc place_mos {name x y} {
 }
 
 # Resistor strips sit 0.83 um apart; metal1 links join them end to end
-proc place_resistor {x y} {
-    global resistor_cell
+proc place_resistor {name x y} {
+    global resistor_cell devices
     set origin_y [expr {$y + 17.08}]
     box 0 0 0 0
     getcell $resistor_cell child 0 0 parent [um $x]um [um $origin_y]um
-    identify xrinj
+    identify x$name
     set pads {}
     for {set strip 0} {$strip < 10} {incr strip} {
         lappend pads [expr {$x - 3.735 + 0.83 * $strip}]
@@ -262,24 +271,26 @@ proc place_resistor {x y} {
         }
     }
     set pad_bottom [expr {$origin_y - 16.9}]
-    return [list [list [list [lindex $pads 0] $pad_bottom a vbias] [list [lindex $pads 9] $pad_bottom b ginj]] {} \
-        [expr {$origin_y + 17.1}]]
+    set nets [dict get $devices $name nets]
+    return [list [list [list [lindex $pads 0] $pad_bottom a [dict get $nets a]] \
+        [list [lindex $pads 9] $pad_bottom b [dict get $nets b]]] {} [expr {$origin_y + 17.1}]]
 }
 
 # The MIM's top plate is taken down in metal4, clear of the bottom plate, to a metal3 pad
-proc place_mim {x y} {
-    global mim_cell
+proc place_mim {name x y} {
+    global mim_cell devices
     set origin_y [expr {$y + 8.4}]
     box 0 0 0 0
     getcell $mim_cell child 0 0 parent [um $x]um [um $origin_y]um
-    identify xcinj
+    identify x$name
     set top_x [expr {$x - 0.5}]
     rect metal4 [expr {$top_x - 0.4}] [expr {$origin_y - 8.1}] [expr {$top_x + 0.4}] [expr {$origin_y - 5.5}]
     square metal3 $top_x [expr {$origin_y - 7.8}] 0.6
     square via3 $top_x [expr {$origin_y - 7.8}] 0.32
     rect metal3 [expr {$x - 5.5}] [expr {$origin_y - 7.0}] [expr {$x - 4.9}] [expr {$origin_y - 6.2}]
-    return [list [list [list [expr {$x - 5.2}] [expr {$origin_y - 7.0}] bottom inj m3] \
-        [list $top_x [expr {$origin_y - 8.1}] top ginj m3]] {} [expr {$origin_y + 6.2}]]
+    set nets [dict get $devices $name nets]
+    return [list [list [list [expr {$x - 5.2}] [expr {$origin_y - 7.0}] bottom [dict get $nets bottom] m3] \
+        [list $top_x [expr {$origin_y - 8.1}] top [dict get $nets top] m3]] {} [expr {$origin_y + 6.2}]]
 }
 
 # Each device drops its source and drain in metal1 to a metal2 track in the channel below
@@ -341,8 +352,8 @@ foreach row_spec $row_drops {
         switch $kind {
             mos {set result [place_mos $name $x $row_bottom]}
             tap {set result [place_tap $name $x $row_bottom [dict get $devices $name nets s] $well]}
-            resistor {set result [place_resistor $x $row_bottom]}
-            mim {set result [place_mim $x $row_bottom]}
+            resistor {set result [place_resistor $name $x $row_bottom]}
+            mim {set result [place_mim $name $x $row_bottom]}
         }
         lassign $result down up top
         if {$top eq ""} {set top [expr {$row_bottom + 0.8}]}
@@ -416,9 +427,10 @@ dict for {net keys} $net_channels {
 }
 set spine_nets [lsort $spine_nets]
 
-# The ring's nodes and the injection gate rise beside the ring itself, because a run to the
-# right-hand edge would add some 20 fF to each ring node.
-set spine_x {n1 2.8 ginj 4.4 n2 6.8 n3 9.2}
+# The ring's nodes and the injection gates rise beside the ring itself, because a run to the
+# right-hand edge would add some 20 fF to each ring node. The PMOS injection bias has its
+# devices and resistor at the left, so it rises there too.
+set spine_x {vbiasp -8.6 ginjp -1.2 n1 2.8 ginj 4.4 n2 6.8 n3 9.2}
 set spine_left 46.0
 set index 0
 foreach net $spine_nets {
