@@ -35,6 +35,10 @@ abridge_out [sdo_d] [sdo] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model counter d_cosim simulation="@ROOT@/build/cosim/count_cosim.so"
 
+* The ring starts from n1 at 0 V. From its exact operating point it could sit still for
+* a whole 1 us transient, with nothing in the simulation to tip it over.
+.ic v(xilro.n1)=0
+
 * a reset in the control section drops a save command, so the list stays here
 .save v(out) v(gate_src) v(sclk) v(sdo)
 

@@ -25,6 +25,10 @@ Xdut vdd 0 inj t0 t1 t2 t3 test_en ilro_ib out cnt fielo_ilro
 Xpfd vdd 0 out fb up dn fielo_pfd
 Vfb fb 0 0
 
+* The ring starts from n1 at 0 V. From its exact operating point it could sit still for
+* a whole 1 us transient, with nothing in the simulation to tip it over.
+.ic v(xdut.n1)=0
+
 * a reset in the control section drops a save command, so the list stays here
 .save v(out) v(tone)
 

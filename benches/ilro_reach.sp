@@ -18,6 +18,10 @@ Rref vdd ib 10meg
 Xdut vdd 0 inj t0 t1 t2 t3 test_en ib out cnt fielo_ilro
 Xload out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
+* The ring starts from n1 at 0 V. From its exact operating point it could sit still for
+* a whole 1 us transient, with nothing in the simulation to tip it over.
+.ic v(xdut.n1)=0
+
 .save v(out)
 
 .control

@@ -32,7 +32,7 @@ Xlf vctrl 0 fielo_lf
 Xvco vdd 0 vctrl t0 t1 t2 t3 ib_vco fb fielo_vco
 
 * start vctrl near its 30 MHz level at ff_cold, so the loop is settled before the step
-.ic v(vctrl)=0.65
+.ic v(vctrl)=0.65 v(xilro.n1)=0
 
 * a reset in the control section drops a save command, so the list stays here
 .save v(vctrl) v(ref) v(fb) v(ilro_out) i(vdd)

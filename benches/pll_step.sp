@@ -35,7 +35,7 @@ Xvco vdd 0 vctrl t0 t1 t2 t3 ib_vco fb fielo_vco
 
 * Start vctrl near the 30 MHz point, because from the operating point it sits near
 * vdd and the first acquisition would take most of the first segment.
-.ic v(vctrl)=0.75
+.ic v(vctrl)=0.75 v(xilro.n1)=0
 
 * a reset in the control section drops a save command, so the list stays here
 .save v(vctrl) v(ref) v(fb) v(ilro_out) i(vdd)

@@ -24,6 +24,10 @@ Xilro vdd 0 inj t0 t1 t2 t3 test_en ilro_ib ilro_out cnt fielo_ilro
 Xvco vdd 0 vctrl t0 t1 t2 t3 vco_ib vco_out fielo_vco
 Xpfd vdd 0 ilro_out vco_out up dn fielo_pfd
 
+* The ring starts from n1 at 0 V. From its exact operating point it could sit still for
+* a whole 1 us transient, with nothing in the simulation to tip it over.
+.ic v(xilro.n1)=0
+
 * a reset in the control section drops a save command, so the list stays here
 .save v(ilro_out) v(vco_out) v(vref)
 
