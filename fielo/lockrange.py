@@ -10,9 +10,9 @@ from . import baseband, measure, model
 # Source amplitude and the half lock range we expect from it. The ring's range grows
 # faster than the amplitude below 100 mV, so the guesses come from slow chirps at tt
 # rather than from CI's 70 kHz per mV. The push-pull injection widened the range at 25,
-# 50 and 300 mV past three of the old guesses (1, 2 and 18 MHz), so those went up. The
-# others stand, because the chirp's rate moves the low edge.
-HALF_RANGES = {0.025: 2.5e6, 0.05: 5e6, 0.1: 6.5e6, 0.15: 10e6, 0.2: 12.5e6, 0.3: 25e6}
+# 50, 200 and 300 mV past three times the old guesses (1, 2, 12.5 and 18 MHz), so those went
+# up. The others stand, because the chirp's rate moves the low edge.
+HALF_RANGES = {0.025: 2.5e6, 0.05: 5e6, 0.1: 6.5e6, 0.15: 10e6, 0.2: 17e6, 0.3: 25e6}
 
 # chirp span in guessed half ranges either side of the free-running frequency
 REACH = 3
