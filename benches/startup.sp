@@ -26,6 +26,10 @@ Xvco_diode vco_ib vco_ib vco_bottom 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as
 Xdut vdd 0 inj t0 t1 t2 t3 test_en ilro_ib out cnt fielo_ilro
 Xload out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
+* The ring starts from n1 at 0 V. From its exact operating point it could sit still for
+* a whole 1 us transient, with nothing in the simulation to tip it over.
+.ic v(xdut.n1)=0
+
 * a reset in the control section drops a save command, so the list stays here
 .save v(out) v(tone) i(vfe_meter) i(vvco_meter)
 
