@@ -135,6 +135,48 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   6.6 MHz at 100 mV (`make lock-range`). At tt from 150 mV up the ring falls into lock at
   half the tone's frequency once it lets go. At ff_hot it lets go lower at 150 mV
   (43.7 MHz) than at 100 mV (47.1 MHz), although the whole range is still wider.
+- The ring was pulled up much further than down. At 100 mV it locked from 30.70 to
+  43.85 MHz at tt, and at the ff corners it let go of 30 MHz bits. Its only injection was
+  one NMOS (16/0.5 at 1 uA) that can pull n1 down only and rectifies the tone. We tried
+  these forms on the old extraction with the new devices added by hand (scratch
+  `fielo.lockrange` runs at 100 mV, so the ring's wiring is only estimated):
+
+  | Form | tt | ff_cold | ff_hot |
+  |---|---|---|---|
+  | NMOS at 1 uA (as drawn then) | 30.70 to 43.85 | 29.75 to 42.55 | 30.73 to 47.08 |
+  | PMOS from vdd alone, 1 uA | 30.79 to 37.86 | | |
+  | NMOS and PMOS push-pull, 1 uA each | 30.53 to 46.66 | | |
+  | NMOS alone at 2 uA | 25.24 to 43.47 | 25.32 to 42.86 | |
+  | NMOS and PMOS push-pull, 2 uA each | 25.00 to 44.79 | 25.37 to 45.62 | 25.64 to 44.96 |
+
+  The pair at 1 uA each only added to the high edge, so the low edge is set by how hard
+  the injection can hold n1 against the ring, not by the rectified current. Doubling the
+  rest current moved the low edge by 5 MHz with or without the PMOS, and the PMOS keeps
+  the high edge above 42 MHz at ff_cold. The ring now has the push-pull pair at 2 uA each.
+  The PMOS (16/0.5) has its own 12 x 12 um MIM from inj and its own 300 kohm from a 2/0.5
+  PMOS diode, which one 1/2 unit from ib feeds with 0.25 uA, and the NMOS diode went from
+  4/0.5 to 2/0.5. The VCO carries an off 16/0.5 PMOS on its n1 as the copy.
+- With the pair drawn, at 100 mV through 5 kohm the held ring locks as follows
+  (`signoff sim sweeps/curves.toml lock_range`, extracted ILRO; frequencies in MHz):
+
+  | Source amplitude | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+  |---|---|---|---|---|---|
+  | held trim code | 9 | 12 | 12 | 5 | 5 |
+  | free-running | 34.84 | 35.37 | 34.91 | 33.90 | 33.98 |
+  | 25 mV | 32.68 to 37.74 | 31.94 to 38.69 | 32.14 to 37.57 | 31.84 to 37.60 | 31.47 to 37.07 |
+  | 50 mV | 30.10 to 43.13 | 28.18 to 44.24 | 30.50 to 41.49 | 29.73 to 45.11 | 29.00 to 42.13 |
+  | 100 mV | 25.21 to 47.19 | 18.89 to 49.28 | 22.88 to 46.48 | 23.63 to 46.03 | 24.77 to 46.04 |
+  | 150 mV | 21.23 to 55.36 | 16.71 to 60.91 | 19.11 to 52.38 | 19.49 to 57.58 | 22.07 to 52.56 |
+
+  From 200 mV the ring no longer lets go of the tone. It follows it up to 64 to 101 MHz,
+  where its output stops (the quench described above), so the bench cannot read a high
+  edge there and counts a miss. The chirps at 25, 50, 200 and 300 mV are wider than before,
+  because the ring's range passed their ends.
+- From its operating point the extracted push-pull ring sat still for the whole of the
+  trim search's first 1 us transient at tt (code 1000), so `meas` found no edges. The
+  operating point is not stable: a 10 fC kick on n1 grew to full swing within 50 ns, in the
+  new ring as in the old one, which had started after 86 ns without a kick. The ILRO
+  benches now start the ring from n1 at 0 V (`.ic`).
 
 ## Demodulator
 
@@ -602,9 +644,9 @@ where the ports are labelled. From the bottom up:
 |---|---|
 | 1 to 7 | Trim array and tail diode, 5 x 7 units of 1/2 in common centroid, with a ring of dummies |
 | 8 | Trim switches, beside the spines of their legs |
-| 9 to 11 | Ring, one column a stage (load, driver, PMOS) in the order 1, 3, 2, with the injection device as four 4/0.5 fingers beside stage 1 and the first buffer stage |
-| 12 and 13 | Injection bias, second buffer stage and counter gate |
-| 14 | Injection resistor (ten 30 um strips in series) and the 12 x 12 um MIM |
+| 9 to 11 | Ring, one column a stage (load, driver, PMOS) in the order 1, 3, 2, with the two injection devices as four 4/0.5 fingers each beside stage 1 (the NMOS in the NMOS row, the PMOS in the PMOS row) and the first buffer stage |
+| 12 and 13 | Injection biases (the PMOS side's at the left), second buffer stage and counter gate |
+| 14 | Injection resistors (ten 30 um strips in series each) and the two 12 x 12 um MIMs |
 
 The array map, with B the base, D the diode and 0 to 3 the legs, is point-symmetric
 about leg 0, so every group has its centroid at the array's centre:
@@ -615,7 +657,7 @@ about leg 0, so every group has its centroid at the array's centre:
     3 B D 1 D B 3
     B 3 B 2 B 3 B
 
-The bounding box is 9335 um2 (`signoff run signoff/ilro.toml`, lvs figure
+The bounding box is 9981 um2 (`signoff run signoff/ilro.toml`, lvs figure
 `fielo_ilro.area_um2`). The channels leave it sparse, and it has not been compacted.
 A picture is in `doc/ilro_layout.png`.
 
@@ -627,6 +669,11 @@ A picture is in `doc/ilro_layout.png`.
   capacitor (capm.11 asks for 1.34 um).
 - A 16 um single-finger injection device failed LU.2, because its far end lay more
   than 15 um from the nearest tap contact. It is drawn as four 4/0.5 fingers.
+- The PMOS injection device is drawn the same way, under the NMOS in the ring's PMOS row.
+  Its bias stands at the left of rows 12 and 13 with taps of its own, its resistor at the
+  left of row 14 and its MIM at the right, and vbiasp and ginjp rise on local spines
+  beside them. The second MIM first stood 2 um from the first, and the bottom plates'
+  metal3 broke met3.2, met3.3d and capm.11. It now stands 5 um clear.
 - With every spine at the right-hand edge the ring nodes carried 35 to 45 fF of
   wiring. Local spines beside the ring, rows of the ring's own and its nodes on the
   tracks nearest their devices brought this to 9.5 to 12 fF a node (Magic,
