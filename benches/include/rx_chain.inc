@@ -13,9 +13,11 @@
 * supply
 Vdd vdd 0 {vdd}
 
-* 50 ohm source, FSK from 10 us, 2 us a bit
+* 50 ohm source, FSK from 10 us, 2 us a bit. arf is the open-circuit peak at -45 dBm, and
+* a run can set another level of available power with --define LEVEL_DBM=N
+.param level_dbm=@LEVEL_DBM=-45@
 Vamp amp 0 PWL(0 0 9.95u 0 10u 1)
-Brf src 0 V = {arf} * v(amp) * sin(v(phase))
+Brf src 0 V = {arf * pow(10, (level_dbm + 45) / 20)} * v(amp) * sin(v(phase))
 Rsource src rf_in 50
 
 * trim pins and test mode
