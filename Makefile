@@ -6,7 +6,7 @@ LIBS := $(COSIM)/wake_cosim.so $(COSIM)/count_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run race test pytest signoff layout flow clean crossings nodeset ramp vco-seeds frames frames-step words lock-range ber
+.PHONY: all run race test pytest signoff layout flow clean crossings nodeset ramp vco-seeds frames frames-step words lock-range ber levels
 
 all: $(LIBS)
 
@@ -52,7 +52,7 @@ signoff: all layout
 test: pytest signoff
 
 # Recorded sweeps, outside CI: each rewrites its own section of doc/crossings.md, doc/frames.md or doc/curves.md
-crossings nodeset ramp vco-seeds frames frames-step words lock-range ber: all layout
+crossings nodeset ramp vco-seeds frames frames-step words lock-range ber levels: all layout
 	mkdir -p build/sweeps
 	$(PYTHON) sweeps/record.py $@
 

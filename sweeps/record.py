@@ -38,6 +38,12 @@ SWEEPS = {
               "The preamble and a 32-bit word that holds runs of eight equal bits (00FF35CA, sent MSB first), with "
               "the correlator set to that word and the average held from the preamble's end to the word's end.",
               "sweeps/words.toml", "word_32", "tt,ff_cold", "0"),
+    "levels": ("doc/frames.md", "Input levels",
+               "rx_short's preamble and data 0011 from the operating point at -35, -25 and -15 dBm of available "
+               "power from 50 ohm (11.3, 35.6 and 112.6 mV peak open circuit), 10 to 30 dB above the sensitivity. "
+               "The front end's clamp holds inj near 0.3 V either side of its rest point from about -35 dBm up, "
+               "and CI runs -15 dBm at ss_cold alone (rx_strong).",
+               "sweeps/levels.toml", "level_35dbm level_25dbm level_15dbm", "tt,ss_cold,ss_hot,ff_cold,ff_hot", "0"),
     "lock-range": ("doc/curves.md", "Lock range against amplitude",
                    "The lowest and highest tone frequency the ILRO holds lock to, with the trim code held at each "
                    "corner, against the source amplitude behind 5 kohm. Each amplitude has its own 5.5 us upward "
@@ -207,10 +213,34 @@ def receiver_table(benches):
     return table
 
 
+def levels_table(out, corners):
+    """Bits right at each level and corner, then each run's margins."""
+    benches = SWEEPS["levels"][4].split()
+    figures = {bench: bench_figures(out, bench, corners) for bench in benches}
+
+    def cell(bench, corner):
+        values = figures[bench][corner]
+        if not (out / "spec" / bench / corner).is_dir():
+            return "not run"
+        if "bits_correct" not in values or "bits_sent" not in values:
+            return "failed"
+        net = values.get("margin_net_min_mv")
+        margin = f", {net:.1f} mV" if net is not None else ""
+        return f"{values['bits_correct']:.0f} of {values['bits_sent']:.0f}{margin}"
+
+    lines = ["Bits decided right at each level, and the smallest net margin (mV):", "",
+             "| Level | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    for bench in benches:
+        level = re.sub(r"\D", "", bench)
+        lines.append(f"| -{level} dBm | " + " | ".join(cell(bench, corner) for corner in corners) + " |")
+    ran = [bench for bench in benches if (out / "spec" / bench).is_dir()]
+    return "\n".join(lines) + "\n\n" + receiver_table(ran)(out, corners)
+
+
 # sweeps whose figures are also set out as a curve or a table, from each run's own log
 CURVES = {"lock-range": lock_range_table, "ber": ber_tables,
           "frames-step": receiver_table(["frame_00001111", "frame_00001111_fine"]),
-          "words": receiver_table(["word_32"])}
+          "words": receiver_table(["word_32"]), "levels": levels_table}
 
 
 def with_header(document, target):
@@ -253,8 +283,15 @@ def main(argv=None):
     parser.add_argument("--rewrite", metavar="RUN_FOLDER",
                         help="run nothing: set out the tables again from a finished run folder of this sweep, "
                              "keeping the section's own record of that run")
+    parser.add_argument("--benches", help="run only these of the sweep's benches (space-separated), to try the target")
+    parser.add_argument("--corners", help="run only these of the sweep's corners (comma-separated), to try the target")
     args = parser.parse_args(argv)
     target, heading, _, config, benches, corners, samples = SWEEPS[args.sweep]
+    for given, whole, separator in ((args.benches, benches, " "), (args.corners, corners, ",")):
+        unknown = set(given.split(separator)) - set(whole.split(separator)) if given else set()
+        if unknown:
+            raise SystemExit(f"{sorted(unknown)} not in the sweep {args.sweep}")
+    benches, corners = args.benches or benches, args.corners or corners
     if args.rewrite:
         if args.sweep not in CURVES:
             raise SystemExit(f"{args.sweep} sets out no table to rewrite")
