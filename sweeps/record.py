@@ -41,8 +41,8 @@ SWEEPS = {
     "levels": ("doc/frames.md", "Input levels",
                "rx_short's preamble and data 0011 from the operating point at -35, -25 and -15 dBm of available "
                "power from 50 ohm (11.3, 35.6 and 112.6 mV peak open circuit), 10 to 30 dB above the sensitivity. "
-               "The front end's clamp holds inj near 0.3 V either side of its rest point from about -35 dBm up, "
-               "and CI runs -15 dBm at ss_cold alone (rx_strong).",
+               "The front end's second stage is clamped, so the swing at inj grows little above -45 dBm, and CI "
+               "runs -15 dBm at ss_cold alone (rx_strong).",
                "sweeps/levels.toml", "level_35dbm level_25dbm level_15dbm", "tt,ss_cold,ss_hot,ff_cold,ff_hot", "0"),
     "lock-range": ("doc/curves.md", "Lock range against amplitude",
                    "The lowest and highest tone frequency the ILRO holds lock to, with the trim code held at each "

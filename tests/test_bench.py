@@ -183,3 +183,12 @@ def test_a_process_define_applies_at_its_process_only(tmp_path, monkeypatch):
     for bad in ("STEP=0.125n", "ff:", ":STEP=1n", "ff:step=1n"):
         with pytest.raises(SystemExit):
             bench.main(common[:-1] + [bad])
+
+
+def test_the_receiver_source_level_defaults_to_the_sensitivity():
+    chain = (bench.ROOT / "benches" / "include" / "rx_chain.inc").read_text().splitlines()
+    template = "title\n" + "\n".join(line for line in chain if "arf" in line or "level_dbm" in line) + "\n"
+    deck = bench.compose(template, "h", "n", 27, 1.8, root=bench.ROOT)
+    assert ".param level_dbm=-45" in deck and ".param arf=3.56m" in deck
+    deck = bench.compose(template, "h", "n", 27, 1.8, root=bench.ROOT, defines={"LEVEL_DBM": "-15"})
+    assert ".param level_dbm=-15" in deck and "{arf * pow(10, (level_dbm + 45) / 20)}" in deck
