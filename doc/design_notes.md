@@ -33,6 +33,56 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   ss_cold and the rejection there is 39.8 dB, with the gain at 40.2 dB or more and the
   loop margin at 78 degrees or more at every corner (schematic, `fe_ac` and `fe_loop`).
 
+### Strong signals and the clamp
+
+Above about -30 dBm the two stages saturate, and at -15 dBm inj was a square from 0 to
+1.46 V at ss_cold. The ILRO's injection NMOS then held n1 at 0 V for half of every tone
+cycle, and the ring's weak pull-up needed about 11 ns to lift n1 again. That was enough
+in the 16.7 ns half cycle of 30 MHz but not in the 12.5 ns of 40 MHz, so the ring
+stopped on every 40 MHz bit, the detector saw only the VCO's edges and the pump took
+vctrl to 0.01 to 0.03 V. The whole receiver decided 4 of 12 bits (`rx_strong` at ss_cold
+on commit fdfdd9e, before the clamp). With the clamp it decides 12 of 12 there, the
+smallest net margin 53.5 mV (commit a28f7a0). The front end driving the extracted ILRO
+alone showed the same stop at -15 dBm, a partial one at -20 dBm (34.8 MHz on the 40 MHz
+bits) and lock at -25 and -30 dBm, where inj already swung from 0 to 1.44 V but as a
+clipped sine. An ideal clipped square behind 2 kohm, at ss_cold, locked at 0.3 V
+amplitude and stopped the ring at 0.35 V; ss_hot stopped at 0.4 V. So it is the square's
+flat top, not the peak swing, that stalls the ring.
+
+The second stage now has a clamp from out back to its input x2: an lvt PMOS (Xfp2) that
+conducts once out rises to bp, and an lvt NMOS (Xfn2) once it falls to an, so the
+stage's own gain holds out there. Their gates come from quarter-width replicas (Xdp,
+Xdn) biased at 0.5 uA, with their sources at bp and an. These sit 0.65 Mohm at 0.5 uA
+either side of mid, a replica of the stages' self-bias point, so the window is 0.29 to
+0.43 V either side of out's rest point over the five corners. At rest out and x2 are at
+the same voltage, so the clamp carries no current and the small-signal gain is kept. It
+costs 3 uA. With it inj swings 0.60 V peak to peak at -45 dBm, 0.80 V at -35 dBm and
+0.69 V at -15 dBm at ss_cold, and the ring holds both tones at -15 and -5 dBm at every
+corner except one missed stretch of three cycles at the first 40 MHz bit at -5 dBm at
+ss_hot (front end and extracted ILRO, scratch decks).
+
+Failures met while designing it (front end driving the extracted ILRO in scratch decks):
+
+- Clamps on both stages stopped the ring altogether at -5 dBm at ss_cold. Stage 1's
+  input x1 follows the source through 5.4 pF, so no feedback clamp can hold it, and the
+  clamp's rectified current shifted the stage's bias point until o1 sat between 0.05 and
+  0.39 V. Only the second stage is clamped.
+- The clamp's reference first came from o1 through 0.3 Mohm. The 0.05 uA by which the
+  two ladders' currents differed put it 14 to 25 mV above out, and at -5 dBm the
+  reference followed o1's shifted mean. It is now a replica inverter at a fifteenth of a
+  stage.
+- A replica with an 0.8 um lvt NMOS (a fifteenth of 12 um) sat 40 mV above out at
+  ss_cold, because the narrow device is weaker than a 3 um finger. At 1.3 um it sits
+  between 5 mV below and 15 mV above out at the five corners.
+- With 0.4 and 0.5 Mohm in the ladder the clamp took 7 percent off the -51 dBm tone's
+  peaks at ss_hot, which is what the squelch reads. At 0.65 Mohm it takes 1 to 2
+  percent, and the squelch's smallest signal margin went from 14.3 to 12.5 mV (ss_hot,
+  `squelch` before and after, runs `build/strong/base_squelch` and
+  `build/strong/clamp_squelch`).
+- The clamp raised the gain by 0.4 to 0.6 dB at every corner (`fe_ac`, runs
+  `build/strong/base_fe` and `build/strong/clamp_fe`), and with it the noise at inj by
+  about the same ratio, so the noise referred to the input is unchanged.
+
 ## ILRO, VCO and bias
 
 - An injection device of W/L = 1/2 biased from the tail diode peaked at only 4 uA
