@@ -35,7 +35,7 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
 
 ### Strong signals and the clamp
 
-Above about -30 dBm the two stages saturate, and at -15 dBm inj was a square from 0 to
+From about -30 dBm up the two stages saturate, and at -15 dBm inj was a square from 0 to
 1.46 V at ss_cold. The ILRO's injection NMOS then held n1 at 0 V for half of every tone
 cycle, and the ring's weak pull-up needed about 11 ns to lift n1 again. That was enough
 in the 16.7 ns half cycle of 30 MHz but not in the 12.5 ns of 40 MHz, so the ring
@@ -46,20 +46,20 @@ smallest net margin 53.5 mV (commit a28f7a0). The front end driving the extracte
 alone showed the same stop at -15 dBm, a partial one at -20 dBm (34.8 MHz on the 40 MHz
 bits) and lock at -25 and -30 dBm, where inj already swung from 0 to 1.44 V but as a
 clipped sine. An ideal clipped square behind 2 kohm, at ss_cold, locked at 0.3 V
-amplitude and stopped the ring at 0.35 V; ss_hot stopped at 0.4 V. So it is the square's
-flat top, not the peak swing, that stalls the ring.
+amplitude and stopped the ring at 0.35 V, and at ss_hot it stopped at 0.4 V. So it is
+the square's flat top, not the peak swing, that stalls the ring.
 
 The second stage now has a clamp from out back to its input x2: an lvt PMOS (Xfp2) that
 conducts once out rises to bp, and an lvt NMOS (Xfn2) once it falls to an, so the
 stage's own gain holds out there. Their gates come from quarter-width replicas (Xdp,
-Xdn) biased at 0.5 uA, with their sources at bp and an. These sit 0.65 Mohm at 0.5 uA
-either side of mid, a replica of the stages' self-bias point, so the window is 0.29 to
-0.43 V either side of out's rest point over the five corners. At rest out and x2 are at
-the same voltage, so the clamp carries no current and the small-signal gain is kept. It
-costs 3 uA. With it inj swings 0.60 V peak to peak at -45 dBm, 0.80 V at -35 dBm and
-0.69 V at -15 dBm at ss_cold, and the ring holds both tones at -15 and -5 dBm at every
-corner except one missed stretch of three cycles at the first 40 MHz bit at -5 dBm at
-ss_hot (front end and extracted ILRO, scratch decks).
+Xdn) biased at 0.5 uA, with their sources at bp and an. bp and an sit one 0.65 Mohm
+resistor at 0.5 uA either side of mid, a replica of the stages' self-bias point, so the
+window is 0.29 to 0.43 V either side of out's rest point over the five corners. At rest
+out and x2 are at the same voltage, so the clamp carries no current and the small-signal
+gain is kept. It costs 3 uA. With it inj swings 0.60 V peak to peak at -45 dBm, 0.80 V
+at -35 dBm and 0.69 V at -15 dBm at ss_cold, and the ring holds both tones at -15 and -5
+dBm at every corner except one missed stretch of three cycles at the first 40 MHz bit at
+-5 dBm at ss_hot (front end and extracted ILRO, scratch decks).
 
 Failures met while designing it (front end driving the extracted ILRO in scratch decks):
 
