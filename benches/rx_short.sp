@@ -1,4 +1,4 @@
-Fielo receiver: preamble and data 0011 at -45 dBm from 50 ohm, from the operating point
+Fielo receiver: preamble and data 0011 at @LEVEL_DBM=-45@ dBm from 50 ohm, from the operating point
 *@include benches/include/rx_chain.inc
 Vphase phase 0 PWL(@FSK start=10u bit=2u bits=101010100011 f0=30meg f1=40meg@)
 

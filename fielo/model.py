@@ -13,14 +13,15 @@ from . import baseband, bench, correlator, falsewake, measure, pfd
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "fielo_bb.va"
 
-# ILRO sweeps: source amplitudes behind 5 kohm, the tone held at 19 MHz and then swept to 57 MHz.
-# At tt the ring held lock over the whole 18 to 58 MHz sweep at 300 mV, so the fit is taken lower.
+# ILRO sweeps: source amplitudes behind 5 kohm, the tone held at 12 MHz and then swept to 70 MHz
+# at the rate the 19 to 57 MHz sweep had. The push-pull injection locks the ring at ss_cold and
+# 150 mV from about 17 to 61 MHz, past both ends of that older sweep.
 # The model takes its lock edges at exactly these two amplitudes.
 AMPLITUDES = (0.1, 0.15)
-CHIRP_START = 19e6
+CHIRP_START = 12e6
 CHIRP_HOLD = 0.3e-6
-CHIRP_STOP = 2.7e-6
-CHIRP_RATE = 38e6 / (CHIRP_STOP - CHIRP_HOLD)
+CHIRP_RATE = 38e6 / 2.4e-6
+CHIRP_STOP = CHIRP_HOLD + (70e6 - CHIRP_START) / CHIRP_RATE
 
 # One chirp reads the lower edge only to a few MHz, as the beat's phase there falls (at tt and
 # 100 mV, 29.05 to 32.58 MHz over five starts 0.2 MHz apart), so each amplitude takes the mean

@@ -73,7 +73,7 @@ def frame_bits():
 
 def transistors(corner, dbm, log):
     """One rx_frame run at dbm; (decoded, figures) with every bit of the frame right."""
-    defines = {"FRAME": FRAME, "DBM": f"{dbm:g}", "ARF": f"{baseband.dbm_to_peak(dbm):.6g}"}
+    defines = {"FRAME": FRAME, "LEVEL_DBM": f"{dbm:g}"}
     if os.environ.get("SIGNOFF_PROCESS") in FINE_PROCESSES:
         defines["STEP"] = FINE_STEP
     start = time.time()

@@ -8,7 +8,7 @@
 
 * trim code, held after the search
 .param trim0=0 trim1=0 trim2=0 trim3=0
-.param arf=@ARF=3.56m@
+.param arf=3.56m
 
 * supply
 Vdd vdd 0 {vdd}

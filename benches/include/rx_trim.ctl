@@ -5,5 +5,5 @@ set wr_vecnames
 alterparam arf=0
 set trim_node = "xrx.ilro_out"
 *@include benches/include/trim_search.ctl
-alterparam arf=@ARF=3.56m@
+alterparam arf=3.56m
 reset
