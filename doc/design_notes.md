@@ -61,6 +61,14 @@ at -35 dBm and 0.69 V at -15 dBm at ss_cold, and the ring holds both tones at -1
 dBm at every corner except one missed stretch of three cycles at the first 40 MHz bit at
 -5 dBm at ss_hot (front end and extracted ILRO, scratch decks).
 
+With the clamp (commit a28f7a0, `signoff sim`, ILRO extracted where a bench has it) the
+front end's gain is 39.2 dB or more at 30 and 40 MHz and its loops keep 77.6 degrees or
+more at every corner. The squelch's smallest margins are 10.3 mV idle (ss_cold) and 12.5
+mV with signal (ss_hot), 4.8 and 12.2 mV as three sigma over 30 seeds at tt, and
+`rx_idle` at ss_hot keeps 13.7 mV with carrier never high. `rx_frame` at tt decides 16
+of 16 and raises wake (smallest margin 50.0 mV, 90.9 uA), and `rx_short` at ss_cold 12
+of 12 (60.3 mV).
+
 Failures met while designing it (front end driving the extracted ILRO in scratch decks):
 
 - Clamps on both stages stopped the ring altogether at -5 dBm at ss_cold. Stage 1's
