@@ -155,7 +155,7 @@ def plateaus(t, out, vctrl, level, step, count, settle, lead=0.0):
     return np.array(levels), np.array(frequencies)
 
 
-def vco_fit(levels, frequencies, low=25e6, high=47e6):
+def vco_fit(levels, frequencies, low=25e6, high=46e6):
     """Cubic of frequency against vctrl over the levels that bracket low to high.
 
     The fit takes every point from low to high and one more on each side, which keeps
@@ -166,10 +166,19 @@ def vco_fit(levels, frequencies, low=25e6, high=47e6):
     frequencies = np.asarray(frequencies, float)
     if np.any(np.diff(levels) <= 0):
         raise measure.MeasureError("the VCO's levels must rise")
-    inside = np.nonzero((frequencies >= low) & (frequencies <= high))[0]
-    if inside.size == 0:
+    inside = (frequencies >= low) & (frequencies <= high)
+    if not inside.any():
         raise measure.MeasureError(f"no VCO point between {low / 1e6:g} and {high / 1e6:g} MHz")
-    first, last = max(inside[0] - 1, 0), min(inside[-1] + 1, levels.size - 1)
+
+    # The foot can wander about low (at ss_cold the first plateau read 25.2 MHz and the
+    # next 24.6), so the fit takes the unbroken run of points in range below the highest one.
+    # The top stops at 46 MHz because the VCO with the push-pull pair's off copies bends over
+    # by 48 MHz at ss_cold, and a cubic through both bends folds back.
+    top = np.nonzero(inside)[0][-1]
+    bottom = top
+    while bottom > 0 and inside[bottom - 1]:
+        bottom -= 1
+    first, last = max(bottom - 1, 0), min(top + 1, levels.size - 1)
     levels, frequencies = levels[first:last + 1], frequencies[first:last + 1]
     if levels.size < 5:
         raise measure.MeasureError(f"{levels.size} VCO points around the tones, five or more needed")

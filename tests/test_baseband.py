@@ -121,6 +121,14 @@ def test_vco_fit_leaves_out_the_flat_foot():
     assert fit[5] < 0.5e6
 
 
+def test_vco_fit_leaves_out_a_foot_that_dips_back_under_the_low_end():
+    # the ss_cold plateaus of the model bench after the push-pull injection came in
+    levels = np.round(np.arange(0.45, 1.06, 0.05), 2)
+    frequencies = np.array([25.21, 24.62, 25.39, 27.05, 29.66, 32.84, 36.12, 39.17, 41.78, 43.90, 45.58,
+                            46.88, 47.83]) * 1e6
+    fit = baseband.vco_fit(levels, frequencies)
+    assert (fit[6], fit[7]) == (0.5, 1.0)
+
 def test_vco_level_inverts_the_fit():
     levels = np.linspace(0.45, 1.05, 7)
     fit = baseband.vco_fit(levels, cubic_vco(levels))
