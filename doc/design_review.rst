@@ -243,7 +243,7 @@ Once every locked row was met, the receiver was read as a wake-up receiver in an
 supplies that no bench of the project used), and the plan for the work beyond the
 specification was reviewed once more. D15 to D22 come from the first reading and D23 to
 D27 from the second. D19, D20, D26 and D27 concern the injection and the model's lock
-edges, which later work takes on; they stand below with what covers them today.
+edges; they stand below with what covers them today.
 
 .. list-table::
    :header-rows: 1
@@ -297,14 +297,24 @@ edges, which later work takes on; they stand below with what covers them today.
      - Transistors lose bits at -56 dBm at tt where the model decodes to -61 dBm;
        the ring's lower lock edge is weak.
      - serious
-     - Complementary or second-node injection, and lock edges in the model (later
-       work).
-     - Not covered yet: ``crossing-ilro-lock-30`` stands in ``signoff/pending``.
+     - A push-pull injection pair on the ring's n1 (an NMOS and a PMOS, each resting
+       at 2 uA), and a model whose ring pulls down to its lower lock edge and up to its
+       upper one, each fitted against amplitude from the model bench's chirps.
+     - Partly: at 100 mV from 5 kohm the ring locked from 18.9 to 25.2 MHz up to 46.0 to
+       49.3 MHz over the five corners in ``signoff sim`` runs of ``lock_range``
+       (design notes, "ILRO, VCO and bias"), not yet recorded by ``make lock-range``;
+       row ``model_agreement`` in CI. ``make sensitivity`` and ``make crossings`` have
+       not been run on the pair, so ``crossing-ilro-lock-30`` stays in
+       ``signoff/pending``.
    * - D20
      - At -15 dBm at ss_cold the loop falls to 0 V on every 30 MHz bit.
      - serious
-     - An injection bounded at high input (later work).
-     - Not covered yet; nothing above -45 dBm runs in CI.
+     - The front end's second stage is clamped about a replica of its bias point, so
+       inj stays within about 0.8 V peak to peak, and the push-pull pair does not
+       rectify.
+     - ``rx_strong`` at ss_cold (row ``decode_strong``, -15 dBm); ``make levels``
+       (-35, -25 and -15 dBm at every corner, ``doc/frames.md``) is built but not yet
+       run whole.
    * - D21
      - Decisions move by up to 11 mV with the time step.
      - minor
@@ -344,15 +354,15 @@ edges, which later work takes on; they stand below with what covers them today.
    * - D26
      - A 3 dB grid cannot show a 2 dB agreement of sensitivities.
      - serious
-     - Bisection of both views to 0.5 dB (later work, ``make sensitivity``).
-     - Not covered yet.
+     - Bisection of both views to 0.5 dB (``make sensitivity``).
+     - Built, not yet run whole: ``make sensitivity`` bisects the wake frame on the
+       whole receiver and on the model at tt, ss_cold and ff_hot.
    * - D27
      - The VCO copies the ring's loading and would drift from a changed ILRO.
      - serious
-     - Every injection device added to the ring gets its off copy in the VCO
-       (later work).
-     - Not covered yet; the ring's injection is unchanged here, so ``vco_low``,
-       ``vco_high`` and the settle rows hold as before.
+     - Every injection device added to the ring gets its off copy in the VCO: an
+       off 16/0.5 PMOS on the VCO's n1 beside the NMOS copy.
+     - Rows ``vco_low``, ``vco_high``, ``bias_spread`` and the settle rows in CI.
 
 Suspected, not shown
 --------------------

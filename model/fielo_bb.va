@@ -39,7 +39,9 @@ module fielo_bb(freq, amp, noise_i, noise_q, vctrl, vavg);
     parameter real lf_c1 = 12.5e-12 from (0:inf);
     parameter real lf_c2 = 1e-12 from (0:inf);
 
-    // fielo_vco, cubic about vco_v0 between the fitted levels, straight beyond them
+    // fielo_vco, cubic about vco_v0 between the fitted levels, straight beyond them. The
+    // straight parts rise at least half as steeply as the middle: at ss_cold the cubic
+    // flattens at both ends, and the operating point search ran off along a flat end.
     parameter real vco_v0 = 0.8;
     parameter real vco_f0 = 35e6 from (0:inf);
     parameter real vco_k1 = 50e6;
@@ -93,7 +95,7 @@ module fielo_bb(freq, amp, noise_i, noise_q, vctrl, vavg);
 
         // VCO
         dv = min(max(V(vctrl), vco_v_low), vco_v_high) - vco_v0;
-        slope = vco_k1 + dv * (2 * vco_k2 + 3 * vco_k3 * dv);
+        slope = max(vco_k1 + dv * (2 * vco_k2 + 3 * vco_k3 * dv), vco_k1 / 2);
         f_vco = vco_f0 + dv * (vco_k1 + dv * (vco_k2 + dv * vco_k3))
             + slope * (V(vctrl) - vco_v0 - dv);
 

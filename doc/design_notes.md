@@ -628,6 +628,22 @@ Failures met while designing it (front end driving the extracted ILRO in scratch
   decisions' part of the bound. The extra runs (the squelch bench and 4 ms of model
   idle) add about a minute to each model run, which took about 6.4 minutes here with
   two runs at a time.
+- With the push-pull injection the model bench's chirp (19 to 57 MHz) ended inside the
+  ring's lock at ss_cold, where the 150 mV tone holds the ring from about 17 to 61 MHz, and
+  the bench stopped ("locked at an end of the sweep"). The chirp now runs from 12 to
+  70 MHz at the same 15.8 MHz/us, which makes the ring's part of the bench about half as
+  long again.
+- The VCO with the pair's off copies flattens at both ends at ss_cold. Its plateaus read
+  25.21 MHz at 0.45 V, 24.62 MHz at 0.50 V and 47.83 MHz at 1.05 V, so the fit took the
+  first plateau as in range and stopped on "does not rise", and with that mended a cubic
+  through both bends folded back. The fit now takes the unbroken run of plateaus in range
+  below the highest one, up to 46 MHz, plus one plateau either side. Its cubic still
+  flattens at the ends (about 5 MHz/V at 1.0 V), and the model's operating point search then ran
+  off along the straight continuation to vctrl = 4.6 V and fell back on a transient
+  operating point, which the bench counts as a failure. Beyond the fitted levels the
+  model's VCO now rises at no less than half its middle slope, which changes nothing
+  between the fitted levels. The runs were `signoff sim` of `model` at ss_cold on the
+  merge of the three branches, on commit 3b798e1 and on the commit with the slope.
 
 ## Benches and simulator
 
