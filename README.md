@@ -150,16 +150,21 @@ devices), the squelch 2.1 uA of it.
   the other whole-receiver runs, which should take about 22 minutes off; that has not been
   run yet.
 - **Corner crossing.** At ff, 1.98 V, 85 C with high resistors and capacitors the ILRO
-  slips against the 150 mV 30 MHz tone (`make crossings`); it is listed in
-  `signoff/pending` and not mended.
+  slipped against the 150 mV 30 MHz tone (`make crossings`). With the push-pull injection
+  it holds 208 cycles there (`signoff sim sweeps/crossings.toml ilro_lock --corner
+  fast_high_rc`), so the row left `signoff/pending`. The recorded sweep has not been run
+  again.
 - **Bias current.** The bias block draws 8.5 to 9.9 uA against its 8 uA budget, after
   the matched units were added.
 - **Squelch offset at the corners.** The squelch's margins count its offset at 3 sigma
   over 30 seeds at tt only; the other corners run on nominal devices (design notes,
   "Squelch").
-- **Injection, lock edges and strong signals.** The review's findings on the ring's weak
-  lower lock edge, the model's symmetric lock range and the stall at -15 dBm at ss_cold
-  (D19, D20, D26, D27 in `doc/design_review.rst`) are not taken on here.
+- **Injection, lock edges and strong signals.** The ring now has a push-pull injection
+  pair and the VCO its off copy (D19, D27; design notes, "ILRO, VCO and bias"). At 100 mV
+  it locks from 25.2 MHz or lower to 46.0 MHz or higher at every corner, where it reached
+  only 30.7 to 43.9 MHz at tt before. The model's symmetric lock range and the stall at
+  -15 dBm at ss_cold (D20, D26) are not taken on here, and `doc/curves.md` still shows
+  the old ring until `make lock-range` runs again.
 
 ## Recorded sweeps
 
@@ -246,13 +251,13 @@ only the time-step pair and the long words below were.
 builds `build/layout/fielo_ilro.gds`, which is never committed). The 35 units of the tail mirror
 (diode 4, base 16, legs 1, 2, 4 and 8) stand in a 5 x 7 common-centroid array with a ring of
 dummies, each trim switch sits beside the spine of its leg, and the ring's three stages are drawn
-alike, with the injection device beside n1, the node it drives.
+alike, with the push-pull injection pair beside n1, the node it drives.
 
 ![ILRO layout](doc/ilro_layout.png)
 
 `signoff run signoff/ilro.toml` judges the drawn cell on its own: DRC in KLayout and in Magic's
 full rules, LVS in netgen, a capacitance-only extraction, and one row on the extracted cell at the
-five corners (the trim's reach, f(0000)/f(1000) at most 0.8). Its bounding box is 9335 um2 (a
+five corners (the trim's reach, f(0000)/f(1000) at most 0.8). Its bounding box is 9981 um2 (a
 figure only, not bound). In `signoff/fielo.toml` the ILRO has its layout, so every bench that
 instantiates it simulates the extraction, the whole-receiver benches included.
 
