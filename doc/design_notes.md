@@ -177,6 +177,16 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   operating point is not stable: a 10 fC kick on n1 grew to full swing within 50 ns, in the
   new ring as in the old one, which had started after 86 ns without a kick. The ILRO
   benches now start the ring from n1 at 0 V (`.ic`).
+- The pair's load on n1 raised the held codes by one or two (9 at tt, 12 at ss_cold, 5
+  at ff_cold, 14 at the fast high-RC crossing), and the VCO's off copy of the PMOS cost the
+  VCO's top end about 2.7 MHz. At ss_cold f(1.1 V) fell from 50.39 to 48.49 MHz against
+  the 47 MHz row (`vco_tune`), and a scratch copy of that run without the PMOS copy gave
+  51.20 MHz. This leaves little room for the VCO's own mismatch (`make vco-seeds`, not run
+  again). Injection devices of 8/0.25, with 1/0.25 diodes, would carry half the
+  capacitance. On the old wiring with the devices swapped by hand they locked from 25.55
+  to 47.55 MHz at tt and from 25.87 to 47.41 MHz at ff_cold at 100 mV, and the VCO reached
+  51.71 MHz at ss_cold. We have not drawn them, because their diodes' 0.25 um2 gate would
+  spread the pair's rest currents about twice as widely.
 
 ## Demodulator
 
