@@ -160,11 +160,19 @@ devices), the squelch 2.1 uA of it.
   over 30 seeds at tt only; the other corners run on nominal devices (design notes,
   "Squelch").
 - **Injection, lock edges and strong signals.** The ring now has a push-pull injection
-  pair and the VCO its off copy (D19, D27; design notes, "ILRO, VCO and bias"). At 100 mV
-  it locks from 25.2 MHz or lower to 46.0 MHz or higher at every corner, where it reached
-  only 30.7 to 43.9 MHz at tt before. The model's symmetric lock range and the stall at
-  -15 dBm at ss_cold (D20, D26) are not taken on here, and `doc/curves.md` still shows
-  the old ring until `make lock-range` runs again.
+  pair and the VCO its off copies (D19, D27; design notes, "ILRO, VCO and bias"). At
+  100 mV from 5 kohm it locks from 25.2 MHz or lower to 46.0 MHz or higher at every corner
+  in `signoff sim` runs of `lock_range` (extracted ILRO), where it reached only 30.7 to
+  43.9 MHz at tt before; `doc/curves.md` still shows the old ring until `make lock-range`
+  runs again. The front end's second stage is clamped, so a strong signal no longer
+  stalls the ring, and `rx_strong` decoded -15 dBm at ss_cold (12 of 12 bits in `signoff
+  sim` runs with and without the pair; D20; design notes, "Front
+  end"). The model's ring pulls down to its lower lock edge and up to its upper one
+  (design notes, "Model"). `make sensitivity` (D26), `make levels`, `make ber` and
+  `make crossings` are built for the new ring but have not been run whole on it. The
+  model side of `make sensitivity` alone, on the ring before the pair, put the wake
+  frame's lowest level at -57.0 dBm at tt, where the whole receiver lost 2 bits at -55
+  and -56 dBm, so the 2 dB agreement may be missed at tt.
 
 ## Recorded sweeps
 
