@@ -167,11 +167,15 @@ schematic, in scratch decks or in `signoff sim` runs at the corner named.
   | 50 mV | 30.10 to 43.13 | 28.18 to 44.24 | 30.50 to 41.49 | 29.73 to 45.11 | 29.00 to 42.13 |
   | 100 mV | 25.21 to 47.19 | 18.89 to 49.28 | 22.88 to 46.48 | 23.63 to 46.03 | 24.77 to 46.04 |
   | 150 mV | 21.23 to 55.36 | 16.71 to 60.91 | 19.11 to 52.38 | 19.49 to 57.58 | 22.07 to 52.56 |
+  | 200 mV | 17.36 to 71.65 | 11.08 to 73.5 (stops) | 15.71 to 64.11 | 16.34 to 75.2 (stops) | 18.14 to 64.40 |
+  | 300 mV | 13.73 to 95.2 (stops) | 8.41 to 87.2 (stops) | 10.53 to 83.0 (stops) | 15.00 to 101.1 (stops) | 16.26 to 92.1 (stops) |
 
-  From 200 mV the ring no longer lets go of the tone. It follows it up to 64 to 101 MHz,
-  where its output stops (the quench described above), so the bench cannot read a high
-  edge there and counts a miss. The chirps at 25, 50, 200 and 300 mV are wider than before,
-  because the ring's range passed their ends.
+  Where the table says "stops", the ring did not let go of the tone before its output
+  stopped (the quench described above), so the bench reads no high edge and counts a miss.
+  Those low edges were read from the same runs' waveforms. The chirps at 25, 50, 200 and
+  300 mV are wider than before, because the ring's range passed their ends. In band the
+  strong tone does no harm: at tt and ss_cold the ring held 30 and 40 MHz tones of 600 mV
+  and 1 V for every cycle after the first microsecond (scratch 5 us runs, extracted ILRO).
 - From its operating point the extracted push-pull ring sat still for the whole of the
   trim search's first 1 us transient at tt (code 1000), so `meas` found no edges. The
   operating point is not stable: a 10 fC kick on n1 grew to full swing within 50 ns, in the
