@@ -10,10 +10,10 @@ from fielo import baseband, lockrange, measure, model
 def test_each_chirp_spans_three_guessed_half_ranges_either_side_of_the_free_running_frequency():
     # 100 mV: 6.5 MHz guessed, so 15 to 54 MHz in 5.5 us, with CI's lock tolerance
     assert lockrange.chirp(0.1, 34.5e6) == (15e6, 7.09091e12, 1.5e6)
-    # 25 mV: 1 MHz guessed, 32 to 38 MHz, and the narrow sweeps' tolerance
-    assert lockrange.chirp(0.025, 35e6) == (32e6, 1.09091e12, 0.5e6)
-    # 300 mV: 18 MHz guessed, and the start is held at the 5 MHz floor
-    assert lockrange.chirp(0.3, 35e6) == (5e6, 1.52727e13, 1.5e6)
+    # 25 mV: 2.5 MHz guessed, 27.5 to 42.5 MHz, and the narrow sweeps' tolerance
+    assert lockrange.chirp(0.025, 35e6) == (27.5e6, 2.72727e12, 0.5e6)
+    # 300 mV: 25 MHz guessed, and the start is held at the 5 MHz floor
+    assert lockrange.chirp(0.3, 35e6) == (5e6, 1.90909e13, 1.5e6)
 
 
 def test_figure_names_carry_three_digits_of_millivolts():
@@ -64,16 +64,16 @@ def test_lock_range_reads_each_amplitude_from_its_own_sweep(tmp_path):
 
 def test_an_output_that_stops_while_locked_is_a_miss_and_the_other_amplitudes_stand(tmp_path):
     misses = []
-    figures = lockrange.lock_range(Ring(tmp_path, stops={0.3: 3e-6}), misses)
+    figures = lockrange.lock_range(Ring(tmp_path, stops={0.3: 2.5e-6}), misses)
     assert len(misses) == 1
-    assert re.match(r"at 300 mV the ring's output stopped at 2\.9\d us, .* before its lock", misses[0])
+    assert re.match(r"at 300 mV the ring's output stopped at 2\.4\d us, .* before its lock", misses[0])
     assert lockrange.key(0.3, "high") not in figures and lockrange.key(0.2, "high") in figures
 
 
 def test_an_output_that_stops_after_the_lock_has_ended_leaves_the_lock_standing(tmp_path):
     misses = []
     figures = lockrange.lock_range(Ring(tmp_path, stops={0.3: 5e-6}), misses)
-    assert not misses and figures[lockrange.key(0.3, "high")] == pytest.approx(34.6 + 14.4, abs=4)
+    assert not misses and figures[lockrange.key(0.3, "high")] == pytest.approx(34.6 + 20, abs=4)
 
 
 def test_the_bench_prints_what_it_measured_and_fails_on_a_miss(tmp_path, monkeypatch, capsys):
