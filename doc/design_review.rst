@@ -303,9 +303,10 @@ edges; they stand below with what covers them today.
      - Partly: at 100 mV from 5 kohm the ring locked from 18.9 to 25.2 MHz up to 46.0 to
        49.3 MHz over the five corners in ``signoff sim`` runs of ``lock_range``
        (design notes, "ILRO, VCO and bias"), not yet recorded by ``make lock-range``;
-       row ``model_agreement`` in CI. ``make sensitivity`` and ``make crossings`` have
-       not been run on the pair, so ``crossing-ilro-lock-30`` stays in
-       ``signoff/pending``.
+       row ``model_agreement`` in CI. The crossing at ff, 1.98 V, 85 C with high
+       resistors and capacitors held 208 cycles of the 30 MHz tone in a ``signoff sim``
+       run, so ``crossing-ilro-lock-30`` left ``signoff/pending``. ``make sensitivity``
+       and ``make crossings`` have not been run on the pair.
    * - D20
      - At -15 dBm at ss_cold the loop falls to 0 V on every 30 MHz bit.
      - serious
