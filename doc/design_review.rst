@@ -301,9 +301,8 @@ edges; they stand below with what covers them today.
        at 2 uA), and a model whose ring pulls down to its lower lock edge and up to its
        upper one, each fitted against amplitude from the model bench's chirps.
      - Partly: at 100 mV from 5 kohm the ring locked from 18.9 to 25.2 MHz up to 46.0 to
-       49.3 MHz over the five corners in ``signoff sim`` runs of ``lock_range``
-       (design notes, "ILRO, VCO and bias"), not yet recorded by ``make lock-range``;
-       row ``model_agreement`` in CI. The crossing at ff, 1.98 V, 85 C with high
+       49.3 MHz over the five corners (``make lock-range`` at commit dbec7de,
+       ``doc/curves.md``); row ``model_agreement`` in CI. The crossing at ff, 1.98 V, 85 C with high
        resistors and capacitors held 208 cycles of the 30 MHz tone in a ``signoff sim``
        run, so ``crossing-ilro-lock-30`` left ``signoff/pending``. ``make sensitivity``
        and ``make crossings`` have not been run on the pair.

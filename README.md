@@ -176,14 +176,14 @@ devices), the squelch 2.1 uA of it.
 - **Injection, lock edges and strong signals.** The ring now has a push-pull injection
   pair and the VCO its off copies (D19, D27; design notes, "ILRO, VCO and bias"). At
   100 mV from 5 kohm it locks from 25.2 MHz or lower to 46.0 MHz or higher at every corner
-  in `signoff sim` runs of `lock_range` (extracted ILRO), where it reached only 30.7 to
-  43.9 MHz at tt before; `doc/curves.md` still shows the old ring until `make lock-range`
-  runs again. The front end's second stage is clamped, so a strong signal no longer
-  stalls the ring, and `rx_strong` decoded -15 dBm at ss_cold (12 of 12 bits in `signoff
-  sim` runs with and without the pair; D20; design notes, "Front
-  end"). The model's ring pulls down to its lower lock edge and up to its upper one
-  (design notes, "Model"). `make sensitivity` (D26), `make levels`, `make ber` and
-  `make crossings` are built for the new ring but have not been run whole on it. The
+  (`make lock-range` at commit dbec7de, extracted ILRO, `doc/curves.md`), where it
+  reached only 30.7 to 43.9 MHz at tt before. At 300 mV at every corner, and at 200 mV at
+  ss_cold and ff_cold, the ring follows the tone until it quenches, so no high edge is
+  read there and those runs are recorded as failed. The front end's second stage is
+  clamped, so a strong signal no longer stalls the ring, and `rx_strong` decodes -15 dBm
+  at ss_cold (12 of 12 in CI 115a02c; D20; design notes, "Front end"). The model's ring pulls down to its lower lock edge and up to its upper one
+  (design notes, "Model"). `make sensitivity` (D26), `make levels`, `make ber`,
+  `make crossings` and `make vco-seeds` have not been run whole on the new ring. The
   model side of `make sensitivity` alone, on the ring before the pair, put the wake
   frame's lowest level at -57.0 dBm at tt, where the whole receiver lost 2 bits at -55
   and -56 dBm, so the 2 dB agreement may be missed at tt.

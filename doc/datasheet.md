@@ -233,7 +233,7 @@ Front-end gain against frequency at each corner, loaded by the ILRO, from the 50
 
 ![ILRO lock range](datasheet/lock_range.png)
 
-Lowest and highest tone frequency that the ILRO holds lock to, against the source amplitude behind 5 kohm (the ring's input sees 0.99 of it at 35 MHz), with the trim code held at each corner. The tones are dashed and the 150 mV of the lock row is dotted. The sweep could not read the range at ss_cold and 300 mV, where the tone stopped the ring, so that point is left out. Source: `make lock-range` on 2026-12-21 (Recorded curves, Lock range against amplitude), the ILRO's extraction under a slowly swept tone.
+Lowest and highest tone frequency that the ILRO holds lock to, against the source amplitude behind 5 kohm (the ring's input sees 0.99 of it at 35 MHz), with the trim code held at each corner. The tones are dashed and the 150 mV of the lock row is dotted. The sweep could not read the range at ss_cold and 200 mV, where the tone stopped the ring, so that point is left out. The sweep could not read the range at ff_cold and 200 mV, where the tone stopped the ring, so that point is left out. Source: `make lock-range` on 2026-12-23 at commit dbec7de (Recorded curves, Lock range against amplitude), the ILRO's extraction under a slowly swept tone.
 
 ![ILRO trim](datasheet/trim.png)
 
