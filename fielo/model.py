@@ -25,8 +25,7 @@ CHIRP_STOP = CHIRP_HOLD + (70e6 - CHIRP_START) / CHIRP_RATE
 
 # One chirp reads the lower edge only to a few MHz, as the beat's phase there falls (at tt and
 # 100 mV, 29.05 to 32.58 MHz over five starts 0.2 MHz apart), so each amplitude takes the mean
-# of chirps that start this far from CHIRP_START. They start lower, because at ss_cold and
-# 150 mV the ring already locks at 21 MHz and a later start left no unlocked run before it.
+# of chirps that start this far from CHIRP_START.
 CHIRP_OFFSETS = (0.0, -0.3e6, -0.6e6)
 
 # VCO plateaus, the first one longer for the ring's start

@@ -43,7 +43,7 @@ SWEEPS = {
                "power from 50 ohm (11.3, 35.6 and 112.6 mV peak open circuit), 10 to 30 dB above the sensitivity. "
                "The front end's second stage is clamped, so the swing at inj grows little above -45 dBm, and CI "
                "runs -15 dBm at ss_cold alone (rx_strong).",
-               "sweeps/levels.toml", "level_35dbm level_25dbm level_15dbm", "tt,ss_cold,ss_hot,ff_cold,ff_hot", "0"),
+               "sweeps/levels.toml", "level_35dbm level_25dbm rx_strong", "tt,ss_cold,ss_hot,ff_cold,ff_hot", "0"),
     "lock-range": ("doc/curves.md", "Lock range against amplitude",
                    "The lowest and highest tone frequency the ILRO holds lock to, with the trim code held at each "
                    "corner, against the source amplitude behind 5 kohm. Each amplitude has its own 5.5 us upward "
@@ -222,6 +222,9 @@ def receiver_table(benches):
     return table
 
 
+LEVELS_DBM = {"level_35dbm": -35, "level_25dbm": -25, "rx_strong": -15}
+
+
 def levels_table(out, corners):
     """Bits right at each level and corner, then each run's margins."""
     benches = SWEEPS["levels"][4].split()
@@ -240,8 +243,7 @@ def levels_table(out, corners):
     lines = ["Bits decided right at each level, and the smallest net margin (mV):", "",
              "| Level | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
     for bench in benches:
-        level = re.sub(r"\D", "", bench)
-        lines.append(f"| -{level} dBm | " + " | ".join(cell(bench, corner) for corner in corners) + " |")
+        lines.append(f"| {LEVELS_DBM[bench]} dBm | " + " | ".join(cell(bench, corner) for corner in corners) + " |")
     ran = [bench for bench in benches if (out / "spec" / bench).is_dir()]
     return "\n".join(lines) + "\n\n" + receiver_table(ran)(out, corners)
 

@@ -121,13 +121,13 @@ def test_sensitivity_is_set_out_with_its_runs_and_verdict(tmp_path):
 
 
 def test_levels_are_set_out_by_level_and_corner(tmp_path):
-    log = tmp_path / "spec" / "level_15dbm" / "ss_cold" / "command.log"
+    log = tmp_path / "spec" / "rx_strong" / "ss_cold" / "command.log"
     log.parent.mkdir(parents=True)
     log.write_text("bits_correct = 12\nbits_sent = 12\nwake = 0\nmargin_min_mv = 58.4\nmargin_net_min_mv = 53.5\n"
                    "ripple_max_mv = 25.5\nhold_rise_us = 22.003\nhold_fall_us = -1\n")
-    (tmp_path / "spec" / "level_15dbm" / "tt").mkdir()
+    (tmp_path / "spec" / "rx_strong" / "tt").mkdir()
     lines = record.CURVES["levels"](tmp_path, ["ss_cold", "tt", "ff_hot"]).splitlines()
     assert "| -15 dBm | 12 of 12, 53.5 mV | failed | not run |" in lines
     assert "| -35 dBm | not run | not run | not run |" in lines
-    assert "| level_15dbm | ss_cold | 12 of 12 | low | 58.4 | 53.5 | 25.5 | from 22.0 us |" in lines
+    assert "| rx_strong | ss_cold | 12 of 12 | low | 58.4 | 53.5 | 25.5 | from 22.0 us |" in lines
     assert not any(line.startswith("| level_35dbm |") for line in lines)

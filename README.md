@@ -86,10 +86,12 @@ commit 115a02c on 2026-12-23 (8 cores, 48 minutes), ended `SIGNOFF PASS` for
 `signoff/ilro.toml` on that design, with `signoff/pending` empty. `doc/datasheet.md` and
 `doc/run_times.md` are generated from it. Its figures that moved
 most from the table are: the detector's dead zone 0 ns and no wrong pulse at any corner
-(at the 0.05 ns step), the squelch's signal margin 2.56 mV at ss_hot (was 14.4 mV, and
+(at the 0.05 ns step, schematic), the squelch's signal margin 2.56 mV at ss_hot (schematic,
+ILRO extracted as load) (was 14.4 mV, and
 12.5 mV with the clamp alone in a scratch run; the cause is not yet traced), the VCO at 1.1 V 48.49 MHz at ss_cold (was
-50.4 MHz; the pair's off copy loads its n1), the supply current at tt 93.7 uA (was
-88.4 uA), the model's tone separation 3.52 % at worst (ss_cold), and the new row
+50.4 MHz; the pair's off copy loads its n1; schematic, ILRO extracted for the trim), the supply current
+at tt 93.7 uA (was 88.4 uA; ILRO extracted), the model's tone separation 3.52 % at worst
+(ss_cold; model, its parameters from the corner's blocks), and the new row
 `decode_strong` (`rx_strong`, preamble and 0011 at -15 dBm at ss_cold, ILRO extracted):
 12 of 12.
 "Worst" is the value nearest the limit, with the corner or seed where it fell.
@@ -158,8 +160,9 @@ devices), the squelch 2.1 uA of it.
   detector bench's 0.25 ns step. At 0.05 ns the same detector has no dead zone and no
   wrong pulse at any corner (design notes, "Demodulator"), so the bench now runs at that
   step and both rows left `signoff/pending`. CI 115a02c met both at every corner.
-- **CI time.** CI 6c98a5c took 125 minutes on a slow machine. CI 115a02c ran its
-  receiver's benches in 38 minutes, 5.0 times its `rx_short` run at tt, as before, and
+- **CI time.** CI 6c98a5c took 125 minutes on a slow machine. CI 115a02c took 48 minutes
+  for the whole `.ci/run`, 6.2 times its `rx_short` run at tt (7.7 minutes). It ran its
+  receiver's benches in 38 minutes, 5.0 times that run, as before, and
   their core time came to 37.8 times that run against 33.0 (`doc/run_times.md`).
   `rx_strong` added 1.04 of it; the model bench's longer chirps and the detector's finer
   step add about 1.4 each.
