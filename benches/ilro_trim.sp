@@ -72,7 +72,7 @@ if $held_runs > 0
   echo "held_err_mhz = $held_err"
 end
 
-* codes at 27 C and 1.8 V, as the tester sees them
+* codes at 27 C and 1.8 V, each read 0.25 us into its 1 us transient, before the ring settles
 alterparam vdd=1.8
 foreach code $sweep_codes
   let sweep_bit = floor($code/8)

@@ -402,3 +402,7 @@ Suspected, not shown
      - ``pfd_cp`` prints the usable range (row ``pfd_range``, at least 0.8 cycle).
    * - The first 1 after release when held error and trim error add
      - The whole-receiver benches print the net margin at every decision.
+   * - Trim figures read before the ring settles
+     - In CI 115a02c at tt, ``ilro_trim`` read code 1001 at 34.90 MHz, 0.25 to 0.7 us
+       into its transient; ``ilro_count``'s 20 us count read 34.65 MHz. The datasheet
+       and README mark ``ilro_trim``'s rows.

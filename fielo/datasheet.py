@@ -31,6 +31,10 @@ VCO_CONTROL = re.compile(r"^\s*alterparam control=(\S+)\s*$")
 RECORDED_LINE = re.compile(r"^([a-z][a-z0-9_]*) ([a-z][a-z0-9_]*): (.*)$")
 MADE_BY = re.compile(r"^Made by `make ([a-z-]+)`, which ran `[^`]+` in (\d+) minutes on ([0-9-]+)(?: at ([^.]+))?\.$")
 CURVES = "doc/curves.md"
+# What a bench's rows hold beyond their corners or seeds, where the figures differ from what
+# the receiver shows: ilro_trim reads each code 0.25 to 0.7 us into its transient, with its
+# injection input held by 5 kohm, while a tester counts the receiver's ring for 20 us.
+BENCH_CONDITIONS = {"ilro_trim": "ILRO testbench, read before the ring settles"}
 IDLE_CASE = re.compile(r"^idle_(\d+)_(minus\d+mv|plus\d+mv|0mv)_woke$")
 PICTURE = (6, 4)
 STYLES = ["-", "--", ":", "-.", (0, (5, 1, 1, 1, 1, 1))]
@@ -478,11 +482,15 @@ def conditions_text(config, spec):
     if samples:
         text = f"{samples} seeds at {typical_corner(config)['name']}"
         if statistic == "3sigma":
-            return text + ", mean +/- 3 sigma"
-        return text + (f", {statistic}" if statistic else "")
-    if spec.get("corners"):
-        return ", ".join(spec["corners"])
-    return f"{len(config.corners)} corners"
+            text += ", mean +/- 3 sigma"
+        elif statistic:
+            text += f", {statistic}"
+    elif spec.get("corners"):
+        text = ", ".join(spec["corners"])
+    else:
+        text = f"{len(config.corners)} corners"
+    bench = BENCH_CONDITIONS.get(spec["figure"].split(".")[0])
+    return f"{text}; {bench}" if bench else text
 
 
 def expected_places(config, spec):
@@ -1035,7 +1043,8 @@ class Datasheet:
         rows = [
             ("1", "power-up", "Raise `test_en` and assert `rst_n` once."),
             ("2", "each code", "Set `t[3:0]` (t3 is the MSB)."),
-            ("3", "count", "Raise `gate` for exactly 20 us, then lower it with `sclk` running."),
+            ("3", "count", "Raise `gate` for exactly 20 us with `sclk` running, so that at least one rising "
+                           "`sclk` edge sees `gate` high, then lower it."),
             ("4", "load", "The count loads on the third rising `sclk` edge that sees `gate` low."),
             ("5", "read", f"The MSB is on `sdo` after that edge, and each of the next {width - 1} rising edges "
                           "brings the next bit."),
@@ -1045,7 +1054,13 @@ class Datasheet:
         self.say(*markdown_table(["step", "phase", "action"], rows), "")
         self.say("`ilro_count` runs exactly this for two codes after one reset, with a 5 MHz `sclk`, and holds "
                  "the second count to ngspice's frequency (binding row 6 of the Fielo specification).", "")
-        self.count_example(spec_folder)
+        readings = self.count_readings(spec_folder)
+        if readings:
+            first, second = readings
+            self.say(f"For example, in {self.run} at the typical corner (ILRO extraction) the counter read "
+                     f"{first[1]} at code {first[0]:04b}, which is {first[2]:.2f} MHz against ngspice's "
+                     f"{first[3]:.2f} MHz, and {second[1]} at {second[0]:04b} ({second[2]:.2f} MHz against "
+                     f"{second[3]:.2f} MHz).", "")
 
         sweeps, missing = trim_sweeps(spec_folder, [corner["name"] for corner in self.config.corners])
         for item in missing:
@@ -1060,21 +1075,35 @@ class Datasheet:
         if rows:
             self.say(f"The search in {self.run} (ILRO extraction, `ilro_trim`) kept these codes:", "")
             self.say(*markdown_table(["corner", "code kept", "f (MHz)", "step between codes (MHz)"], rows), "")
+            self.say(self.settling_note(sweeps, readings), "")
 
-    def count_example(self, spec_folder):
+    def count_readings(self, spec_folder):
+        """(code, count, count's MHz, ngspice's MHz) of ilro_count's two codes at typical, or None."""
         log = spec_folder / "ilro_count" / typical_corner(self.config)["name"] / "command.log"
         try:
             figures = read_figures(log)
-            readings = [(int(figures[f"count_code_{index}"]), int(figures[f"count_{index}"]),
-                         figures[f"count_freq_{index}_mhz"], figures[f"spice_freq_{index}_mhz"]) for index in (1, 2)]
+            return [(int(figures[f"count_code_{index}"]), int(figures[f"count_{index}"]),
+                     figures[f"count_freq_{index}_mhz"], figures[f"spice_freq_{index}_mhz"]) for index in (1, 2)]
         except (DatasheetError, KeyError) as error:
             self.say(self.lack(f"the counts of ilro_count ({error})"), "")
-            return
-        first, second = readings
-        self.say(f"For example, in {self.run} at the typical corner (ILRO extraction) the counter read "
-                 f"{first[1]} at code {first[0]:04b}, which is {first[2]:.2f} MHz against ngspice's "
-                 f"{first[3]:.2f} MHz, and {second[1]} at {second[0]:04b} ({second[2]:.2f} MHz against "
-                 f"{second[3]:.2f} MHz).", "")
+            return None
+
+    def settling_note(self, sweeps, readings):
+        """What the kept codes' frequencies are, with the counter's reading of one code beside ilro_trim's."""
+        typical = typical_corner(self.config)["name"]
+        example = ""
+        if typical in sweeps and readings:
+            codes, kept, frequency = sweeps[typical]
+            # the kept code where the counter read it, else the counter's first code from the sweep
+            code, _, counted, _ = next((reading for reading in readings if reading[0] == kept), readings[0])
+            trimmed = frequency if code == kept and frequency is not None else codes[code]
+            example = (f" (at {typical}, {trimmed:.2f} MHz against the counter's {counted:.2f} MHz at code "
+                       f"{code:04b})")
+        else:
+            self.lack(f"ilro_trim's sweep or ilro_count's counts at {typical}, for the settling example")
+        return ("The ILRO testbench reads each code 0.25 to 0.7 us after the ring starts, before it has settled, "
+                "with its injection input held by 5 kohm. Its frequencies run above a tester's 20 us count"
+                f"{example}, so a tester can keep a neighbouring code.")
 
     def curves(self, spec_folder, pictures):
         self.say("## Curves", "")
@@ -1101,7 +1130,8 @@ class Datasheet:
                         + " are the same, because the search runs at 27 C and 1.8 V on the corner's process, "
                         "so their lines lie on each other.")
             self.say("![ILRO trim](datasheet/trim.png)", "",
-                     f"ILRO frequency against trim code at each corner at 27 C and 1.8 V, with the step between "
+                     f"ILRO frequency against trim code at each corner at 27 C and 1.8 V (ILRO testbench, read "
+                     f"before the ring settles), with the step between "
                      f"neighbouring codes below and the kept code circled.{same} Source: {self.run}, ILRO "
                      "extraction, `freq_code_0` to `freq_code_15` in each corner's `ilro_trim` log.", "")
         else:

@@ -108,7 +108,8 @@ def test_repeated_prints_at_typical_collapse(config):
 def test_seed_rows_give_the_mean_and_name_missing_seeds(config):
     values = datasheet.read_values(RUN / "spec" / "values.csv")
     row = datasheet.summarise(config, spec_named(config, "trim_seeds"), values["trim_seeds"], {"status": "pass"}, [])
-    assert row.typical == "0.4 (mean)" and row.conditions == "3 seeds at tt"
+    # ilro_trim's rows say that they are read before the ring settles
+    assert row.typical == "0.4 (mean)" and row.conditions == "3 seeds at tt; ILRO testbench, read before the ring settles"
     assert row.gaps == "no value at tt sample 3"
 
 
@@ -250,9 +251,24 @@ def test_document_names_the_run_and_every_gap(tmp_path):
     assert any("ilro_layout.png" in item for item in sheet.missing)
     assert any("fielo_rx pin spare" in item for item in sheet.missing)
     assert "not in this run" in text and "## Open items" in text and "`model`" in text
+    # the kept codes against the counter at the same code, and sclk through the gate
+    assert ("Its frequencies run above a tester's 20 us count (at tt, 34.60 MHz against the counter's 34.55 MHz "
+            "at code 0111), so a tester can keep a neighbouring code.") in text
+    assert "Raise `gate` for exactly 20 us with `sclk` running, so that at least one rising `sclk` edge" in text
+    assert "(ILRO testbench, read before the ring settles), with the step between" in text
     for name in ("trim.png", "vco.png", "frame.png"):
         picture = tmp_path / "datasheet" / name
         assert picture.is_file() and picture.stat().st_size < 60_000
+
+
+def test_settling_example_without_the_counter_is_named(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    shutil.rmtree(run / "spec" / "ilro_count")
+    sheet = datasheet.Datasheet(run, "CI test", tmp_path / "doc", root=PROJECT)
+    text = sheet.write("cmd")
+    assert "Its frequencies run above a tester's 20 us count, so a tester can keep a neighbouring code." in text
+    assert any("for the settling example" in item for item in sheet.missing)
 
 
 def test_cornerless_rows_take_whatever_place_signoff_names(config):

@@ -1,4 +1,5 @@
-* trim search, as the tester does at 27 C and 1.8 V
+* trim search in the tester's order at 27 C and 1.8 V, each code read over 15 cycles
+* from 0.25 us into a 1 us transient, before the ring settles
 * State is kept in shell variables, because each tran opens a new plot and
 * vectors made with let do not carry over. option temp must follow reset,
 * because reset restores the deck's own .temp.

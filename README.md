@@ -109,9 +109,9 @@ at tt 93.7 uA (was 88.4 uA; ILRO extracted), the model's tone separation 3.52 % 
 | front end | head sources' margin above saturation (`fe_ac.head_margin_mv`) | at least 0 | 76.0 mV (ss_cold) | ILRO extracted and the squelch as load |
 | 3 | cycles locked at 30 MHz, 150 mV (`ilro_lock.cycles_30`) | at least 100 | 203 (ff_cold) | extracted |
 | 3 | cycles locked at 40 MHz, 150 mV (`ilro_lock.cycles_40`) | at least 100 | 234 (ss_hot) | extracted |
-| 4 | trim error at 27 C, 1.8 V (`ilro_trim.trim_err_mhz`) | at most 1.5 MHz | 0.41 MHz (tt) | extracted |
-| 4 | the same, 30 mismatch seeds | at most 1.5 MHz | 0.67 MHz | extracted |
-| 4 | held drift over supply and temperature (`ilro_trim.held_err_mhz`) | at most 4.5 MHz | 1.21 MHz | extracted |
+| 4 | trim error at 27 C, 1.8 V (`ilro_trim.trim_err_mhz`) | at most 1.5 MHz | 0.41 MHz (tt) | extracted; ILRO testbench, read before the ring settles |
+| 4 | the same, 30 mismatch seeds | at most 1.5 MHz | 0.67 MHz | extracted; ILRO testbench, read before the ring settles |
+| 4 | held drift over supply and temperature (`ilro_trim.held_err_mhz`) | at most 4.5 MHz | 1.21 MHz | extracted; ILRO testbench, read before the ring settles |
 | ILRO | largest step between neighbouring codes (`ilro_trim.max_step_mhz`) | at most 2 MHz | 1.60 MHz (ff_cold) | extracted |
 | ILRO | the same over the carry pairs, 30 seeds | at most 2 MHz | 1.83 MHz (seed 13) | extracted |
 | 5 | bias settling after a 10 us ramp (`startup.bias_settle_us`) | at most 5 us | 1.40 us (ss_cold) | extracted |
@@ -341,13 +341,16 @@ temperature and supply and the FSK phase breakpoints, runs ngspice, and prints t
 figures that the deck echoes together with those that `fielo/post/NAME.py` measures
 from the waveforms.
 
-Every bench that needs a trim code searches for it itself, as the tester does: at
-27 C and 1.8 V on the corner's process, a binary search of four 1 us transients keeps
-the code nearest 35 MHz. The neighbouring code it compares at the end is always one
-that a step ran and rejected, so its frequency is taken from that step. The search runs
-in the bench's own ngspice session through `alterparam` and `reset`, so a mismatch
-seed is retrimmed on its own devices. The bench then returns to the corner's
-temperature and supply with the code held.
+Every bench that needs a trim code searches for it itself, in the tester's order: at
+27 C and 1.8 V on the corner's process, a binary search of four 1 us transients, each
+code read 0.25 to 0.7 us after the ring starts, before it has settled, keeps the code
+nearest 35 MHz. The neighbouring code it compares at the end is always one that a
+step ran and rejected, so its frequency is taken from that step. These readings run
+above a tester's 20 us count (in CI 115a02c at tt, ILRO extracted, `ilro_trim` read 34.90 MHz at code
+1001 and `ilro_count`'s counter 34.65 MHz), so a tester can keep a neighbouring code.
+The search runs in the bench's own ngspice session through `alterparam` and `reset`,
+so a mismatch seed is retrimmed on its own devices. The bench then returns to the
+corner's temperature and supply with the code held.
 
 The whole-receiver benches start from the operating point. The bench asserts rst_n at
 t = 0, the wake logic holds `settle` high for four clk_s cycles (to 7 us), and the
@@ -378,8 +381,8 @@ shifts the 12-bit count out on `sdo`, MSB first, followed by the 8-bit false wak
 counter.
 
 1. Raise `test_en` and assert `rst_n` once at power-up.
-2. Set `t[3:0]` (t3 is the MSB), raise the gate for exactly 20 us and lower it while
-   `sclk` runs.
+2. Set `t[3:0]` (t3 is the MSB). Raise `gate` for exactly 20 us with `sclk` running,
+   so that at least one rising `sclk` edge sees `gate` high, then lower it.
 3. The count loads on the third `sclk` edge after the gate falls, which puts its MSB
    on `sdo`, and the next 11 edges shift out the rest (the next 8 give the false wake-up
    counter, which a tester that reads 12 bits can ignore). The frequency is the count divided by 20 us, so one

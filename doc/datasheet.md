@@ -122,11 +122,11 @@ Each figure was made by CI 115a02c and is held to the limit that the Fielo speci
 | Squelch: the signal margin over 30 fixed mismatch seeds at the typical corner, mean minus three sigma (`squelch.signal_margin_mv`) | 30 seeds at tt, mean +/- 3 sigma | 5.625 | - | 32.55 | at least 0 | mV | extraction | CI 115a02c | met |
 | Squelch: carrier high after a -51 dBm tone at 40 MHz starts, before the first decision 1 us into the bit (`squelch.carrier_delay_us`) | 5 corners | 0.1451 | 0.2 | 0.359 | at most 0.7 | us | extraction | CI 115a02c | met |
 | Squelch: its own supply current in idle, metered (`squelch.idd_ua`) | tt | 1.607 | 1.607 | 1.607 | at most 5 | uA | extraction | CI 115a02c | met |
-| Row 4: \|f - 35 MHz\| of the free-running ILRO after the trim search at 27 C and 1.8 V, on the corner's process; ILRO extracted (`ilro_trim.trim_err_mhz`) | 5 corners | 0.104 | 0.104 | 0.6724 | 0 to 1.5 | MHz | extraction | CI 115a02c | met |
-| Row 4: the same on 30 fixed mismatch seeds at the typical corner, each retrimmed (`ilro_trim.trim_err_mhz`) | 30 seeds at tt | 0.0617 | 0.3042 (mean) | 0.5768 | 0 to 1.5 | MHz | extraction | CI 115a02c | met |
-| Row 4: worst \|f - 35 MHz\| with the held code at 1.62 and 1.98 V and at 0 and 85 C, on the corner's process (`ilro_trim.held_err_mhz`) | 5 corners | 0.92 | 0.92 | 1.159 | 0 to 4.5 | MHz | extraction | CI 115a02c | met |
-| Largest frequency step between neighbouring trim codes of the free-running ILRO at 27 C and 1.8 V, all 16 codes, on the corner's process (`ilro_trim.max_step_mhz`) | 5 corners | 1.226 | 1.351 | 1.515 | at most 2 | MHz | extraction | CI 115a02c | met |
-| The same on 30 fixed mismatch seeds at the typical corner, over the carry pairs 0011/0100, 0111/1000 and 1011/1100 (`ilro_trim.max_step_mhz`) | 30 seeds at tt | 1.015 | 1.412 (mean) | 1.81 | at most 2 | MHz | extraction | CI 115a02c | met |
+| Row 4: \|f - 35 MHz\| of the free-running ILRO after the trim search at 27 C and 1.8 V, on the corner's process; ILRO extracted (`ilro_trim.trim_err_mhz`) | 5 corners; ILRO testbench, read before the ring settles | 0.104 | 0.104 | 0.6724 | 0 to 1.5 | MHz | extraction | CI 115a02c | met |
+| Row 4: the same on 30 fixed mismatch seeds at the typical corner, each retrimmed (`ilro_trim.trim_err_mhz`) | 30 seeds at tt; ILRO testbench, read before the ring settles | 0.0617 | 0.3042 (mean) | 0.5768 | 0 to 1.5 | MHz | extraction | CI 115a02c | met |
+| Row 4: worst \|f - 35 MHz\| with the held code at 1.62 and 1.98 V and at 0 and 85 C, on the corner's process (`ilro_trim.held_err_mhz`) | 5 corners; ILRO testbench, read before the ring settles | 0.92 | 0.92 | 1.159 | 0 to 4.5 | MHz | extraction | CI 115a02c | met |
+| Largest frequency step between neighbouring trim codes of the free-running ILRO at 27 C and 1.8 V, all 16 codes, on the corner's process (`ilro_trim.max_step_mhz`) | 5 corners; ILRO testbench, read before the ring settles | 1.226 | 1.351 | 1.515 | at most 2 | MHz | extraction | CI 115a02c | met |
+| The same on 30 fixed mismatch seeds at the typical corner, over the carry pairs 0011/0100, 0111/1000 and 1011/1100 (`ilro_trim.max_step_mhz`) | 30 seeds at tt; ILRO testbench, read before the ring settles | 1.015 | 1.412 (mean) | 1.81 | at most 2 | MHz | extraction | CI 115a02c | met |
 | Row 3: with the held trim and a 150 mV peak 30 MHz tone at the injection input, consecutive cycles at the end of the run whose phase stays within 30 degrees of its final value; ILRO extracted (`ilro_lock.cycles_30`) | 5 corners | 206 | 206 | 209 | at least 100 | cycles | extraction | CI 115a02c | met |
 | Row 3: as at 30 MHz, with a 40 MHz tone (`ilro_lock.cycles_40`) | 5 corners | 235 | 236 | 238 | at least 100 | cycles | extraction | CI 115a02c | met |
 | Row 5: after a 10 us supply ramp, time from the ramp's end until the bias current stays within 5% of its final value (`startup.bias_settle_us`) | 5 corners | 0 | 0.0199 | 1.4 | at most 5 | us | extraction | CI 115a02c | met |
@@ -206,7 +206,7 @@ The tester searches the code as the testbenches do. It sets the bits one at a ti
 |---|---|---|
 | 1 | power-up | Raise `test_en` and assert `rst_n` once. |
 | 2 | each code | Set `t[3:0]` (t3 is the MSB). |
-| 3 | count | Raise `gate` for exactly 20 us, then lower it with `sclk` running. |
+| 3 | count | Raise `gate` for exactly 20 us with `sclk` running, so that at least one rising `sclk` edge sees `gate` high, then lower it. |
 | 4 | load | The count loads on the third rising `sclk` edge that sees `gate` low. |
 | 5 | read | The MSB is on `sdo` after that edge, and each of the next 11 rising edges brings the next bit. |
 | 6 | next code | Set the next code and raise `gate` again once the count has loaded. The shift register holds the count while the new gate counts, and no reset is needed. |
@@ -225,6 +225,8 @@ The search in CI 115a02c (ILRO extraction, `ilro_trim`) kept these codes:
 | ff_cold | 0101 | 34.33 | 1.33 to 1.52 |
 | ff_hot | 0101 | 34.33 | 1.33 to 1.52 |
 
+The ILRO testbench reads each code 0.25 to 0.7 us after the ring starts, before it has settled, with its injection input held by 5 kohm. Its frequencies run above a tester's 20 us count (at tt, 34.90 MHz against the counter's 34.65 MHz at code 1001), so a tester can keep a neighbouring code.
+
 ## Curves
 
 ![Front-end gain](datasheet/fe_gain.png)
@@ -237,7 +239,7 @@ Lowest and highest tone frequency that the ILRO holds lock to, against the sourc
 
 ![ILRO trim](datasheet/trim.png)
 
-ILRO frequency against trim code at each corner at 27 C and 1.8 V, with the step between neighbouring codes below and the kept code circled. The sweeps of ss_cold and ss_hot, and of ff_cold and ff_hot are the same, because the search runs at 27 C and 1.8 V on the corner's process, so their lines lie on each other. Source: CI 115a02c, ILRO extraction, `freq_code_0` to `freq_code_15` in each corner's `ilro_trim` log.
+ILRO frequency against trim code at each corner at 27 C and 1.8 V (ILRO testbench, read before the ring settles), with the step between neighbouring codes below and the kept code circled. The sweeps of ss_cold and ss_hot, and of ff_cold and ff_hot are the same, because the search runs at 27 C and 1.8 V on the corner's process, so their lines lie on each other. Source: CI 115a02c, ILRO extraction, `freq_code_0` to `freq_code_15` in each corner's `ilro_trim` log.
 
 ![VCO tuning](datasheet/vco.png)
 
