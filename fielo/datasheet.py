@@ -1054,13 +1054,7 @@ class Datasheet:
         self.say(*markdown_table(["step", "phase", "action"], rows), "")
         self.say("`ilro_count` runs exactly this for two codes after one reset, with a 5 MHz `sclk`, and holds "
                  "the second count to ngspice's frequency (binding row 6 of the Fielo specification).", "")
-        readings = self.count_readings(spec_folder)
-        if readings:
-            first, second = readings
-            self.say(f"For example, in {self.run} at the typical corner (ILRO extraction) the counter read "
-                     f"{first[1]} at code {first[0]:04b}, which is {first[2]:.2f} MHz against ngspice's "
-                     f"{first[3]:.2f} MHz, and {second[1]} at {second[0]:04b} ({second[2]:.2f} MHz against "
-                     f"{second[3]:.2f} MHz).", "")
+        readings = self.count_example(spec_folder)
 
         sweeps, missing = trim_sweeps(spec_folder, [corner["name"] for corner in self.config.corners])
         for item in missing:
@@ -1077,30 +1071,38 @@ class Datasheet:
             self.say(*markdown_table(["corner", "code kept", "f (MHz)", "step between codes (MHz)"], rows), "")
             self.say(self.settling_note(sweeps, readings), "")
 
-    def count_readings(self, spec_folder):
-        """(code, count, count's MHz, ngspice's MHz) of ilro_count's two codes at typical, or None."""
+    def count_example(self, spec_folder):
+        """Says what ilro_count read at the typical corner, and returns its two readings, or None."""
         log = spec_folder / "ilro_count" / typical_corner(self.config)["name"] / "command.log"
         try:
             figures = read_figures(log)
-            return [(int(figures[f"count_code_{index}"]), int(figures[f"count_{index}"]),
-                     figures[f"count_freq_{index}_mhz"], figures[f"spice_freq_{index}_mhz"]) for index in (1, 2)]
+            readings = [(int(figures[f"count_code_{index}"]), int(figures[f"count_{index}"]),
+                         figures[f"count_freq_{index}_mhz"], figures[f"spice_freq_{index}_mhz"]) for index in (1, 2)]
         except (DatasheetError, KeyError) as error:
             self.say(self.lack(f"the counts of ilro_count ({error})"), "")
             return None
+        first, second = readings
+        self.say(f"For example, in {self.run} at the typical corner (ILRO extraction) the counter read "
+                 f"{first[1]} at code {first[0]:04b}, which is {first[2]:.2f} MHz against ngspice's "
+                 f"{first[3]:.2f} MHz, and {second[1]} at {second[0]:04b} ({second[2]:.2f} MHz against "
+                 f"{second[3]:.2f} MHz).", "")
+        return readings
 
     def settling_note(self, sweeps, readings):
-        """What the kept codes' frequencies are, with the counter's reading of one code beside ilro_trim's."""
+        """The kept codes' frequencies against a tester's count, with ilro_trim's kept code at typical beside
+        ilro_count's count of its own searched code, the same code where both searches agree."""
         typical = typical_corner(self.config)["name"]
         example = ""
         if typical in sweeps and readings:
-            codes, kept, frequency = sweeps[typical]
-            # the kept code where the counter read it, else the counter's first code from the sweep
-            code, _, counted, _ = next((reading for reading in readings if reading[0] == kept), readings[0])
-            trimmed = frequency if code == kept and frequency is not None else codes[code]
-            example = (f" (at {typical}, {trimmed:.2f} MHz against the counter's {counted:.2f} MHz at code "
-                       f"{code:04b})")
-        else:
-            self.lack(f"ilro_trim's sweep or ilro_count's counts at {typical}, for the settling example")
+            _, kept, frequency = sweeps[typical]
+            code, _, counted, _ = readings[0]
+            if code == kept and frequency is not None:
+                example = (f" (at {typical}, {frequency:.2f} MHz against the counter's {counted:.2f} MHz at code "
+                           f"{code:04b})")
+            else:
+                kept_text = "no code" if kept is None else f"{int(kept):04b}"
+                self.lack(f"the settling example: ilro_count searched code {code:04b} at {typical}, ilro_trim "
+                          f"kept {kept_text}")
         return ("The ILRO testbench reads each code 0.25 to 0.7 us after the ring starts, before it has settled, "
                 "with its injection input held by 5 kohm. Its frequencies run above a tester's 20 us count"
                 f"{example}, so a tester can keep a neighbouring code.")

@@ -261,14 +261,21 @@ def test_document_names_the_run_and_every_gap(tmp_path):
         assert picture.is_file() and picture.stat().st_size < 60_000
 
 
-def test_settling_example_without_the_counter_is_named(tmp_path):
+def test_settling_example_without_the_counter_or_its_code_is_named(tmp_path):
     run = tmp_path / "run"
     shutil.copytree(RUN, run)
+    log = run / "spec" / "ilro_count" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("count_code_1 = 7", "count_code_1 = 8"))
+    sheet = datasheet.Datasheet(run, "CI test", tmp_path / "doc", root=PROJECT)
+    text = sheet.write("cmd")
+    assert "Its frequencies run above a tester's 20 us count, so a tester can keep a neighbouring code." in text
+    assert any("settling example: ilro_count searched code 1000 at tt, ilro_trim kept 0111" in item for item in sheet.missing)
+
     shutil.rmtree(run / "spec" / "ilro_count")
     sheet = datasheet.Datasheet(run, "CI test", tmp_path / "doc", root=PROJECT)
     text = sheet.write("cmd")
     assert "Its frequencies run above a tester's 20 us count, so a tester can keep a neighbouring code." in text
-    assert any("for the settling example" in item for item in sheet.missing)
+    assert any("the counts of ilro_count" in item for item in sheet.missing)
 
 
 def test_cornerless_rows_take_whatever_place_signoff_names(config):

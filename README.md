@@ -346,8 +346,8 @@ Every bench that needs a trim code searches for it itself, in the tester's order
 code read 0.25 to 0.7 us after the ring starts, before it has settled, keeps the code
 nearest 35 MHz. The neighbouring code it compares at the end is always one that a
 step ran and rejected, so its frequency is taken from that step. These readings run
-above a tester's 20 us count (in CI 115a02c at tt, ILRO extracted, `ilro_trim` read 34.90 MHz at code
-1001 and `ilro_count`'s counter 34.65 MHz), so a tester can keep a neighbouring code.
+above a tester's 20 us count, so a tester can keep a neighbouring code (the datasheet,
+Trim procedure, compares the two at tt).
 The search runs in the bench's own ngspice session through `alterparam` and `reset`,
 so a mismatch seed is retrimmed on its own devices. The bench then returns to the
 corner's temperature and supply with the code held.
