@@ -166,6 +166,12 @@ devices), the squelch 2.1 uA of it.
   their core time came to 37.8 times that run against 33.0 (`doc/run_times.md`).
   `rx_strong` added 1.04 of it; the model bench's longer chirps and the detector's finer
   step add about 1.4 each.
+  CI 973bb28 (trim documents only; a clean clone with an empty HOME, 8 cores) ended
+  `SIGNOFF PASS` for both configurations in 113 minutes, 5.4 times its `rx_short` run at
+  tt (21.0 minutes, against 7.7 in CI 115a02c): the machine was slower, not the benches.
+  Its benches ran in 96 minutes, 4.5 times that run, with a core time of 33.9 times it.
+  `doc/run_times.md` stays CI 115a02c's. At that speed the whole run is near CI's
+  120-minute limit.
 - **Corner crossing.** At ff, 1.98 V, 85 C with high resistors and capacitors the ILRO
   slipped against the 150 mV 30 MHz tone (`make crossings`). With the push-pull injection
   it holds 208 cycles there (`signoff sim sweeps/crossings.toml ilro_lock --corner
